@@ -13,7 +13,7 @@ all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
 # plain ngspice runs read the netlist too (signoff reads either form).
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch)
+build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/xhome/.xschem
 	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $<
