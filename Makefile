@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCH ?= dc16
 CORNER ?= tt
 
-.PHONY: all netlist cosim sim check test pending clean
+.PHONY: all netlist cosim sim convert rtl-reset test check pending clean
 all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
@@ -21,8 +21,45 @@ build/netlist/%.spice: cells/%.sch
 
 netlist: $(NETLISTS)
 
+# The SAR core for d_cosim: Verilator through ngspice's vlnggen script. Given .sv sources the
+# script names its library ".so"; it is renamed here.
+RTL := rtl/gavit_sar.sv rtl/gavit_sar_cosim.sv
+VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts/vlnggen
+build/cosim/gavit_sar.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(VLNGGEN) -- --top-module gavit_sar_cosim \
+	  $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+cosim: build/cosim/gavit_sar.so
+
 sim: netlist cosim
 	signoff sim signoff/gavit.toml $(BENCH) --corner $(CORNER)
+
+# The main job: one conversion of the whole converter at typical (transistors, fast setting,
+# 500 ohm source) of the input VID_MV; prints the code and the ideal code.
+VID_MV ?= 500
+convert: netlist cosim
+	signoff sim signoff/gavit.toml dc16 --corner tt --at vid_mv=$(VID_MV)
+
+# Reset test of the logic in Icarus (row rtl_reset): prints reset_unknowns = N.
+rtl-reset:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/rtl_reset benches/rtl_reset.sv rtl/gavit_sar.sv
+	vvp -n build/rtl/rtl_reset
+
+# The project's own tests: measurement code (Python) and the logic's handshake (Icarus).
+test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_gavit_sar tests/rtl/tb_gavit_sar.sv rtl/gavit_sar.sv
+	vvp -n build/rtl/tb_gavit_sar | tee build/rtl/tb_gavit_sar.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_gavit_sar.log
+	python3 tests/run_tests.py
+
+# The README's test command: build from source, the project's tests, then the whole sign-off run.
+check: netlist cosim test
+	signoff run signoff/gavit.toml
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,211 @@
+"""Figures of the sine4 bench from the waveforms that benches/sine4.sp writes (sine4.dat).
+
+For each conversion k (one falling edge of phi_top, the top switch opening, at t_open[k]):
+  v_samp[k]  differential bottom-plate voltage at t_open[k]: the charge sampled on the array
+  t_ap[k]    aperture delay: t_open[k] - t*, where the source's own differential voltage equals
+             v_samp[k] at t* (the latest such time before t_open[k])
+  t_ap       mean of t_ap[k]; t_ap_spread = max - min (design review R1)
+  t_s[k]     sampling instant = t_open[k] - t_ap
+  ideal[k]   floor((vsrc(t_s[k]) + FS) / LSB), clipped to 0..1023
+  code[k]    dout read 2 ns after the k-th rise of done
+  err[k]     |code[k] - ideal[k]|                  -> code_err_lsb = max over k
+  margin[k]  next clks rise after t_open[k] - last ready rise before the k-th done
+                                                   -> ready_margin_ns = min over k
+  current    mean over whole periods (first clks rise to the fifth) of the currents drawn from the
+             supply and each reference (absolute value of each mean), plus the delay bias
+                                                   -> current_ua
+
+Usage: python3 benches/sine4.py [DATAFILE]; with no argument it reads $SIGNOFF_DIR/sine4.dat and
+the bias current from $SIGNOFF_IBIAS_UA. Any missing or garbled input is an error (exit 1).
+"""
+
+import math
+import os
+import sys
+
+FULL_SCALE_V = 1.2
+LSB_V = 2 * FULL_SCALE_V / 1024
+CONVERSIONS = 4
+READ_DELAY_S = 2e-9
+APERTURE_SEARCH_S = 50e-9
+
+COLUMNS = ["time", "v(vdd)", "vsrc", "vsamp", "v(clks)", "phi_top", "ready", "v(done)",
+           *[f"v(dout{bit})" for bit in range(9, -1, -1)], "i_vdd", "i_vrefp", "i_vcm", "i_vrefn"]
+
+
+class MeasureError(Exception):
+    """The waveforms do not hold what a figure needs."""
+
+
+def read_table(path):
+    """{column name: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {missing}")
+    table = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number in {words}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            table[name].append(value)
+    time = table["time"]
+    if len(time) < 2 or any(b <= a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def crossings(time, values, level, edge):
+    """Times where values cross level, rising (edge='rise') or falling ('fall'), interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    found = []
+    for i in range(1, len(time)):
+        a, b = values[i - 1] - level, values[i] - level
+        if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a > 0 >= b):
+            found.append(time[i - 1] + (time[i] - time[i - 1]) * a / (a - b))
+    return found
+
+
+def at(time, values, when):
+    """values at time `when`, by linear interpolation."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    lo, hi = 0, len(time) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if time[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    share = (when - time[lo]) / (time[hi] - time[lo])
+    return values[lo] + share * (values[hi] - values[lo])
+
+
+def source_time(time, vsrc, target, before, span=APERTURE_SEARCH_S):
+    """The latest time in (before - span, before] at which the source equals target."""
+    start = before - span
+    for i in range(len(time) - 1, 0, -1):
+        if time[i - 1] > before:
+            continue
+        if time[i] < start:
+            break
+        a, b = vsrc[i - 1] - target, vsrc[i] - target
+        if a == 0:
+            return time[i - 1]
+        if (a < 0) != (b < 0) or b == 0:
+            t = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b)
+            if start <= t <= before:
+                return t
+    raise MeasureError(f"the source never equals the sampled {target:.5f} V within {span * 1e9:g} ns before {before:.6g} s")
+
+
+def ideal_code(vid):
+    return min(1023, max(0, math.floor((vid + FULL_SCALE_V) / LSB_V)))
+
+
+def code_at(table, when, vhalf):
+    time = table["time"]
+    return sum((at(time, table[f"v(dout{bit})"], when) > vhalf) << bit for bit in range(10))
+
+
+def worst_error(errors):
+    return max(errors)
+
+
+def worst_margin(margins):
+    return min(margins)
+
+
+def figures(table, ibias_ua):
+    time = table["time"]
+    vhalf = max(table["v(vdd)"]) / 2
+    clks_rises = crossings(time, table["v(clks)"], vhalf, "rise")
+    if not clks_rises:
+        raise MeasureError("clks never rises")
+    # Only what follows the first sampling edge belongs to the four conversions (power-up before it).
+    first = clks_rises[0]
+    opens = [t for t in crossings(time, table["phi_top"], vhalf, "fall") if t > first]
+    dones = [t for t in crossings(time, table["v(done)"], vhalf, "rise") if t > first]
+    readies = crossings(time, table["ready"], vhalf, "rise")
+    if len(opens) < CONVERSIONS or len(dones) != CONVERSIONS:
+        raise MeasureError(f"{len(opens)} top-switch openings and {len(dones)} done edges, not {CONVERSIONS} conversions")
+    if len(clks_rises) < CONVERSIONS + 1:
+        raise MeasureError(f"{len(clks_rises)} clks rises; {CONVERSIONS + 1} are needed to bound {CONVERSIONS} periods")
+    opens = opens[:CONVERSIONS]
+    t_ap = []
+    for t_open in opens:
+        v_samp = at(time, table["vsamp"], t_open)
+        t_ap.append(t_open - source_time(time, table["vsrc"], v_samp, t_open))
+    t_ap_mean = sum(t_ap) / len(t_ap)
+    errors, margins, codes = [], [], []
+    for k, t_open in enumerate(opens):
+        done = dones[k]
+        if done < t_open:
+            raise MeasureError(f"done of conversion {k + 1} rose at {done:.6g} s, before its sampling at {t_open:.6g} s")
+        code = code_at(table, done + READ_DELAY_S, vhalf)
+        ideal = ideal_code(at(time, table["vsrc"], t_open - t_ap_mean))
+        codes.append(code)
+        errors.append(abs(code - ideal))
+        last_ready = max((t for t in readies if t_open < t < done), default=None)
+        next_edge = min((t for t in clks_rises if t > t_open), default=None)
+        if last_ready is None or next_edge is None:
+            raise MeasureError(f"conversion {k + 1} has no ready edge or no next sampling edge")
+        margins.append(next_edge - last_ready)
+    start, stop = clks_rises[0], clks_rises[CONVERSIONS]
+    current = sum(abs(mean_over(time, table[name], start, stop)) for name in ("i_vdd", "i_vrefp", "i_vcm", "i_vrefn"))
+    return {
+        "code_err_lsb": worst_error(errors),
+        "ready_margin_ns": worst_margin(margins) * 1e9,
+        "current_ua": current * 1e6 + ibias_ua,
+        "t_ap_ns": t_ap_mean * 1e9,
+        "t_ap_spread_ns": (max(t_ap) - min(t_ap)) * 1e9,
+        **{f"code{k + 1}": code for k, code in enumerate(codes)},
+    }
+
+
+def mean_over(time, values, start, stop):
+    """Time average of values over [start, stop] (trapezoidal, with interpolated ends)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging window lies outside the run")
+    points = [(start, at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "sine4.dat")
+    else:
+        raise MeasureError("no data file given and SIGNOFF_DIR is not set")
+    try:
+        ibias_ua = float(os.environ["SIGNOFF_IBIAS_UA"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_IBIAS_UA (the delay-cell bias of the corner) is missing or not a number") from None
+    for name, value in figures(read_table(path), ibias_ua).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"sine4.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,20 @@
+// gavit_sar_cosim: for simulation only. Wraps gavit_sar behind one input vector and one output
+// vector for ngspice's d_cosim (Verilator through ngspice's vlnggen script reorders ports, so the
+// wrapped module has exactly one of each). Bit order is fixed here and in spice/gavit_logic.spice.
+`timescale 1ns / 1ps
+module gavit_sar_cosim (
+    input  logic [3:0]  in_vec,   // {rst_n, clks, dec, ready}
+    output logic [29:0] out_vec   // {done, dout[9:0], eoc, dn[8:0], up[8:0]}
+);
+  gavit_sar u_sar (
+      .ready(in_vec[0]),
+      .dec  (in_vec[1]),
+      .clks (in_vec[2]),
+      .rst_n(in_vec[3]),
+      .up   (out_vec[8:0]),
+      .dn   (out_vec[17:9]),
+      .eoc  (out_vec[18]),
+      .dout (out_vec[28:19]),
+      .done (out_vec[29])
+  );
+endmodule
