@@ -1,0 +1,73 @@
+GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detector
+* Project row dac_ready (design review R9 and S1): at every corner and at ibias 1.6, 2.0 and 2.4 uA
+* (the chip's bias is independent of this block's process, so the shortest window, slow devices with
+* the highest bias, is checked too), the top plates' differential voltage at the comparator's next
+* clock rise after a b8 step is within 0.1 LSB of where it settles.
+*
+* What one run does: both sampling switches, the DAC, the comparator and the ready detector as in
+* spice/gavit.spice, with the logic replaced by two kit flops clocked by ready: the first raises up8 at
+* the first decision (clock to output, then a kit buffer, as the logic's boundary drives it); the
+* second raises eoc at the second decision, so that the comparator stops and the top plates settle
+* undisturbed. vid = +300 mV (MSB = 1, so up8 moves). Prints b8_residual_lsb (|v(t_clkc2) -
+* v(settled)| in units of the b8 step / 256), t_b8_window_ns (first ready rise to the second clkc
+* rise) and b8_step_mv (the differential top-plate step).
+
+.param vid_mv=300 rs=500
+
+vdd vdd 0 {vdd}
+vsp vsp 0 {0.9 + vid_mv/2000}
+vsn vsn 0 {0.9 - vid_mv/2000}
+rsp vsp vinp {rs}
+rsn vsn vinn {rs}
+cpinp vinp 0 0.5p
+cpinn vinn 0 0.5p
+vrp vrp_s 0 1.5
+vrc vrc_s 0 0.9
+vrn vrn_s 0 0.3
+rrp vrp_s vrefp 20
+rrc vrc_s vcm 20
+rrn vrn_s vrefn 20
+iib 0 ibias {ibias_ua*1u}
+vclk clk_s 0 pulse(0 {vdd} 50p 200p 200p 250n 1u)
+xclkbuf clk_s 0 0 vdd vdd clks sky130_fd_sc_hd__clkbuf_4
+vspd speed 0 {vdd}
+
+xbootp vdd 0 phi_s phi_top vinp vcm topp bppa9 bppa8 bppa7 bppa6 bppa5 bppa4 bppa3 bppa2 bppa1 bppa0
++  bppb9 bppb8 bppb7 bppb6 bppb5 bppb4 bppb3 bppb2 bppb1 bppb0 gavit_boot
+xbootn vdd 0 phi_s phi_top vinn vcm topn bpna9 bpna8 bpna7 bpna6 bpna5 bpna4 bpna3 bpna2 bpna1 bpna0
++  bpnb9 bpnb8 bpnb7 bpnb6 bpnb5 bpnb4 bpnb3 bpnb2 bpnb1 bpnb0 gavit_boot
+xdac vdd 0 clks vrefp vrefn up8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phi_top phi_s topp topn
++  bppa9 bppa8 bppa7 bppa6 bppa5 bppa4 bppa3 bppa2 bppa1 bppa0 bppb9 bppb8 bppb7 bppb6 bppb5 bppb4 bppb3 bppb2 bppb1 bppb0
++  bpna9 bpna8 bpna7 bpna6 bpna5 bpna4 bpna3 bpna2 bpna1 bpna0 bpnb9 bpnb8 bpnb7 bpnb6 bpnb5 bpnb4 bpnb3 bpnb2 bpnb1 bpnb0 gavit_dac
+xcomp vdd 0 topn topp clkc outp outn dec gavit_comp
+xready vdd 0 outp outn clks eoc speed ibias ready clkc gavit_ready
+* the logic's stand-in: kit flops clocked by ready, reset while clks is high
+xclkn clks 0 0 vdd vdd clks_n sky130_fd_sc_hd__inv_1
+xff8 ready vdd clks_n 0 0 vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
+xbu8 q8 0 0 vdd vdd up8 sky130_fd_sc_hd__buf_2
+xffe ready q8 clks_n 0 0 vdd vdd qe sky130_fd_sc_hd__dfrtp_1
+xbue qe 0 0 vdd vdd eoc sky130_fd_sc_hd__buf_2
+
+.save v(vdd) v(topp) v(topn) v(clkc) v(ready) v(clks) v(up8)
+.tran 0.1n 600n 0 1n
+
+.control
+set num_threads=1
+run
+meas tran vdd_v find v(vdd) at=1n
+let vh = vdd_v/2
+meas tran t_fall when v(clks)=$&vh fall=1
+meas tran t_c1 when v(clkc)=$&vh rise=1 from=$&t_fall
+meas tran t_r1 when v(ready)=$&vh rise=1 from=$&t_fall
+meas tran t_c2 when v(clkc)=$&vh rise=2 from=$&t_fall
+let t_end = t_c2 + 150n
+let t_before = t_r1
+meas tran v_before find v(topn,topp) at=$&t_before
+meas tran v_c2 find v(topn,topp) at=$&t_c2
+meas tran v_end find v(topn,topp) at=$&t_end
+let b8_step_mv = abs(v_end - v_before)*1e3
+let b8_residual_lsb = abs(v_c2 - v_end)/(abs(v_end - v_before)/256)
+let t_b8_window_ns = (t_c2 - t_r1)*1e9
+print b8_residual_lsb t_b8_window_ns b8_step_mv
+.endc
+.end

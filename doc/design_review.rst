@@ -1,0 +1,126 @@
+GAVIT design review
+===================
+
+The plan (architecture) was reviewed before any design work by reviewers who had no part in it and
+were given only the requirements and the plan; each hunted one kind of failure by reading and hand
+calculation. A second reading of the plan against the specification followed, also without
+simulation. This table keeps each failing case found, its severity, the fix (or the reason for
+none) and the test or run that covers it. "Not yet run" marks a run of a part that is not built
+yet; such parts stand in signoff/pending.
+
+First review (R1-R9)
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A -0.5 dBFS near-Nyquist sine moves 1.49 LSB/ns while the array's charge lags the source by
+       the tracking delay t_ap (1.5-3.5 ns): judged against the clock edge, every code is 2-5 LSB off.
+     - fails func_tt, func_corners
+     - The sampling instant is the top switch's opening less t_ap, which sine4 solves in the same
+       run from the charge sampled on the array; first sample near 45 degrees; t_ap and its spread
+       are printed (t_ap is a datasheet figure).
+     - sine4 (benches/sine4.sp, benches/sine4.py) at every corner; the solver's own tests
+       (tests/test_sine4.py: known delay, doubled delay, swapped sign, garbled input); boot bench
+       prints t_ap over 0.3-1.5 V.
+   * - R2
+     - dout is cleared by nothing, so in a four-state simulator it is unknown after reset.
+     - fails rtl_reset
+     - Power-on reset rst_n clears dout, done and the sequencer; clks remains the per-conversion reset.
+     - rtl_reset (benches/rtl_reset.sv); tests/rtl/tb_gavit_sar.sv (stalled conversion keeps dout,
+       done low).
+   * - R3
+     - dec and ready race from the same falling comparator output; the stale dec can be stored.
+     - breaks function in silicon
+     - ready = the NAND delayed >= 0.5 ns at the fast corner; dec is held for the whole window; the
+       logic's constraints declare dec valid from t_lead before the edge.
+     - ready bench prints t_nand_ready_ns and t_lead_ns at every corner; the routed-netlist run and
+       the flow's slack rows are not yet run (logic flow pending).
+   * - R4
+     - No plain switch passes vcm = 0.9 V at ss, 1.62 V, -40 C; a vcm return switch in the DAC is off.
+     - breaks function at the slow corner
+     - DAC bits as two halves resting on vrefp and vrefn (no mid-rail bottom-plate switch); top switch
+       to vcm boosted from its own capacitor.
+     - boot bench: on-resistance of every switch at 0.3, 0.9, 1.5 V at the slow corner; dc4_slow.
+   * - R5
+     - "At most vdd across two terminals" cannot hold in a bootstrapped switch; over-range input
+       overstresses the discharge cascode.
+     - device overstress
+     - Rule per 1.8 V device: |Vgs|, |Vgd|, |Vds| <= 1.98 V in every phase; 5 V devices where more is
+       stood off.
+     - boot bench at the fast corner with vin 1.5 V and 1.98 V prints the worst terminal pair.
+   * - R6
+     - The dynamic comparator has no DC current, so plain .noise gives nonsense.
+     - model_sndr cannot be shown
+     - Noise fixture with the first stage held mid-integration; weighted by the integration time
+       from the transient; labelled an estimate; the pair's drain current printed and checked.
+     - comp_noise bench at every corner.
+   * - R7
+     - Offset budget left out the inter-stage inverters (6-10 mV referred) and short input devices.
+     - fails offset_sigma
+     - Split budget: pair <= 2.0 mV (L >= 1 um), inverters <= 1.4 mV referred, latch <= 0.4 mV.
+     - comp_offset (30 samples) prints offset_mv and the inverter term.
+   * - R8
+     - CI time at 90 CPU-s per simulated us is 38-50 minutes against the 30-minute aim.
+     - CI over its aim
+     - DC runs from initial conditions ending after the last ready (<= 0.7 us fast, <= 1.2 us
+       slow); offset by bisection in one run; agree one input a run.
+     - README records CPU-s per simulated us and the whole sign-off run's wall time.
+   * - R9
+     - The window follows ibias while the DAC's time constant grows 2-3x at slow with cap high; fixed
+       DC inputs sit far from the major transitions, so every row would pass a wrong design.
+     - rows cannot see a real failure
+     - Budget: (shortest window - logic delay) >= 8 tau of b8 at slow, cap high.
+     - dac_ready bench at every corner (b8 residual at the next clkc rise, project row <= 0.1 LSB);
+       DC cases at the major transitions: not yet run.
+
+Second review (S1-S4)
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The chip's ibias (+-20 %) is independent of this block's process and capacitors; the locked
+       slow corner pairs slow devices with -20 %, the longest window. With +20 % the slow-corner
+       window leaves about 4.6 tau: the b8 step is 2.6 LSB short at the next decision.
+     - wrong or missing codes near quarter scale
+     - The window is sized for >= 8 tau at slow, cap high, with ibias at 2.4 uA; the ready margin
+       keeps 1.6 uA.
+     - dac_ready bench at every corner and at ibias 1.6, 2.0 and 2.4 uA (project row); ready bench
+       at the slow corner with ibias 2.4 uA.
+   * - S2
+     - A bisection that changes a parameter and resets between trials can redraw the kit's mismatch,
+       so each trial tests another comparator and the spread shrinks.
+     - offset_sigma passes a comparator that misses it
+     - The input is stepped by alter on a source between transients, never alterparam or reset; the
+       run prints an input device's threshold before and after the search and fails if it moved.
+     - comp_offset, every sample.
+   * - S3
+     - done and the last dout bits launch on the same ready edge through separate paths; a chip that
+       captures dout on done's rise can take a mix of two codes.
+     - wrong codes at the chip level
+     - done rises on the falling edge of ready that follows the 10th decision, a window after dout.
+     - tests/rtl/tb_gavit_sar.sv (done low at the 10th rising edge, high at the next fall); the
+       routed-timing check that dout settles before done: not yet run (logic flow pending).
+   * - S4
+     - After power-on reset the ready loop runs with clks idle; the logic would count ten ready
+       edges and report a code for an input never sampled, and rst_n could rise beside a ready edge.
+     - a meaningless first code
+     - A flop cleared by rst_n and set by the next clks rise holds the sequencer and done in reset
+       until then; the sequencer leaves reset only at a clks fall.
+     - tests/rtl/tb_gavit_sar.sv (rst_n released with clks low and ready toggling); sine4 releases
+       rst_n with clks idle low.
