@@ -1,0 +1,141 @@
+* GAVIT comparator bench: input-referred noise, an estimate from .noise (design review R6)
+*
+* Serves the project's comparator noise row (budget 0.40 mV rms at the comparator's input,
+* 0.8 mV the ceiling). ngspice's transient devices are silent and a dynamic comparator has no
+* DC operating point to linearise, so the figure is an estimate in three steps, one run:
+* 1. A transient of the real comparator (xdut, in its ADC loads, +0.5 LSB input at 0.9 V common
+*    mode, clkc through a kit buffer) gives the integration time t_int: clkc's 50 % rise to the
+*    first inter-stage inverter output at vdd/2, when the first stage's result is handed on; and
+*    the stage-1 drain level vtrip at that instant.
+* 2. A fixture (xfix, a second gavit_comp) holds its first stage at the middle of that
+*    integration: clkc high (tail on), inputs at 0.9 V, each stage-1 drain held at
+*    vhold = (vdd + vtrip)/2 by a DC source through 1 mH (a noiseless DC hold; the
+*    input-referred density does not depend on the noiseless load). .noise (Sparse solver: KLU breaks .noise) gives the
+*    input-referred density from the input source to v(dip, din); an .ac run moves it from
+*    the source to the comparator's pin (through the top plate's RC): S(f). The input resistors are noiseless
+*    (noisy=0): their kT/C on the top plates is the DAC's share, budgeted apart.
+* 3. noise_uv_rms = sqrt( integral of S(f) * sinc^2(pi f t_int) df ), the integrator's weight
+*    (an integration over t_int passes white noise of density S as S/(2 t_int)).
+*    Cross-check: 2kT*gamma/(gm*t_int) for each input device, two devices, gamma = 2/3, with gm
+*    and the drain current of one side read from the fixture's operating point.
+* Prints: noise_uv_rms (estimate), noise_hand_uv_rms (cross-check), id_pair_ua (drain current
+* of one side of the pair in the fixture), gm_pair_us, t_int_ns, vhold_mv. The run fails
+* (exit 1) when id_pair_ua is below 1 uA (a fixture with the pair off), when the noise is not
+* finite, or when the estimate is outside 0.5 to 3 times the cross-check. (The kit's BSIM4
+* channel-noise model gives the L = 1 um pair about 1.7 times the power of gamma = 2/3 in the
+* 0.1-1 GHz band where the weight sits, and the pair's flicker noise adds below 1 MHz, so the
+* estimate sits above the cross-check; a ratio outside that window means a broken fixture.)
+
+.param vcm=0.9 lsb_mv=2.34375 rtop=2k ctop=2.7p tedge=200p t0=2n
+.param vdd=1.8 ibias_ua=2.0
+.param vstep={0.5*lsb_mv*1e-3/2}
+.csparam vddc={vdd}
+* .noise needs the Sparse solver (KLU breaks it)
+.options sparse
+
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+
+* --- transient of the real comparator: t_int and vtrip ---
+vinp inp_s 0 dc {vcm+vstep}
+vinn inn_s 0 dc {vcm-vstep}
+rinp inp_s inp {rtop}
+rinn inn_s inn {rtop}
+* estimate of one side of the DAC array (2.71 pF of cap_mim_m3_1 units plus wiring)
+ctopp inp 0 {ctop}
+ctopn inn 0 {ctop}
+vclk clk_s 0 pulse(0 {vdd} {t0} {tedge} {tedge} 20n 40n)
+xclkbuf clk_s 0 0 vddl vddl clkc sky130_fd_sc_hd__buf_2
+xdut vdda 0 inp inn clkc outp outn dec gavit_comp
+xnand outp outn 0 0 vddl vddl rdy sky130_fd_sc_hd__nand2_1
+xflop 0 dec vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
+
+* --- noise fixture: first stage held in the middle of its integration ---
+vfp fp_s 0 dc {vcm} ac 1
+vfn fn_s 0 dc {vcm}
+rfp fp_s fp {rtop} noisy=0
+rfn fn_s fn {rtop} noisy=0
+cfp fp 0 {ctop}
+cfn fn 0 {ctop}
+vfclk fclk 0 dc {vdd}
+xfix vdda 0 fp fn fclk foutp foutn fdec gavit_comp
+xfnand foutp foutn 0 0 vddl vddl frdy sky130_fd_sc_hd__nand2_1
+xfflop 0 fdec vddl 0 0 vddl vddl fq sky130_fd_sc_hd__dfrtp_1
+vholdp holdp 0 dc {vdd*0.75}
+vholdn holdn 0 dc {vdd*0.75}
+lholdp holdp xfix.dip 1m
+lholdn holdn xfix.din 1m
+* thermometer for the cross-check's kT (bench only, outside every signal path)
+btemp tdeg 0 v=temper
+rtemp tdeg 0 1meg noisy=0
+
+.save v(clkc) v(xdut.dip) v(xdut.din) v(xdut.sp) v(xdut.sn) v(tdeg)
+
+.control
+set num_threads=1
+tran 5p 7n
+let vhalf = vddc/2
+meas tran tclk when v(clkc)=$&vhalf rise=1
+meas tran tsp when v(xdut.sp)=$&vhalf rise=1
+meas tran tsn when v(xdut.sn)=$&vhalf rise=1
+let tfirst = min(tsp, tsn)
+meas tran vtp find v(xdut.dip) at=$&tfirst
+meas tran vtn find v(xdut.din) at=$&tfirst
+let t_int = tfirst - tclk
+let vtrip = (vtp + vtn)/2
+let vhold = (vddc + vtrip)/2
+let tdegc = v(tdeg)[0]
+set tint = "$&t_int"
+set vhl = "$&vhold"
+set tdc = "$&tdegc"
+destroy all
+alter vholdp dc = $vhl
+alter vholdn dc = $vhl
+op
+let id_pair = @m.xfix.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xfix.xm1b.msky130_fd_pr__nfet_01v8[id]
+let gm_pair = @m.xfix.xm1a.msky130_fd_pr__nfet_01v8[gm] + @m.xfix.xm1b.msky130_fd_pr__nfet_01v8[gm]
+set idp = "$&id_pair"
+set gmp = "$&gm_pair"
+* the noise analysis writes its own vectors
+save all
+noise v(xfix.dip, xfix.din) vfp dec 40 1e3 1e12
+* the density at the comparator's own input pin: inoise is referred to vfp, behind the
+* top plate's RC; the .ac gain from vfp to the pin fp moves it to the pin
+ac dec 40 1e3 1e12
+let f = frequency
+let hin2 = mag(v(fp))^2
+let s = noise1.inoise_spectrum^2 * hin2
+let x = pi*f*$tint
+let w = (sin(x)/x)^2
+let y = s*w
+let n = length(f)
+let dfv = f[1,n-1] - f[0,n-2]
+let ym = (y[1,n-1] + y[0,n-2])/2
+let v2 = mean(ym*dfv)*length(ym)
+let noise_uv_rms = 1e6*sqrt(v2)
+let kt = 1.380649e-23*($tdc + 273.15)
+let v2hand = 2*2*kt*(2/3)/($gmp*$tint)
+let noise_hand_uv_rms = 1e6*sqrt(v2hand)
+let id_pair_ua = 1e6*$idp
+let gm_pair_us = 1e6*$gmp
+let t_int_ns = 1e9*$tint
+let vhold_mv = 1e3*$vhl
+echo "noise_uv_rms = $&noise_uv_rms"
+echo "noise_hand_uv_rms = $&noise_hand_uv_rms"
+echo "id_pair_ua = $&id_pair_ua"
+echo "gm_pair_us = $&gm_pair_us"
+echo "t_int_ns = $&t_int_ns"
+echo "vhold_mv = $&vhold_mv"
+if id_pair_ua lt 1
+  echo "error: the fixture's input pair carries no current"
+  quit 1
+end
+let ratio = noise_uv_rms/noise_hand_uv_rms
+* a nan fails both comparisons, so ok stays 0
+let ok = (ratio le 3)*(ratio ge 0.5)
+if ok lt 1
+  echo "error: .noise estimate and 2kT*gamma/(gm*t_int) disagree (ratio outside 0.5 to 3)"
+  quit 1
+end
+.endc
+.end
