@@ -16,6 +16,8 @@ GAVIT sine4: power-up, then four conversions of a near-Nyquist sine at 1 MS/s
 
 .include ../spice/gavit.spice
 .include ../spice/gavit_logic.spice
+* KLU: the whole converter solves about 1.5x faster than with the default sparse solver
+.option klu
 
 .param speed=1 rs=500
 .param fin=490k
