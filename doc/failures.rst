@@ -1,0 +1,51 @@
+GAVIT design failures
+=====================
+
+Each entry: what failed, in which run, the cause, the fix. Figures are from the schematic unless
+an entry says otherwise.
+
+Logic and whole converter
+-------------------------
+
+- **The SAR core never answered in co-simulation** (a plain ngspice run of spice/gavit_logic.spice
+  with pulse inputs, tt): up, dn, eoc and done stayed 0. Cause: ngspice's Verilator shim for d_cosim
+  maps the first node of each vector list to the vector's most significant bit; the wrapper's
+  lists were written least significant first, so ready drove rst_n. Fix: the lists in
+  spice/gavit_logic.spice are written most significant bit first, with a comment saying so.
+- **The logic's own test saw unknown up, dn and eoc after power-on reset** (tests/rtl/tb_gavit_sar.sv,
+  first run): rst_n was low from time zero, so Icarus saw no falling edge and no asynchronous reset
+  ran. Cause: the test, not the logic (a held-low reset with no edge is the simulator's case only).
+  Fix: the test drives rst_n from unknown to low, as a power-on reset does; the locked reset test
+  (benches/rtl_reset.sv) starts every input unknown.
+- **The whole converter ran at about 340 CPU-s per simulated us** (dc16 at tt, vid 500 mV, first
+  run, sparse solver): device evaluation took 77 % of the time (14,143 iterations, 4.2 ms each).
+  Fix, first step: the whole-converter decks choose KLU (about 1.5x faster, code unchanged);
+  the remaining cost is the DAC's driver logic, see the DAC entries.
+
+Comparator (gavit_comp)
+-----------------------
+
+- **Inter-stage inverter term 1.6 mV** (comp_offset, tt, seed 1, first cut with tail W=4 L=0.5):
+  the first stage's drains fell faster than the inverters could follow; they tripped at 0.19 V with
+  the pair in triode and a first-stage gain of 4.3 (budget 1.4 mV sigma). Fix: tail W=2 L=1 and
+  inverter PMOS W=3; the gain is 14 at tt.
+- **Decision 2.97 ns** (comp, slow, tail W=1 L=1), at the 3 ns budget. Fix: tail W=2 (2.09 ns).
+- **First stage slower to reset than the outputs** (comp, slow, precharge W=1): the drains reached
+  95 % at 1.14 ns, after the outputs were back high at 0.95 ns, so the ready NAND could see a reset
+  comparator before its first stage was. Fix: precharge W=2 (0.60 ns against 0.62 ns).
+- **dec_errors was never made** (comp, first tt run): `<` and `>` inside a .control `let` are file
+  redirections in ngspice. Fix: `lt` and `gt`.
+- **Reset time measured the wrong edge** (comp): `rise=1` caught the losing output recovering from
+  its dip during the decision. Fix: each search starts at clkc's fall.
+- **The threshold read-back of the offset search failed** (comp_offset, first run): ngspice cannot
+  read `@...[param]` of an instance named with brackets. Fix: the pair's instances are named as a
+  comma list (M1a,M1b).
+- **A false "mismatch draw changed" alarm** (comp_offset): the threshold passes through a 6-digit
+  string. Fix: compare to 1e-5 relative.
+- **Timestep too small in the noise fixture** (comp_noise, 1 H hold inductor). Fix: 1 mH; the
+  input-referred noise does not depend on the noiseless hold element.
+- **No noise data** (comp_noise): the deck's `.save` suppressed the noise output. Fix: `save all`
+  before `noise`; ngspice has no sum(), so mean times length.
+- **Noise estimate 4.3 mV against 0.12 mV by hand** (comp_noise): the noise was referred to the
+  source behind the top plates' RC, so it rose above 29 MHz. Fix: refer it to the comparator's pin
+  with the .ac gain of that RC. The bench's ratio check against 2kT*gamma/(gm*t_int) caught it.
