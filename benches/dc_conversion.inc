@@ -7,8 +7,8 @@
 * plate at the opposite full-scale input (initial conditions, no priming conversion), so sampling
 * settles from the worst previous code; power-on reset is released, clks rises (the first sampling
 * edge after reset arms the logic), stays high 250 ns, falls, and the converter makes its ten
-* decisions. The run ends after done rises; the code is read from dout and compared with the ideal
-* code floor((vid + 1.2 V)/LSB) of the source's own differential voltage.
+* decisions. The run ends after done rises; benches/dc.py reads the code from dout and compares it
+* with the ideal code floor((vid + 1.2 V)/LSB) of the source's own differential voltage.
 *
 * Sources (architecture, Benches and rows): input through rs per side with 0.5 pF at each pin;
 * references 1.5/0.9/0.3 V through 20 ohm each; clks from a 200 ps-edge source through a kit clock
@@ -66,44 +66,19 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 +   v(xadc.bpnb5)={vprev_n} v(xadc.bpnb4)={vprev_n} v(xadc.bpnb3)={vprev_n} v(xadc.bpnb2)={vprev_n}
 +   v(xadc.bpnb1)={vprev_n} v(xadc.bpnb0)={vprev_n}
 
-.save v(vdd) v(vsp) v(vsn) v(done) v(xadc.eoc) v(xadc.ready)
+.save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .tran 0.1n {tstop} 0 1n
 
+* The deck writes the few waveforms needed to dc.dat; benches/dc.py reads the code at done's rise
+* and prints code, ideal_code, code_err_lsb and t_conv_ns.
 .control
 set num_threads=1
 run
-meas tran vdd_v find v(vdd) at=1n
-let vh = vdd_v/2
-* the differential input that the source itself applies
-meas tran vsp_v find v(vsp) at=100n
-meas tran vsn_v find v(vsn) at=100n
-let vid_v = vsp_v - vsn_v
-* end of conversion: eoc follows the 10th ready edge by the logic's delay; done follows ready's fall
-meas tran t_eoc when v(xadc.eoc)=$&vh rise=1
-meas tran t_last_ready when v(xadc.ready)=$&vh rise=last to=$&t_eoc
-meas tran t_done when v(done)=$&vh rise=1
-let t_read = t_done + 2e-9
-meas tran d9 find v(dout9) at=$&t_read
-meas tran d8 find v(dout8) at=$&t_read
-meas tran d7 find v(dout7) at=$&t_read
-meas tran d6 find v(dout6) at=$&t_read
-meas tran d5 find v(dout5) at=$&t_read
-meas tran d4 find v(dout4) at=$&t_read
-meas tran d3 find v(dout3) at=$&t_read
-meas tran d2 find v(dout2) at=$&t_read
-meas tran d1 find v(dout1) at=$&t_read
-meas tran d0 find v(dout0) at=$&t_read
-let code = 512*(d9 gt vh) + 256*(d8 gt vh) + 128*(d7 gt vh) + 64*(d6 gt vh) + 32*(d5 gt vh) + 16*(d4 gt vh) + 8*(d3 gt vh) + 4*(d2 gt vh) + 2*(d1 gt vh) + (d0 gt vh)
-* ideal code of the applied input, clipped to 0..1023
-let ideal_code = floor((vid_v + 1.2)/2.34375e-3)
-if ideal_code > 1023
-  let ideal_code = 1023
-end
-if ideal_code < 0
-  let ideal_code = 0
-end
-let code_err_lsb = abs(code - ideal_code)
-let t_conv_ns = t_last_ready*1e9
-print code ideal_code code_err_lsb t_conv_ns
+let vsrc = v(vsp) - v(vsn)
+let ready = v(xadc.ready)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata dc.dat v(vdd) vsrc v(clks) ready v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc

@@ -19,80 +19,17 @@ Usage: python3 benches/sine4.py [DATAFILE]; with no argument it reads $SIGNOFF_D
 the bias current from $SIGNOFF_IBIAS_UA. Any missing or garbled input is an error (exit 1).
 """
 
-import math
 import os
 import sys
 
-FULL_SCALE_V = 1.2
-LSB_V = 2 * FULL_SCALE_V / 1024
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from conversion import DOUT, MeasureError, at, code_at, crossings, ideal_code, read_table  # noqa: E402
 CONVERSIONS = 4
 READ_DELAY_S = 2e-9
 APERTURE_SEARCH_S = 50e-9
 
 COLUMNS = ["time", "v(vdd)", "vsrc", "vsamp", "v(clks)", "phi_top", "ready", "v(done)",
-           *[f"v(dout{bit})" for bit in range(9, -1, -1)], "i_vdd", "i_vrefp", "i_vcm", "i_vrefn"]
-
-
-class MeasureError(Exception):
-    """The waveforms do not hold what a figure needs."""
-
-
-def read_table(path):
-    """{column name: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = lines[0]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path} lacks the columns {missing}")
-    table = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path} line {number}: {len(words)} values for {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: not a number in {words}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            table[name].append(value)
-    time = table["time"]
-    if len(time) < 2 or any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return table
-
-
-def crossings(time, values, level, edge):
-    """Times where values cross level, rising (edge='rise') or falling ('fall'), interpolated."""
-    if edge not in ("rise", "fall"):
-        raise ValueError(edge)
-    found = []
-    for i in range(1, len(time)):
-        a, b = values[i - 1] - level, values[i] - level
-        if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a > 0 >= b):
-            found.append(time[i - 1] + (time[i] - time[i - 1]) * a / (a - b))
-    return found
-
-
-def at(time, values, when):
-    """values at time `when`, by linear interpolation."""
-    if not time[0] <= when <= time[-1]:
-        raise MeasureError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    lo, hi = 0, len(time) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if time[mid] <= when:
-            lo = mid
-        else:
-            hi = mid
-    share = (when - time[lo]) / (time[hi] - time[lo])
-    return values[lo] + share * (values[hi] - values[lo])
+           *DOUT, "i_vdd", "i_vrefp", "i_vcm", "i_vrefn"]
 
 
 def source_time(time, vsrc, target, before, span=APERTURE_SEARCH_S):
@@ -111,15 +48,6 @@ def source_time(time, vsrc, target, before, span=APERTURE_SEARCH_S):
             if start <= t <= before:
                 return t
     raise MeasureError(f"the source never equals the sampled {target:.5f} V within {span * 1e9:g} ns before {before:.6g} s")
-
-
-def ideal_code(vid):
-    return min(1023, max(0, math.floor((vid + FULL_SCALE_V) / LSB_V)))
-
-
-def code_at(table, when, vhalf):
-    time = table["time"]
-    return sum((at(time, table[f"v(dout{bit})"], when) > vhalf) << bit for bit in range(10))
 
 
 def worst_error(errors):
@@ -199,7 +127,7 @@ def main(argv):
         ibias_ua = float(os.environ["SIGNOFF_IBIAS_UA"])
     except (KeyError, ValueError):
         raise MeasureError("SIGNOFF_IBIAS_UA (the delay-cell bias of the corner) is missing or not a number") from None
-    for name, value in figures(read_table(path), ibias_ua).items():
+    for name, value in figures(read_table(path, COLUMNS), ibias_ua).items():
         print(f"{name} = {value:.6g}")
 
 

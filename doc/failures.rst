@@ -49,3 +49,23 @@ Comparator (gavit_comp)
 - **Noise estimate 4.3 mV against 0.12 mV by hand** (comp_noise): the noise was referred to the
   source behind the top plates' RC, so it rose above 29 MHz. Fix: refer it to the comparator's pin
   with the .ac gain of that RC. The bench's ratio check against 2kT*gamma/(gm*t_int) caught it.
+
+Ready detector (gavit_ready)
+----------------------------
+
+- **Windows after the first were 12 % longer** (an early draft, tt): the discharge device was
+  switched to ground, so at each window's end it entered triode and its gate-channel charge kicked
+  the shared bias gate, which took about 4 ns to recover. Fix: the mirror current is steered to
+  vdd when it is not discharging the timing node, so the device stays saturated; a separate gated
+  device snaps the node low.
+- **Slow-setting windows 10-15 % shorter than the first** (tt and slow, 53.2 against 58.4 ns at
+  tt): the slow-setting capacitor units were reset only through the speed gate and were not back
+  at vdd within the rearm time. Fix: their own reset PMOS (MRY, W=4).
+- **Fast-setting window 9.77 ns, under 10 ns** (crossing ff, 125 C, 1.62 V, cap low, 2.4 uA, a
+  plain ngspice run with the kit's models): the discharge swing is vdd less a threshold, so the
+  window shrinks with supply, on top of cap low and +20 % bias. Fix: the timing capacitor and the
+  slow-setting units enlarged from 2.6 to 2.8 um a side: 10.63 ns there, 23.6 ns at the opposite
+  crossing (ss, -40 C, 1.98 V, cap high, 1.6 uA).
+- **A DC sweep in the ready deck ran over 20 minutes in gmin stepping** (tt): an operating point at
+  every step of a deck with kit flip-flops. Fix: the NAND's threshold is taken from a slow ramp in
+  the transient.

@@ -7,9 +7,11 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
+import conversion  # noqa: E402
 import sine4  # noqa: E402
+from synthetic import VDD, bits, edge, write_table  # noqa: E402
 
-VDD = 1.8
 FIN = 490e3
 AMP = 1.2 * 10 ** (-0.5 / 20)
 T_AP = 2.0e-9           # the array lags the source by this much in the synthetic run
@@ -17,17 +19,6 @@ PERIOD = 1e-6
 FIRST_EDGE = 500e-9
 OPEN_DELAY = 1.0e-9     # phi_top falls this long after clks falls
 STEP = 0.5e-9
-
-
-def edge(t, t_rise, t_fall, width=0.2e-9):
-    """A 0..VDD pulse that rises at t_rise and falls at t_fall, with linear edges."""
-    if t < t_rise or t > t_fall + width:
-        return 0.0
-    if t < t_rise + width:
-        return VDD * (t - t_rise) / width
-    if t <= t_fall:
-        return VDD
-    return VDD * (1 - (t - t_fall) / width)
 
 
 def vsrc(t):
@@ -40,7 +31,7 @@ class Run:
     def __init__(self, codes=None, last_ready_ns=(600, 600, 600, 600), t_ap=T_AP, sign=1, dones=4):
         self.t_ap, self.sign, self.dones = t_ap, sign, dones
         self.opens = [FIRST_EDGE + k * PERIOD + 250e-9 + OPEN_DELAY for k in range(4)]
-        self.ideal = [sine4.ideal_code(vsrc(t - T_AP)) for t in self.opens]
+        self.ideal = [conversion.ideal_code(vsrc(t - T_AP)) for t in self.opens]
         self.codes = list(codes) if codes is not None else list(self.ideal)
         self.last_ready = [FIRST_EDGE + k * PERIOD + ns * 1e-9 for k, ns in enumerate(last_ready_ns)]
 
@@ -53,22 +44,11 @@ class Run:
                     for j in range(4) for i in range(10))
         done = sum(edge(t, self.last_ready[j] + 20e-9, FIRST_EDGE + (j + 1) * PERIOD) for j in range(min(4, self.dones)))
         shown = self.codes[k] if t > self.last_ready[k] + 15e-9 else (self.codes[k - 1] if k else 0)
-        bits = [VDD * ((shown >> bit) & 1) for bit in range(9, -1, -1)]
-        return [t, VDD, vsrc(t), self.sign * vsrc(t - self.t_ap), clks, phi, ready, done, *bits,
+        return [t, VDD, vsrc(t), self.sign * vsrc(t - self.t_ap), clks, phi, ready, done, *bits(shown),
                 20e-6, 3e-6, 0.5e-6, -2e-6]
 
     def write(self, folder, columns=None, garble=None):
-        path = os.path.join(folder, "sine4.dat")
-        steps = int(4.52e-6 / STEP)
-        with open(path, "w") as handle:
-            handle.write(" ".join(columns or sine4.COLUMNS) + "\n")
-            for n in range(steps + 1):
-                row = self.row(n * STEP)
-                line = " ".join(f"{value:.12e}" for value in row)
-                if garble is not None and n == garble:
-                    line = line.replace("e", "x", 1)
-                handle.write(line + "\n")
-        return path
+        return write_table(os.path.join(folder, "sine4.dat"), columns or sine4.COLUMNS, self.row, 4.52e-6, STEP, garble)
 
 
 class Sine4Test(unittest.TestCase):
@@ -76,7 +56,7 @@ class Sine4Test(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
 
     def measure(self, run, **kw):
-        return sine4.figures(sine4.read_table(run.write(self.folder, **kw)), 2.0)
+        return sine4.figures(sine4.read_table(run.write(self.folder, **kw), sine4.COLUMNS), 2.0)
 
     def test_known_answer(self):
         got = self.measure(Run())
@@ -123,19 +103,19 @@ class Sine4Test(unittest.TestCase):
 
     def test_missing_file_fails(self):
         with self.assertRaises(sine4.MeasureError):
-            sine4.read_table(os.path.join(self.folder, "absent.dat"))
+            sine4.read_table(os.path.join(self.folder, "absent.dat"), sine4.COLUMNS)
 
     def test_ideal_code_edges(self):
-        self.assertEqual(sine4.ideal_code(0.0), 512)
-        self.assertEqual(sine4.ideal_code(-sine4.LSB_V * 0.5), 511)
-        self.assertEqual(sine4.ideal_code(-1.3), 0)
-        self.assertEqual(sine4.ideal_code(1.3), 1023)
+        self.assertEqual(conversion.ideal_code(0.0), 512)
+        self.assertEqual(conversion.ideal_code(-conversion.LSB_V * 0.5), 511)
+        self.assertEqual(conversion.ideal_code(-1.3), 0)
+        self.assertEqual(conversion.ideal_code(1.3), 1023)
 
     def test_crossing_edges_are_not_swapped(self):
         time = [0, 1, 2, 3, 4]
         values = [0, 1, 0, 1, 0]
-        self.assertEqual(sine4.crossings(time, values, 0.5, "rise"), [0.5, 2.5])
-        self.assertEqual(sine4.crossings(time, values, 0.5, "fall"), [1.5, 3.5])
+        self.assertEqual(conversion.crossings(time, values, 0.5, "rise"), [0.5, 2.5])
+        self.assertEqual(conversion.crossings(time, values, 0.5, "fall"), [1.5, 3.5])
 
 
 if __name__ == "__main__":

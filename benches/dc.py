@@ -1,0 +1,69 @@
+"""Figures of one DC conversion (benches dc16, dc4_fast, dc4_slow) from the waveforms that
+benches/dc_conversion.inc writes (dc.dat).
+
+  t_sample   first falling edge of clks (the sampling edge); t_start the rising edge before it
+  vid        the source's own differential voltage at t_sample
+  code       dout read 2 ns after the first rise of done that follows t_sample
+  ideal_code floor((vid + 1.2 V) / LSB), clipped to 0..1023
+  code_err_lsb = |code - ideal_code|
+  t_conv_ns  t_start to the last rise of ready before done (the conversion time from the period's start)
+
+Usage: python3 benches/dc.py [DATAFILE]; with no argument it reads $SIGNOFF_DIR/dc.dat. Any missing
+or garbled input, or a conversion that never ends, is an error (exit 1).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from conversion import DOUT, MeasureError, at, code_at, crossings, ideal_code, read_table  # noqa: E402
+
+COLUMNS = ["time", "v(vdd)", "vsrc", "v(clks)", "ready", "v(done)", *DOUT]
+READ_DELAY_S = 2e-9
+
+
+def figures(table):
+    time = table["time"]
+    vhalf = max(table["v(vdd)"]) / 2
+    falls = crossings(time, table["v(clks)"], vhalf, "fall")
+    rises = crossings(time, table["v(clks)"], vhalf, "rise")
+    if not falls:
+        raise MeasureError("clks never falls: no sampling edge")
+    t_sample = falls[0]
+    starts = [t for t in rises if t < t_sample]
+    if not starts:
+        raise MeasureError("no clks rise before the sampling edge")
+    dones = [t for t in crossings(time, table["v(done)"], vhalf, "rise") if t > t_sample]
+    if not dones:
+        raise MeasureError("done never rises after the sampling edge: the conversion did not end")
+    done = dones[0]
+    readies = [t for t in crossings(time, table["ready"], vhalf, "rise") if t_sample < t < done]
+    if not readies:
+        raise MeasureError("no ready edge between the sampling edge and done")
+    code = code_at(table, done + READ_DELAY_S, vhalf)
+    ideal = ideal_code(at(time, table["vsrc"], t_sample))
+    return {
+        "code": code,
+        "ideal_code": ideal,
+        "code_err_lsb": abs(code - ideal),
+        "t_conv_ns": (readies[-1] - starts[-1]) * 1e9,
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "dc.dat")
+    else:
+        raise MeasureError("no data file given and SIGNOFF_DIR is not set")
+    for name, value in figures(read_table(path, COLUMNS)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"dc.py: {error}", file=sys.stderr)
+        sys.exit(1)
