@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCH ?= dc16
 CORNER ?= tt
 
-.PHONY: all netlist cosim sim convert rtl-reset test check pending clean
+.PHONY: all netlist cosim sim convert rtl-reset test check datasheet pending clean
 all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
@@ -60,6 +60,11 @@ test:
 # The README's test command: build from source, the project's tests, then the whole sign-off run.
 check: netlist cosim test
 	signoff run signoff/gavit.toml
+
+# doc/datasheet.md from the last whole sign-off run (make check or signoff run first).
+datasheet:
+	python3 scripts/datasheet.py build/signoff/gavit > doc/datasheet.md.new
+	mv doc/datasheet.md.new doc/datasheet.md
 
 pending:
 	@cat signoff/pending

@@ -6,13 +6,17 @@ GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detect
 *
 * What one run does: both sampling switches, the DAC, the comparator and the ready detector as in
 * spice/gavit.spice, with the logic replaced by two kit flops clocked by ready: the first raises up8 at
-* the first decision (clock to output, then a kit buffer, as the logic's boundary drives it); the
-* second raises eoc at the second decision, so that the comparator stops and the top plates settle
-* undisturbed. vid = +300 mV (MSB = 1, so up8 moves). Prints b8_residual_lsb (|v(t_clkc2) -
-* v(settled)| in units of the b8 step / 256), t_b8_window_ns (first ready rise to the second clkc
-* rise) and b8_step_mv (the differential top-plate step).
+* the first decision (clock to output, then a kit buffer, as the logic's boundary drives it) and
+* nothing moves after it, while the comparator goes on deciding. The settled value is taken at the
+* fourth clkc rise, two windows later (a b8 step short of 8 tau at the second rise is still 100x
+* further along at the fourth), in the same comparator state as at the second (just out of reset),
+* so that the comparator's own pull on the top plates and its kickback cancel; two windows keep the
+* slow drift of the floating top plates (junction leakage, hot) out of the figure.
+* vid = +900 mV: MSB = 1, so up8 moves, and the second decision is 1 again, so that the comparator's
+* history (which output fell last) is the same at the second clkc rise as at the fourth. Prints b8_residual_lsb (|v(t_clkc2) - v(t_clkc4)| in units
+* of the b8 step / 256), t_b8_window_ns (first ready rise to the second clkc rise) and b8_step_mv.
 
-.param vid_mv=300 rs=500
+.param vid_mv=900 rs=500
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
 .option klu
 
@@ -43,15 +47,15 @@ xdac vdd 0 clks vrefp vrefn up8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 phi_top phi_s 
 +  bpna9 bpna8 bpna7 bpna6 bpna5 bpna4 bpna3 bpna2 bpna1 bpna0 bpnb9 bpnb8 bpnb7 bpnb6 bpnb5 bpnb4 bpnb3 bpnb2 bpnb1 bpnb0 gavit_dac
 xcomp vdd 0 topn topp clkc outp outn dec gavit_comp
 xready vdd 0 outp outn clks eoc speed ibias ready clkc gavit_ready
-* the logic's stand-in: kit flops clocked by ready, reset while clks is high
+* the logic's stand-in: a kit flop clocked by ready, reset while clks is high, raises up8 at the
+* first decision and holds it; eoc stays low, so the comparator goes on deciding every window
 xclkn clks 0 0 vdd vdd clks_n sky130_fd_sc_hd__inv_1
 xff8 ready vdd clks_n 0 0 vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
 xbu8 q8 0 0 vdd vdd up8 sky130_fd_sc_hd__buf_2
-xffe ready q8 clks_n 0 0 vdd vdd qe sky130_fd_sc_hd__dfrtp_1
-xbue qe 0 0 vdd vdd eoc sky130_fd_sc_hd__buf_2
+xbue 0 0 0 vdd vdd eoc sky130_fd_sc_hd__buf_2
 
 .save v(vdd) v(topp) v(topn) v(clkc) v(ready) v(clks) v(up8)
-.tran 0.1n 600n 0 1n
+.tran 0.1n 450n 0 1n
 
 .control
 set num_threads=1
@@ -62,7 +66,7 @@ meas tran t_fall when v(clks)=$&vh fall=1
 meas tran t_c1 when v(clkc)=$&vh rise=1 from=$&t_fall
 meas tran t_r1 when v(ready)=$&vh rise=1 from=$&t_fall
 meas tran t_c2 when v(clkc)=$&vh rise=2 from=$&t_fall
-let t_end = t_c2 + 150n
+meas tran t_end when v(clkc)=$&vh rise=4 from=$&t_fall
 let t_before = t_r1
 let vtop = v(topn) - v(topp)
 meas tran v_before find vtop at=$&t_before

@@ -124,3 +124,25 @@ Second review (S1-S4)
        until then; the sequencer leaves reset only at a clks fall.
      - tests/rtl/tb_gavit_sar.sv (rst_n released with clks low and ready toggling); sine4 releases
        rst_n with clks idle low.
+
+Changes to the plan after the review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The planned order on clks rising (rail switches let go before phi_s and phi_top close)
+       floats the bottom-plate lines while the top plate is still free: each line is kicked by
+       k*(vin_prev - vcm), past the rails (a8 at 2.3 V, 2.34 V across a device, boot bench at tt).
+     - device overstress
+     - phi_top closes first while the rails still hold the lines; the rails let go 1.7 ns later;
+       then phi_s rises. The sampling edge (phi_top falling, then phi_s, then hold) is unchanged.
+     - boot bench stress_max_v at every corner (project row boot_stress). This change has not had a
+       review of its own by reviewers outside the design; that review is listed in signoff/pending.

@@ -69,3 +69,57 @@ Ready detector (gavit_ready)
 - **A DC sweep in the ready deck ran over 20 minutes in gmin stepping** (tt): an operating point at
   every step of a deck with kit flip-flops. Fix: the NAND's threshold is taken from a slow ramp in
   the transient.
+
+Sampling switch and DAC (gavit_boot, gavit_dac)
+-----------------------------------------------
+
+- **430-540 CPU-s per simulated us** (first boot and dac runs, tt): a 50 ps cap on the transient
+  step, and a 16-transistor kit-cell driver on each of the 40 bottom-plate lines. Fix: adaptive
+  steps (tran 0.5n), skewed 8-transistor NAND2/NOR2 drivers, dummies driven straight from
+  hold/holdb: about 55 CPU-s per us for the DAC bench.
+- **The phase generator's delay cell aborted the run at ss, 1.62 V, -40 C** (a characterisation
+  run): sky130_fd_sc_hd__dlygate4sd3_1 fails the kit's model check there (its high-threshold
+  device). Fix: sky130_fd_sc_hd__clkdlybuf4s50_1.
+- **b8 settling error 0.22 LSB** (dac, tt): the comparator sat in reset, and its floating tail
+  node relaxed over about 35 ns, dragging topp by 0.9 mV through the pair's gate capacitance; not
+  DAC settling. Fix: the bench holds the comparator integrating (clkc high), as at a decision:
+  4.6e-4 LSB. The drift is reversible and does not touch decisions.
+- **Bit weights 0.3-0.9 % high** (dac, tt, all ups stepped from vid = 0): the comparator's gate
+  capacitance depends on voltage and the top plates were far from vcm. Fix: each bit measured as
+  (up - dn)/2, symmetric about vcm, with k from a +-64 LSB sample: w8 = 256.2, the others within
+  0.03 %.
+- **ron_in 304 ohm at 0.3 V** (boot, tt): the crossing measure caught the spike on vinp at clks
+  rise, when the plate lines dump their charge onto the pin. Fix: the measures start at 60 ns.
+- **Plate line a8 at 2.3 V, 2.34 V across a device** (boot, tt): the rails let go as phi_top
+  closed, so the floating lines were kicked by k*(vin_prev - vcm) past the rails. Fix: on clks
+  rising, phi_top closes first while the rails still hold the lines; the rails let go 1.7 ns later,
+  then phi_s rises (a change of the planned order, doc/design_review.rst D1).
+- **The boost capacitor's bottom plate dipped to -0.52 V at turn-on** (boot, tt; M5/M6 at 2.32 V):
+  the discharge device M9 fought M3 and the clamp M1 let go early. Fix: sequenced inverters (M9 off
+  first, M5/M6 on a delayed phi_s, M1 on phi_s delayed five inverters); M1 6 um, M3 2 um.
+- **Gate to boost-capacitor bottom 2.19 V at turn-off** (boot, tt): M1 clamped that node while the
+  gate was still boosted. Fix: M1 delayed on both edges, stronger discharge (M2 and M9 W = 4):
+  1.92 V at tt.
+- **Open: worst device voltage 2.09 V at the fast corner** (boot, fast, vin 1.98 V), against 1.98 V
+  (design review R5): every device group sits near vdd + 0.1 V; a later rail release changed
+  nothing. Likely cause: edge overshoot on the logic-driven gate nodes (phi_s, phi_top and the
+  line drivers' gates), already +0.08 V at tt. Listed in signoff/pending (boot_stress).
+
+Whole converter, project benches
+--------------------------------
+
+- **dc4_slow gave no code at the slow corner** (full sign-off run, 4 of 12 runs): the slow
+  setting's conversion ends 1,280 ns after the period start there (ready bench: 1,030 ns from clks
+  fall to the 10th ready), and done rises one window later, after the run's end at 1.2 us (the
+  design review's R8 length). Cause: the run length, not the converter (the conversion is inside
+  its 2 us budget). Fix: dc4_slow runs 1.5 us.
+- **dac_ready saw 1.09 LSB of "settling error"** (full sign-off run, fast, 1.6 uA): its settled value
+  was taken 150 ns later with the comparator stopped in reset, where the comparator's floating
+  internal node pulls the top plates. Fix: the settled value is taken at a later clkc rise, in the
+  same comparator state. A second effect showed then: with vid = +300 mV the second decision had
+  the opposite polarity to the first, and the top plates at the second clkc rise differed by
+  0.21 mV (0.1 LSB) from the third and later rises at the fast corner: the comparator's kickback
+  depends on which output fell last, and its trace outlasts the 1 ns reset. It is an error of the
+  comparator at the converter's input, not DAC settling; the DC and sine benches include it. The
+  bench now uses vid = +900 mV (both decisions 1), which isolates the DAC: residual 0.0009 to
+  0.008 LSB at 2.4 uA.
