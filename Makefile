@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCH ?= dc16
 CORNER ?= tt
 
-.PHONY: all netlist cosim sim convert rtl-reset test check datasheet pending clean
+.PHONY: all netlist cosim sim convert rtl-reset test check datasheet plots pending clean
 all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
@@ -65,6 +65,10 @@ check: netlist cosim test
 datasheet:
 	python3 scripts/datasheet.py build/signoff/gavit > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md
+
+# doc/plots/ from the last whole sign-off run (needs matplotlib).
+plots:
+	python3 scripts/plot_sine4.py build/signoff/gavit/spec/sine4/tt doc/plots/sine4_tt.png
 
 pending:
 	@cat signoff/pending
