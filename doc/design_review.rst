@@ -79,7 +79,7 @@ First review (R1-R9)
      - rows cannot see a real failure
      - Budget: (shortest window - logic delay) >= 8 tau of b8 at slow, cap high.
      - dac_ready bench at every corner (b8 residual at the next clkc rise, project row <= 0.1 LSB);
-       DC cases at the major transitions: not yet run.
+       DC cases 0.5 LSB either side of the mid-scale and b8 transitions at every corner (project row dc_transitions).
 
 Second review (S1-S4)
 ---------------------
