@@ -13,9 +13,12 @@ GAVIT boot: on-resistance, tracking delay, gate rise and device stress of gavit_
 * t_gate_ns: phi_s (phi_top) rise to the boosted gate within 5 % of its final boost, the slower of the
 * two switches; boost_ratio: Cb/Cg implied by the boost, (g - vin)/(vdd - (g - vin)), the lower of the two.
 * Period 2: vinp = {vin_v} (clipped to vdd), vinn = 0 V (over-range both ways), sampled and held;
-* stress_max_v is the largest |Vgs|, |Vgd| or |Vds| of any 1.8 V device of both switches and of the b8
-* rail switches over the whole run (gate to bulk left out: those gates have a channel when high; the
-* 5 V cascodes M2 and MT2 are not 1.8 V devices). Figures come from the schematic.
+* stress_max_v is the largest |Vgs|, |Vgd| or |Vds| over the whole run of every 1.8 V device of both
+* gavit_boot cells (boosters, their sequencing inverters, all twenty segments, top switch) and of the
+* four b8 lines of gavit_dac (rail switches and their NAND2/NOR2 drivers), each with the terminals the
+* netlist gives it; stress_in_v, stress_top_v, stress_seq_v and stress_rail_v are its four groups.
+* Gate to bulk is left out: every gate above its bulk by more than vdd has a channel then. The 5 V
+* cascodes M2 and MT2 are not 1.8 V devices. Figures come from the schematic.
 
 .param vin_v=1.98 rs=500
 .param vin_s={min(vin_v, vdd)}
@@ -40,8 +43,26 @@ cpinn vinn 0 0.5p
 vclk clk_s 0 pwl(0 0 {tc1} 0 {tc1+tr} {vdd} {ts1} {vdd} {ts1+tr} 0 {tc2} 0 {tc2+tr} {vdd}
 +  {ts2} {vdd} {ts2+tr} 0)
 xclkb clk_s 0 0 vdd vdd clks sky130_fd_sc_hd__buf_2
-* up/dn held low through kit buffers (halves a on vrefp, b on vrefn in hold)
-xbz 0 0 0 vdd vdd zero sky130_fd_sc_hd__buf_2
+* up/dn held low, each line through its own kit buffer as the logic drives it (halves a on vrefp,
+* b on vrefn in hold)
+xbu8 0 0 0 vdd vdd zu8 sky130_fd_sc_hd__buf_2
+xbu7 0 0 0 vdd vdd zu7 sky130_fd_sc_hd__buf_2
+xbu6 0 0 0 vdd vdd zu6 sky130_fd_sc_hd__buf_2
+xbu5 0 0 0 vdd vdd zu5 sky130_fd_sc_hd__buf_2
+xbu4 0 0 0 vdd vdd zu4 sky130_fd_sc_hd__buf_2
+xbu3 0 0 0 vdd vdd zu3 sky130_fd_sc_hd__buf_2
+xbu2 0 0 0 vdd vdd zu2 sky130_fd_sc_hd__buf_2
+xbu1 0 0 0 vdd vdd zu1 sky130_fd_sc_hd__buf_2
+xbu0 0 0 0 vdd vdd zu0 sky130_fd_sc_hd__buf_2
+xbd8 0 0 0 vdd vdd zd8 sky130_fd_sc_hd__buf_2
+xbd7 0 0 0 vdd vdd zd7 sky130_fd_sc_hd__buf_2
+xbd6 0 0 0 vdd vdd zd6 sky130_fd_sc_hd__buf_2
+xbd5 0 0 0 vdd vdd zd5 sky130_fd_sc_hd__buf_2
+xbd4 0 0 0 vdd vdd zd4 sky130_fd_sc_hd__buf_2
+xbd3 0 0 0 vdd vdd zd3 sky130_fd_sc_hd__buf_2
+xbd2 0 0 0 vdd vdd zd2 sky130_fd_sc_hd__buf_2
+xbd1 0 0 0 vdd vdd zd1 sky130_fd_sc_hd__buf_2
+xbd0 0 0 0 vdd vdd zd0 sky130_fd_sc_hd__buf_2
 
 * p side switch with 0 V current probes on its vcm port and on each of its twenty plate lines
 vmt vcm vcmp 0
@@ -69,8 +90,8 @@ vmb1 sb1 bppb1 0
 vmb0 sb0 bppb0 0
 xbootn vdd 0 phi_s phi_top vinn vcm topn bpna9 bpna8 bpna7 bpna6 bpna5 bpna4 bpna3 bpna2 bpna1 bpna0
 +  bpnb9 bpnb8 bpnb7 bpnb6 bpnb5 bpnb4 bpnb3 bpnb2 bpnb1 bpnb0 gavit_boot
-xdac vdd 0 clks vrefp vrefn zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+  zero zero zero phi_top phi_s topp topn
+xdac vdd 0 clks vrefp vrefn zu8 zu7 zu6 zu5 zu4 zu3 zu2 zu1 zu0 zd8 zd7 zd6 zd5 zd4 zd3
++  zd2 zd1 zd0 phi_top phi_s topp topn
 +  bppa9 bppa8 bppa7 bppa6 bppa5 bppa4 bppa3 bppa2 bppa1 bppa0 bppb9 bppb8 bppb7 bppb6 bppb5 bppb4
 +  bppb3 bppb2 bppb1 bppb0 bpna9 bpna8 bpna7 bpna6 bpna5 bpna4 bpna3 bpna2 bpna1 bpna0
 +  bpnb9 bpnb8 bpnb7 bpnb6 bpnb5 bpnb4 bpnb3 bpnb2 bpnb1 bpnb0 gavit_dac
@@ -89,6 +110,13 @@ xcomp vdd 0 topn topp clkc outp outn dec gavit_comp
 +  v(xbootn.gt) v(xbootn.cbtt) v(xbootn.cbbt) v(xbootn.pgt) v(xbootn.phitb) v(xbootn.xdt)
 +  v(xdac.pg_pa8) v(xdac.ng_pa8) v(xdac.pg_pb8) v(xdac.ng_pb8)
 +  v(xdac.pg_na8) v(xdac.ng_na8) v(xdac.pg_nb8) v(xdac.ng_nb8)
++  v(bpna0) v(bpna1) v(bpna2) v(bpna3) v(bpna4) v(bpna5) v(bpna6) v(bpna7) v(bpna9) v(bpnb0) v(bpnb1)
++  v(bpnb2) v(bpnb3) v(bpnb4) v(bpnb5) v(bpnb6) v(bpnb7) v(bpnb9) v(xbootn.m1g) v(xbootn.mt1g)
++  v(xbootn.phib3) v(xbootn.phis2) v(xbootn.phis4) v(xbootn.phitb3) v(xbootn.phits2) v(xbootn.phits4)
++  v(xbootp.m1g) v(xbootp.mt1g) v(xbootp.phib3) v(xbootp.phis2) v(xbootp.phis4) v(xbootp.phitb3)
++  v(xbootp.phits2) v(xbootp.phits4) v(xdac.dnb8) v(xdac.hold) v(xdac.holdb) v(xdac.nx_na8)
++  v(xdac.nx_nb8) v(xdac.nx_pa8) v(xdac.nx_pb8) v(xdac.px_na8) v(xdac.px_nb8) v(xdac.px_pa8)
++  v(xdac.px_pb8) v(xdac.upb8) v(zu8) v(zd8)
 
 .csparam vddc={vdd}
 
@@ -166,73 +194,180 @@ let rin = bin_ss/(vdd0 - bin_ss)
 let rtop = btop_ss/(vdd0 - btop_ss)
 let boost_ratio = -mx(-rin, -rtop)
 
-* ---- stress: worst |Vgs|, |Vgd|, |Vds| of every 1.8 V device over the run (D, G, S) ----
+* ---- stress: worst |Vgs|, |Vgd|, |Vds| of every 1.8 V device over the run (D, G, S), each device
+* with the terminals that the netlist gives it (vdd and vss are ideal sources: vddc and 0) ----
 define st(d, g, s) vecmax(mx(mx(abs(d - g), abs(g - s)), abs(d - s)))
+* input booster, p then n side: MI1 MI2 M1 M4 M3 M5 M6 M7 M8 M9, then the twenty segments
 let sb = 0
 let sb = mx(sb, st(v(xbootp.phib), v(phi_s), vddc))
 let sb = mx(sb, st(v(xbootp.phib), v(phi_s), 0))
-let sb = mx(sb, st(v(xbootp.cbb), v(xbootp.phib), 0))
+let sb = mx(sb, st(v(xbootp.cbb), v(xbootp.m1g), 0))
 let sb = mx(sb, st(v(xbootp.cbt), v(xbootp.g), vddc))
 let sb = mx(sb, st(v(xbootp.g), v(xbootp.pg), v(xbootp.cbt)))
-let sb = mx(sb, st(v(xbootp.pg), v(phi_s), vddc))
-let sb = mx(sb, st(v(xbootp.pg), v(phi_s), v(xbootp.cbb)))
+let sb = mx(sb, st(v(xbootp.pg), v(xbootp.phis2), vddc))
+let sb = mx(sb, st(v(xbootp.pg), v(xbootp.phis2), v(xbootp.cbb)))
 let sb = mx(sb, st(v(xbootp.pg), v(xbootp.g), v(xbootp.cbb)))
 let sb = mx(sb, st(v(vinp), v(xbootp.g), v(xbootp.cbb)))
 let sb = mx(sb, st(v(xbootp.xd), v(xbootp.phib), 0))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa9)))
 let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa8)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa7)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa6)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa5)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa4)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa3)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa2)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa1)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sa0)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb9)))
 let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb8)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb7)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb6)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb5)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb4)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb3)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb2)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb1)))
+let sb = mx(sb, st(v(vinp), v(xbootp.g), v(sb0)))
 let sb = mx(sb, st(v(xbootn.phib), v(phi_s), vddc))
 let sb = mx(sb, st(v(xbootn.phib), v(phi_s), 0))
-let sb = mx(sb, st(v(xbootn.cbb), v(xbootn.phib), 0))
+let sb = mx(sb, st(v(xbootn.cbb), v(xbootn.m1g), 0))
 let sb = mx(sb, st(v(xbootn.cbt), v(xbootn.g), vddc))
 let sb = mx(sb, st(v(xbootn.g), v(xbootn.pg), v(xbootn.cbt)))
-let sb = mx(sb, st(v(xbootn.pg), v(phi_s), vddc))
-let sb = mx(sb, st(v(xbootn.pg), v(phi_s), v(xbootn.cbb)))
+let sb = mx(sb, st(v(xbootn.pg), v(xbootn.phis2), vddc))
+let sb = mx(sb, st(v(xbootn.pg), v(xbootn.phis2), v(xbootn.cbb)))
 let sb = mx(sb, st(v(xbootn.pg), v(xbootn.g), v(xbootn.cbb)))
 let sb = mx(sb, st(v(vinn), v(xbootn.g), v(xbootn.cbb)))
 let sb = mx(sb, st(v(xbootn.xd), v(xbootn.phib), 0))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna9)))
 let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna8)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna7)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna6)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna5)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna4)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna3)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna2)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna1)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpna0)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb9)))
 let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb8)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb7)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb6)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb5)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb4)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb3)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb2)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb1)))
+let sb = mx(sb, st(v(vinn), v(xbootn.g), v(bpnb0)))
 let stress_in_v = sb
+* top booster, p then n side: MT MTI1 MTI2 MT1 MT4 MT3 MT5 MT6 MT7 MT8 MT9
 let sb = 0
 let sb = mx(sb, st(v(topp), v(xbootp.gt), v(vcmp)))
 let sb = mx(sb, st(v(xbootp.phitb), v(phi_top), vddc))
 let sb = mx(sb, st(v(xbootp.phitb), v(phi_top), 0))
-let sb = mx(sb, st(v(xbootp.cbbt), v(xbootp.phitb), 0))
+let sb = mx(sb, st(v(xbootp.cbbt), v(xbootp.mt1g), 0))
 let sb = mx(sb, st(v(xbootp.cbtt), v(xbootp.gt), vddc))
 let sb = mx(sb, st(v(xbootp.gt), v(xbootp.pgt), v(xbootp.cbtt)))
-let sb = mx(sb, st(v(xbootp.pgt), v(phi_top), vddc))
-let sb = mx(sb, st(v(xbootp.pgt), v(phi_top), v(xbootp.cbbt)))
+let sb = mx(sb, st(v(xbootp.pgt), v(xbootp.phits2), vddc))
+let sb = mx(sb, st(v(xbootp.pgt), v(xbootp.phits2), v(xbootp.cbbt)))
 let sb = mx(sb, st(v(xbootp.pgt), v(xbootp.gt), v(xbootp.cbbt)))
 let sb = mx(sb, st(v(vcmp), v(xbootp.gt), v(xbootp.cbbt)))
 let sb = mx(sb, st(v(xbootp.xdt), v(xbootp.phitb), 0))
 let sb = mx(sb, st(v(topn), v(xbootn.gt), v(vcm)))
 let sb = mx(sb, st(v(xbootn.phitb), v(phi_top), vddc))
 let sb = mx(sb, st(v(xbootn.phitb), v(phi_top), 0))
-let sb = mx(sb, st(v(xbootn.cbbt), v(xbootn.phitb), 0))
+let sb = mx(sb, st(v(xbootn.cbbt), v(xbootn.mt1g), 0))
 let sb = mx(sb, st(v(xbootn.cbtt), v(xbootn.gt), vddc))
 let sb = mx(sb, st(v(xbootn.gt), v(xbootn.pgt), v(xbootn.cbtt)))
-let sb = mx(sb, st(v(xbootn.pgt), v(phi_top), vddc))
-let sb = mx(sb, st(v(xbootn.pgt), v(phi_top), v(xbootn.cbbt)))
+let sb = mx(sb, st(v(xbootn.pgt), v(xbootn.phits2), vddc))
+let sb = mx(sb, st(v(xbootn.pgt), v(xbootn.phits2), v(xbootn.cbbt)))
 let sb = mx(sb, st(v(xbootn.pgt), v(xbootn.gt), v(xbootn.cbbt)))
 let sb = mx(sb, st(v(vcm), v(xbootn.gt), v(xbootn.cbbt)))
 let sb = mx(sb, st(v(xbootn.xdt), v(xbootn.phitb), 0))
 let stress_top_v = sb
+* sequencing inverters, p then n side: MI3 MI4 MI5 MI6 MI7 MI8 MI9 MI10 MTI3 MTI4 MTI5 MTI6 MTI7 MTI8 MTI9 MTI10
+let sb = 0
+let sb = mx(sb, st(v(xbootp.phis2), v(xbootp.phib), vddc))
+let sb = mx(sb, st(v(xbootp.phis2), v(xbootp.phib), 0))
+let sb = mx(sb, st(v(xbootp.phib3), v(xbootp.phis2), vddc))
+let sb = mx(sb, st(v(xbootp.phib3), v(xbootp.phis2), 0))
+let sb = mx(sb, st(v(xbootp.phis4), v(xbootp.phib3), vddc))
+let sb = mx(sb, st(v(xbootp.phis4), v(xbootp.phib3), 0))
+let sb = mx(sb, st(v(xbootp.m1g), v(xbootp.phis4), vddc))
+let sb = mx(sb, st(v(xbootp.m1g), v(xbootp.phis4), 0))
+let sb = mx(sb, st(v(xbootp.phits2), v(xbootp.phitb), vddc))
+let sb = mx(sb, st(v(xbootp.phits2), v(xbootp.phitb), 0))
+let sb = mx(sb, st(v(xbootp.phitb3), v(xbootp.phits2), vddc))
+let sb = mx(sb, st(v(xbootp.phitb3), v(xbootp.phits2), 0))
+let sb = mx(sb, st(v(xbootp.phits4), v(xbootp.phitb3), vddc))
+let sb = mx(sb, st(v(xbootp.phits4), v(xbootp.phitb3), 0))
+let sb = mx(sb, st(v(xbootp.mt1g), v(xbootp.phits4), vddc))
+let sb = mx(sb, st(v(xbootp.mt1g), v(xbootp.phits4), 0))
+let sb = mx(sb, st(v(xbootn.phis2), v(xbootn.phib), vddc))
+let sb = mx(sb, st(v(xbootn.phis2), v(xbootn.phib), 0))
+let sb = mx(sb, st(v(xbootn.phib3), v(xbootn.phis2), vddc))
+let sb = mx(sb, st(v(xbootn.phib3), v(xbootn.phis2), 0))
+let sb = mx(sb, st(v(xbootn.phis4), v(xbootn.phib3), vddc))
+let sb = mx(sb, st(v(xbootn.phis4), v(xbootn.phib3), 0))
+let sb = mx(sb, st(v(xbootn.m1g), v(xbootn.phis4), vddc))
+let sb = mx(sb, st(v(xbootn.m1g), v(xbootn.phis4), 0))
+let sb = mx(sb, st(v(xbootn.phits2), v(xbootn.phitb), vddc))
+let sb = mx(sb, st(v(xbootn.phits2), v(xbootn.phitb), 0))
+let sb = mx(sb, st(v(xbootn.phitb3), v(xbootn.phits2), vddc))
+let sb = mx(sb, st(v(xbootn.phitb3), v(xbootn.phits2), 0))
+let sb = mx(sb, st(v(xbootn.phits4), v(xbootn.phitb3), vddc))
+let sb = mx(sb, st(v(xbootn.phits4), v(xbootn.phitb3), 0))
+let sb = mx(sb, st(v(xbootn.mt1g), v(xbootn.phits4), vddc))
+let sb = mx(sb, st(v(xbootn.mt1g), v(xbootn.phits4), 0))
+let stress_seq_v = sb
+* b8 lines (gavit_dac), pa pb na nb: MP MN, NAND2 MDA MDB MDC MDD, NOR2 MDE MDF MDG MDH
 let sb = 0
 let sb = mx(sb, st(v(sa8), v(xdac.pg_pa8), v(vrefp)))
 let sb = mx(sb, st(v(sa8), v(xdac.ng_pa8), v(vrefn)))
+let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.hold), vddc))
+let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.dnb8), vddc))
+let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.dnb8), v(xdac.nx_pa8)))
+let sb = mx(sb, st(v(xdac.nx_pa8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.holdb), 0))
+let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.dnb8), 0))
+let sb = mx(sb, st(v(xdac.px_pa8), v(xdac.holdb), vddc))
+let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.dnb8), v(xdac.px_pa8)))
 let sb = mx(sb, st(v(sb8), v(xdac.pg_pb8), v(vrefp)))
 let sb = mx(sb, st(v(sb8), v(xdac.ng_pb8), v(vrefn)))
+let sb = mx(sb, st(v(xdac.pg_pb8), v(xdac.hold), vddc))
+let sb = mx(sb, st(v(xdac.pg_pb8), v(zu8), vddc))
+let sb = mx(sb, st(v(xdac.pg_pb8), v(zu8), v(xdac.nx_pb8)))
+let sb = mx(sb, st(v(xdac.nx_pb8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.ng_pb8), v(xdac.holdb), 0))
+let sb = mx(sb, st(v(xdac.ng_pb8), v(zu8), 0))
+let sb = mx(sb, st(v(xdac.px_pb8), v(xdac.holdb), vddc))
+let sb = mx(sb, st(v(xdac.ng_pb8), v(zu8), v(xdac.px_pb8)))
 let sb = mx(sb, st(v(bpna8), v(xdac.pg_na8), v(vrefp)))
 let sb = mx(sb, st(v(bpna8), v(xdac.ng_na8), v(vrefn)))
+let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.hold), vddc))
+let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.upb8), vddc))
+let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.upb8), v(xdac.nx_na8)))
+let sb = mx(sb, st(v(xdac.nx_na8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.holdb), 0))
+let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.upb8), 0))
+let sb = mx(sb, st(v(xdac.px_na8), v(xdac.holdb), vddc))
+let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.upb8), v(xdac.px_na8)))
 let sb = mx(sb, st(v(bpnb8), v(xdac.pg_nb8), v(vrefp)))
 let sb = mx(sb, st(v(bpnb8), v(xdac.ng_nb8), v(vrefn)))
+let sb = mx(sb, st(v(xdac.pg_nb8), v(xdac.hold), vddc))
+let sb = mx(sb, st(v(xdac.pg_nb8), v(zd8), vddc))
+let sb = mx(sb, st(v(xdac.pg_nb8), v(zd8), v(xdac.nx_nb8)))
+let sb = mx(sb, st(v(xdac.nx_nb8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.ng_nb8), v(xdac.holdb), 0))
+let sb = mx(sb, st(v(xdac.ng_nb8), v(zd8), 0))
+let sb = mx(sb, st(v(xdac.px_nb8), v(xdac.holdb), vddc))
+let sb = mx(sb, st(v(xdac.ng_nb8), v(zd8), v(xdac.px_nb8)))
 let stress_rail_v = sb
-let stress_max_v = mx(mx(stress_in_v, stress_top_v), stress_rail_v)
+let stress_max_v = mx(mx(stress_in_v, stress_top_v), mx(stress_seq_v, stress_rail_v))
 
 print ron_in_03_ohm ron_in_09_ohm ron_in_15_ohm ron_in_max_ohm ron_top_ohm
 print t_ap_ns t_ap_spread_ns
 print t_gate_in_ns t_gate_top_ns t_gate_ns boost_in_v boost_top_v boost_ratio
-print stress_in_v stress_top_v stress_rail_v stress_max_v
+print stress_in_v stress_top_v stress_seq_v stress_rail_v stress_max_v
 .endc
 .end

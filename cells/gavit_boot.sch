@@ -474,7 +474,7 @@ C {lab_pin.sym} -1130 970 0 1 {name=l305 lab=phis2}
 C {lab_pin.sym} -1170 1000 0 1 {name=l306 lab=phib}
 C {lab_pin.sym} -1130 1030 0 1 {name=l307 lab=vss}
 C {lab_pin.sym} -1130 1000 0 1 {name=l308 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 1000 0 0 {name=MI5 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -1000 1000 0 0 {name=MI5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -482,7 +482,7 @@ C {lab_pin.sym} -980 970 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} -1020 1000 0 1 {name=l310 lab=phis2}
 C {lab_pin.sym} -980 1030 0 1 {name=l311 lab=phib3}
 C {lab_pin.sym} -980 1000 0 1 {name=l312 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -850 1000 0 0 {name=MI6 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -850 1000 0 0 {name=MI6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -490,7 +490,7 @@ C {lab_pin.sym} -830 970 0 1 {name=l313 lab=phib3}
 C {lab_pin.sym} -870 1000 0 1 {name=l314 lab=phis2}
 C {lab_pin.sym} -830 1030 0 1 {name=l315 lab=vss}
 C {lab_pin.sym} -830 1000 0 1 {name=l316 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -700 1000 0 0 {name=MI7 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -700 1000 0 0 {name=MI7 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -498,7 +498,7 @@ C {lab_pin.sym} -680 970 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} -720 1000 0 1 {name=l318 lab=phib3}
 C {lab_pin.sym} -680 1030 0 1 {name=l319 lab=phis4}
 C {lab_pin.sym} -680 1000 0 1 {name=l320 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -550 1000 0 0 {name=MI8 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -550 1000 0 0 {name=MI8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -506,7 +506,17 @@ C {lab_pin.sym} -530 970 0 1 {name=l321 lab=phis4}
 C {lab_pin.sym} -570 1000 0 1 {name=l322 lab=phib3}
 C {lab_pin.sym} -530 1030 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} -530 1000 0 1 {name=l324 lab=vss}
-T {MI3/MI4 W=1/0.5: phis2 drives the gates of two switches; MI5-MI8 W=0.42 L=1: slow inverters, about 0.5 ns each at tt} -1300 1060 0 0 0.2 0.2 {}
+T {MI3/MI4 W=1/0.5: phis2 drives the gates of two switches. MI5-MI8 W=0.42 L=0.15 with XCD1/XCD2: delay stages, about 0.5 ns each at tt.
+Minimum length, not long and weak: an L=1 stage's 3.7 fF of channel coupled each input edge into an output that only
+a 3.7 fF gate loaded (phib3 kicked to -0.46 V, 2.44 V across MI7 at ff); here the delay is the 40 fF MIM load, which takes
+about 0.4 fF of Miller charge, and the next stage sees a slow edge.} -1300 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 1400 0 0 {name=XCD1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1000 1370 0 0 {name=l517 lab=phib3}
+C {lab_pin.sym} -1000 1430 0 0 {name=l518 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -850 1400 0 0 {name=XCD2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} -850 1370 0 0 {name=l519 lab=phis4}
+C {lab_pin.sym} -850 1430 0 0 {name=l520 lab=vss}
+T {XCD1/XCD2 MIM 4x4 um (40 fF): the delay of MI5-MI8 (charged by 0.42 um devices); 100x the Miller charge of a stage} -1000 1460 0 0 0.2 0.2 {}
 T {---- top booster sequencing: phits2 = phi delayed two inverters (M5/M6 act after the discharge is off); mt1g = phi_top delayed five inverters, inverted: the bottom-plate clamp MT1 acts only after MT3 (on) or the discharge (off) has acted ----} 600 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MTI3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -524,7 +534,7 @@ C {lab_pin.sym} 770 970 0 1 {name=l345 lab=phits2}
 C {lab_pin.sym} 730 1000 0 1 {name=l346 lab=phitb}
 C {lab_pin.sym} 770 1030 0 1 {name=l347 lab=vss}
 C {lab_pin.sym} 770 1000 0 1 {name=l348 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MTI5 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MTI5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -532,7 +542,7 @@ C {lab_pin.sym} 920 970 0 1 {name=l349 lab=vdd}
 C {lab_pin.sym} 880 1000 0 1 {name=l350 lab=phits2}
 C {lab_pin.sym} 920 1030 0 1 {name=l351 lab=phitb3}
 C {lab_pin.sym} 920 1000 0 1 {name=l352 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 1000 0 0 {name=MTI6 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1050 1000 0 0 {name=MTI6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -540,7 +550,7 @@ C {lab_pin.sym} 1070 970 0 1 {name=l353 lab=phitb3}
 C {lab_pin.sym} 1030 1000 0 1 {name=l354 lab=phits2}
 C {lab_pin.sym} 1070 1030 0 1 {name=l355 lab=vss}
 C {lab_pin.sym} 1070 1000 0 1 {name=l356 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MTI7 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MTI7 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -548,7 +558,7 @@ C {lab_pin.sym} 1220 970 0 1 {name=l357 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 1 {name=l358 lab=phitb3}
 C {lab_pin.sym} 1220 1030 0 1 {name=l359 lab=phits4}
 C {lab_pin.sym} 1220 1000 0 1 {name=l360 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 1000 0 0 {name=MTI8 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1000 0 0 {name=MTI8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -556,7 +566,15 @@ C {lab_pin.sym} 1370 970 0 1 {name=l361 lab=phits4}
 C {lab_pin.sym} 1330 1000 0 1 {name=l362 lab=phitb3}
 C {lab_pin.sym} 1370 1030 0 1 {name=l363 lab=vss}
 C {lab_pin.sym} 1370 1000 0 1 {name=l364 lab=vss}
-T {MTI3/MTI4 W=1/0.5: phits2 drives the gates of two switches; MTI5-MTI8 W=0.42 L=1: slow inverters, about 0.5 ns each at tt} 600 1060 0 0 0.2 0.2 {}
+T {MTI3/MTI4 W=1/0.5: phits2 drives the gates of two switches. MTI5-MTI8 W=0.42 L=0.15 with XCD3/XCD4: delay stages, about 0.5 ns each
+at tt; minimum length with a MIM load for the same reason as MI5-MI8 (a Miller kick of about 1 %, not 25 %).} 600 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=XCD3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l521 lab=phitb3}
+C {lab_pin.sym} 900 1430 0 0 {name=l522 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1400 0 0 {name=XCD4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1050 1370 0 0 {name=l523 lab=phits4}
+C {lab_pin.sym} 1050 1430 0 0 {name=l524 lab=vss}
+T {XCD3/XCD4 MIM 4x4 um (40 fF): the delay of MTI5-MTI8} 900 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 1200 0 0 {name=MI9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

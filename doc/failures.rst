@@ -100,10 +100,24 @@ Sampling switch and DAC (gavit_boot, gavit_dac)
 - **Gate to boost-capacitor bottom 2.19 V at turn-off** (boot, tt): M1 clamped that node while the
   gate was still boosted. Fix: M1 delayed on both edges, stronger discharge (M2 and M9 W = 4):
   1.92 V at tt.
-- **Open: worst device voltage 2.09 V at the fast corner** (boot, fast, vin 1.98 V), against 1.98 V
-  (design review R5): every device group sits near vdd + 0.1 V; a later rail release changed
-  nothing. Likely cause: edge overshoot on the logic-driven gate nodes (phi_s, phi_top and the
-  line drivers' gates), already +0.08 V at tt. Listed in signoff/pending (boot_stress).
+- **The stress measure was incomplete** (boot, fast): the bench's device list was older than the
+  sequencing inverters; it missed MI3-MI10 and MTI3-MTI10 and gave M1, M5 and M6 their old gates,
+  so it printed 2.09 V where the real worst was 2.44 V. Fix: every 1.8 V device of both switches and
+  of the b8 lines with the terminals from its netlist, printed in four groups.
+- **Delay inverters kicked past the rails** (boot, corrected measure; 2.44 V fast, 2.23 V tt,
+  2.04 V slow): L=1 stages loaded only by the next L=1 gate, so phis2's edge drove phib3 to -0.46 V
+  through the channel capacitance. Fix (attempt 1): L=0.15 stages, each loaded by a 4x4 um MIM
+  capacitor (about 40 fF); that group now 2.06 / 1.90 / 1.74 V, timing and t_gate as before.
+- **One buffer held all eighteen up/dn lines of the boot bench** and dipped to -0.1 V at hold's edge,
+  pulling a b8 driver's floating node below ground; the converter gives each line its own kit
+  buffer. Fix: the bench does the same.
+- **Open: about 2.15 V at the fast corner** (boot, vin 1.5 and 1.98 V), against 1.98 V (design
+  review R5). At vdd = 1.98 V, equal to the limit, every rail-to-rail node overshoots at its edges,
+  the kit cells' own outputs included (phi_s 2.04 V, clki 2.07 V, hold 2.00 V): the worst pairs are
+  a b8 driver's series NMOS (drain to source, at hold's edge), an n-side rail PMOS (gate to drain
+  with the line at the 0 V over-range input) and M3/M7 as phi_s rises. Making them 5 V devices would
+  spend the DAC's settling budget; slower edges shrink the overshoot but never remove it. Listed in
+  signoff/pending (boot_stress) with its figure; the row is not eased.
 
 Whole converter, project benches
 --------------------------------
