@@ -6,6 +6,8 @@ clipped to 0..1023 (architecture, Top-level ports: dout).
 """
 
 import math
+import os
+import sys
 
 FULL_SCALE_V = 1.2
 LSB_V = 2 * FULL_SCALE_V / 1024
@@ -84,3 +86,22 @@ def code_at(table, when, vhalf):
     return sum((at(time, table[f"v(dout{bit})"], when) > vhalf) << bit for bit in range(10))
 
 
+
+
+def data_file(argv, name):
+    """The data file: the first argument, else NAME in the run folder that signoff gives."""
+    if len(argv) > 1:
+        return argv[1]
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], name)
+    raise MeasureError("no data file given and SIGNOFF_DIR is not set")
+
+
+def report(main, argv, tool):
+    """Runs main(argv), whose figures it prints as 'name = number'; a MeasureError exits 1."""
+    try:
+        for name, value in main(argv).items():
+            print(f"{name} = {value:.6g}")
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -16,7 +16,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from conversion import DOUT, MeasureError, at, code_at, crossings, ideal_code, read_table  # noqa: E402
+from conversion import DOUT, MeasureError, at, code_at, crossings, data_file, ideal_code, read_table, report  # noqa: E402
 
 COLUMNS = ["time", "v(vdd)", "vsrc", "v(clks)", "ready", "v(done)", *DOUT]
 READ_DELAY_S = 2e-9
@@ -51,19 +51,8 @@ def figures(table):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "dc.dat")
-    else:
-        raise MeasureError("no data file given and SIGNOFF_DIR is not set")
-    for name, value in figures(read_table(path, COLUMNS)).items():
-        print(f"{name} = {value:.6g}")
+    return figures(read_table(data_file(argv, "dc.dat"), COLUMNS))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as error:
-        print(f"dc.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    report(main, sys.argv, "dc.py")

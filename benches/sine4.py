@@ -23,7 +23,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from conversion import DOUT, MeasureError, at, code_at, crossings, ideal_code, read_table  # noqa: E402
+from conversion import DOUT, MeasureError, at, code_at, crossings, data_file, ideal_code, read_table, report  # noqa: E402
 CONVERSIONS = 4
 READ_DELAY_S = 2e-9
 APERTURE_SEARCH_S = 50e-9
@@ -117,23 +117,13 @@ def mean_over(time, values, start, stop):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "sine4.dat")
-    else:
-        raise MeasureError("no data file given and SIGNOFF_DIR is not set")
+    path = data_file(argv, "sine4.dat")
     try:
         ibias_ua = float(os.environ["SIGNOFF_IBIAS_UA"])
     except (KeyError, ValueError):
         raise MeasureError("SIGNOFF_IBIAS_UA (the delay-cell bias of the corner) is missing or not a number") from None
-    for name, value in figures(read_table(path, COLUMNS), ibias_ua).items():
-        print(f"{name} = {value:.6g}")
+    return figures(read_table(path, COLUMNS), ibias_ua)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as error:
-        print(f"sine4.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    report(main, sys.argv, "sine4.py")

@@ -105,6 +105,24 @@ class Sine4Test(unittest.TestCase):
         with self.assertRaises(sine4.MeasureError):
             sine4.read_table(os.path.join(self.folder, "absent.dat"), sine4.COLUMNS)
 
+    def test_missing_bias_fails(self):
+        path = Run().write(self.folder)
+        saved = os.environ.pop("SIGNOFF_IBIAS_UA", None)
+        try:
+            with self.assertRaises(sine4.MeasureError):
+                sine4.main(["sine4.py", path])
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_IBIAS_UA"] = saved
+
+    def test_main_reads_bias_from_the_corner(self):
+        path = Run().write(self.folder)
+        os.environ["SIGNOFF_IBIAS_UA"] = "2.4"
+        try:
+            self.assertAlmostEqual(sine4.main(["sine4.py", path])["current_ua"], 27.9, delta=0.01)
+        finally:
+            del os.environ["SIGNOFF_IBIAS_UA"]
+
     def test_ideal_code_edges(self):
         self.assertEqual(conversion.ideal_code(0.0), 512)
         self.assertEqual(conversion.ideal_code(-conversion.LSB_V * 0.5), 511)
