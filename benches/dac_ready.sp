@@ -12,9 +12,11 @@ GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detect
 * further along at the fourth), in the same comparator state as at the second (just out of reset),
 * so that the comparator's own pull on the top plates and its kickback cancel; two windows keep the
 * slow drift of the floating top plates (junction leakage, hot) out of the figure.
-* vid = +900 mV: MSB = 1, so up8 moves, and the second decision is 1 again, so that the comparator's
-* history (which output fell last) is the same at the second clkc rise as at the fourth. Prints b8_residual_lsb (|v(t_clkc2) - v(t_clkc4)| in units
-* of the b8 step / 256), t_b8_window_ns (first ready rise to the second clkc rise) and b8_step_mv.
+* Both are read 0.2 ns before the clkc crossing. vid = +900 mV: MSB = 1, so up8 moves, and the
+* second decision is 1 again, so that the comparator's history (which output fell last) is the
+* same at the second clkc rise as at the fourth. Prints b8_residual_lsb (|v(t_clkc2) - v(t_clkc4)|
+* in units of the b8 step / 256), t_b8_window_ns (first ready rise to the second clkc rise) and
+* b8_step_mv.
 
 .param vid_mv=900 rs=500
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
@@ -70,8 +72,12 @@ meas tran t_end when v(clkc)=$&vh rise=4 from=$&t_fall
 let t_before = t_r1
 let vtop = v(topn) - v(topp)
 meas tran v_before find vtop at=$&t_before
-meas tran v_c2 find vtop at=$&t_c2
-meas tran v_end find vtop at=$&t_end
+* read 0.2 ns before each clkc crossing: the value that the comparator starts to integrate, before
+* its own kickback, which begins ahead of the 50 % point and would add a 0.07 LSB jitter
+let t_c2q = t_c2 - 0.2n
+let t_endq = t_end - 0.2n
+meas tran v_c2 find vtop at=$&t_c2q
+meas tran v_end find vtop at=$&t_endq
 let b8_step_mv = abs(v_end - v_before)*1e3
 let b8_residual_lsb = abs(v_c2 - v_end)/(abs(v_end - v_before)/256)
 let t_b8_window_ns = (t_c2 - t_r1)*1e9

@@ -137,3 +137,8 @@ Whole converter, project benches
   comparator at the converter's input, not DAC settling; the DC and sine benches include it. The
   bench now uses vid = +900 mV (both decisions 1), which isolates the DAC: residual 0.0009 to
   0.008 LSB at 2.4 uA.
+- **dac_ready jittered up to 0.072 LSB** (CI run, slow, 2.0 uA, while 1.6 and 2.4 uA gave 0.005 and
+  0.002): read at clkc's 50 % crossing, the top plates already carry the start of the comparator's
+  kickback, whose share at the crossing instant varies from one rise to the next (+-0.15 mV). Fix:
+  both values are read 0.2 ns before the crossing, what the comparator starts to integrate: the
+  rises then agree within 3 uV, and that case gives 0.0007 LSB.

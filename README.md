@@ -47,18 +47,20 @@ run and the commit); the datasheet has every row at every corner.
 | parameter | min | typ (tt) | max | unit | limit | run |
 |---|---|---|---|---|---|---|
 | DC code error, 16 inputs, fast setting | | 0 | | LSB | <= 1 | dc16 at tt |
-| DC code error, 4 inputs, each setting through its source | | 0 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
+| DC code error, 4 inputs, each setting through its source | | 0-1 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
+| DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
+| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.003 | 0.072 | LSB | <= 0.1 (project) | dac_ready at every corner |
 | near-Nyquist sine, 4 conversions from power-up | | 0 | 1 | LSB | <= 2 | sine4 at every corner |
-| last ready to next sampling edge, 1 MS/s | 477 | 565 | 604 | ns | >= 50 | sine4 at every corner |
-| current (supply, references, bias), 1 MS/s | | 20.3 | | uA | <= 200 | sine4 at tt |
+| last ready to next sampling edge, 1 MS/s | 477.8 | 564.7 | 603.9 | ns | >= 50 | sine4 at every corner |
+| current (supply, references, bias), 1 MS/s | | 20.9 | | uA | <= 200 | sine4 at tt |
 | comparator offset sigma, 30 samples | | 1.35 | | mV | <= 4 (stretch 2.5) | comp_offset at tt |
 | comparator noise, input-referred (estimate from .noise) | 165 | 210 | 266 | uV rms | budget 400 | comp_noise |
 | comparator decision at 0.5 LSB | 1.76 | 1.81 | 2.09 | ns | budget 3 | comp |
 | aperture delay t_ap (500 ohm source) | 1.51 | 1.85 | 2.30 | ns | datasheet figure | sine4 |
 | fast-setting window, ibias 1.6-2.4 uA | 12.1 | 13.3-19.1 | 23.1 | ns | 10-25 | ready |
-| slow-setting conversion, period start to last ready | 806 | 958 | | ns | budget 2000 | dc4_slow |
+| slow-setting conversion, period start to last ready | 806 | 958 | 1291 | ns | budget 2000 | dc4_slow |
 | sampling switch on-resistance, 0.3-1.5 V | 31.3 | 31.3 | 33.3 | ohm | budget 200 | boot |
-| worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.88 | 1.92 | 2.09 | V | <= 1.98: **missed at fast**, pending | boot |
+| worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.87 | 1.97 | 2.16 | V | <= 1.98: **missed at fast**, pending | boot |
 
 ![sine4 at tt](doc/plots/sine4_tt.png)
 
@@ -68,14 +70,13 @@ at its sampling instant, the top switch's opening less the aperture delay solved
 
 Not yet shown: rows with the comparator and ready detector extracted (their layouts are not drawn),
 the model's DNL, INL, missing codes and SNDR, the model's agreement with the transistors, and the
-logic's routed flow. The specification's slow-setting entries of the table above are from dc4_slow
-at tt and fast in the recorded run; see doc/datasheet.md for each corner.
+logic's routed flow. Min and max are over the three corners; doc/datasheet.md has each corner.
 
 Simulation cost (R8 of doc/design_review.rst): the whole converter takes 144 CPU-s per simulated us
-at typical (dc16, one run of 0.7 us: 101 s of CPU, ngspice single-threaded, KLU), against the
-architecture's budget of 90; the whole sign-off run took 20 min 45 s wall (142 CPU-min) on 8 cores,
-against the 30-minute aim. Both are recorded from the runs named in doc/datasheet.md and
-doc/failures.rst; the CPU budget is listed in signoff/pending.
+at typical (dc16 at vid -715 mV, one run of 0.7 us: 101 s of CPU measured with `time`, ngspice
+single-threaded, KLU), against the architecture's budget of 90, which is listed in signoff/pending.
+`make check` in .ci/run on a clean clone took 1,486 s (24.8 min) on 8 cores, the sign-off run's
+spec check 1,385 s of it, against the 30-minute aim (the run named in doc/datasheet.md).
 
 ## The two commands
 
@@ -89,7 +90,7 @@ make check                  # the test command: build, the project's tests, the 
 
 `make convert` netlists the leaves, builds the SAR core for d_cosim and runs the dc16 bench at the
 typical corner for one input (a few minutes of CPU). `make check` is what CI runs (.ci/run); it
-takes about 21 minutes on 8 cores.
+takes about 25 minutes on 8 cores.
 
 **Tool needed: `signoff`**, the project's tested sign-off command (`signoff help`). Its last line
 is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -102,17 +103,17 @@ measurement code's tests and the logic's handshake test), `make rtl-reset`, `mak
 ## Benches
 
 Plain ngspice decks in benches/; signoff supplies models, corners and kit cells. Times are wall
-seconds per run in the recorded run on a loaded 8-core machine.
+seconds per run in the recorded run (8 runs at once on 8 cores).
 
 | bench | what one run does | rows | s per run |
 |---|---|---|---|
-| dc16, dc4_fast, dc4_slow | one DC conversion from the opposite full-scale state (benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc4_fast, dc4_slow | 105-115 |
-| sine4 | supply ramp, reset released with clks idle, four conversions of a near-Nyquist sine, t_ap solved in the run (benches/sine4.py) | func_tt, func_corners, ready_margin, current_tt | 610 |
-| comp_offset | comparator with its ADC loads; offset by bisection with `alter`, mismatch checked unchanged | offset_sigma, comp_inv_term | 9 |
-| comp, comp_noise | decision, reset, dip, current; noise estimate on a mid-integration fixture | comp_* | 1-17 |
-| ready | windows in both settings, start, rearm, NAND to ready, t_lead, current | ready_* | 90 |
-| boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 37-71 |
-| dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 24 |
+| dc16, dc4_fast, dc4_slow | one DC conversion from the opposite full-scale state (benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc_transitions, dc4_fast, dc4_slow | 107-125 |
+| sine4 | supply ramp, reset released with clks idle, four conversions of a near-Nyquist sine, t_ap solved in the run (benches/sine4.py) | func_tt, func_corners, ready_margin, current_tt | 625 |
+| comp_offset | comparator with its ADC loads; offset by bisection with `alter`, mismatch checked unchanged | offset_sigma, comp_inv_term | 10 |
+| comp, comp_noise | decision, reset, dip, current; noise estimate on a mid-integration fixture | comp_* | 1-15 |
+| ready | windows in both settings, start, rearm, NAND to ready, t_lead, current | ready_* | 86 |
+| boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 42-78 |
+| dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 49 |
 | rtl | reset test of the logic in Icarus | rtl_reset | <1 |
 
 A planted fault (tests/faults/ready_window.patch, a mirror drawn 1:2) is caught by ready_win_fast.
