@@ -1,13 +1,13 @@
 GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detector
-* Project row dac_ready (design review R9 and S1): at every corner and at ibias 1.6, 2.0 and 2.4 uA
+* Project row dac_ready_settle (design review R9 and S1): at every corner and at ibias 1.6, 2.0 and 2.4 uA
 * (the chip's bias is independent of this block's process, so the shortest window, slow devices with
 * the highest bias, is checked too), the top plates' differential voltage at the comparator's next
 * clock rise after a b8 step is within 0.1 LSB of where it settles.
 *
 * What one run does: both sampling switches, the DAC, the comparator and the ready detector as in
-* spice/gavit.spice, with the logic replaced by two kit flops clocked by ready: the first raises up8 at
-* the first decision (clock to output, then a kit buffer, as the logic's boundary drives it) and
-* nothing moves after it, while the comparator goes on deciding. The settled value is taken at the
+* spice/gavit.spice, with the logic replaced by a kit flop clocked by ready that raises up8 at the
+* first decision (clock to output, then a kit buffer, as the logic's boundary drives it); nothing
+* moves after it, while the comparator goes on deciding. The settled value is taken at the
 * fourth clkc rise, two windows later (a b8 step short of 8 tau at the second rise is still 100x
 * further along at the fourth), in the same comparator state as at the second (just out of reset),
 * so that the comparator's own pull on the top plates and its kickback cancel; two windows keep the
