@@ -49,7 +49,7 @@ run and the commit); the datasheet has every row at every corner.
 | DC code error, 16 inputs, fast setting | | 0 | | LSB | <= 1 | dc16 at tt |
 | DC code error, 4 inputs, each setting through its source | | 0-1 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
 | DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
-| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.003 | 0.072 | LSB | <= 0.1 (project) | dac_ready at every corner |
+| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0007 | 0.0007 | LSB | <= 0.1 (project) | dac_ready at every corner |
 | near-Nyquist sine, 4 conversions from power-up | | 0 | 1 | LSB | <= 2 | sine4 at every corner |
 | last ready to next sampling edge, 1 MS/s | 477.8 | 564.7 | 603.9 | ns | >= 50 | sine4 at every corner |
 | current (supply, references, bias), 1 MS/s | | 20.9 | | uA | <= 200 | sine4 at tt |
@@ -79,8 +79,8 @@ logic's routed flow. Min and max are over the three corners; doc/datasheet.md ha
 Simulation cost (R8 of doc/design_review.rst): the whole converter takes 144 CPU-s per simulated us
 at typical (dc16 at vid -715 mV, one run of 0.7 us: 101 s of CPU measured with `time`, ngspice
 single-threaded, KLU), against the architecture's budget of 90, which is listed in signoff/pending.
-`make check` in .ci/run on a clean clone took 1,486 s (24.8 min) on 8 cores, the sign-off run's
-spec check 1,385 s of it, against the 30-minute aim (the run named in doc/datasheet.md).
+`make check` in .ci/run on a clean clone took 1,459 s (24.3 min) on 8 cores, the sign-off run's
+spec check 1,364 s of it, against the 30-minute aim (the run named in doc/datasheet.md).
 
 ## The two commands
 
