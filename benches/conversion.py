@@ -12,6 +12,8 @@ import sys
 FULL_SCALE_V = 1.2
 LSB_V = 2 * FULL_SCALE_V / 1024
 DOUT = [f"v(dout{bit})" for bit in range(9, -1, -1)]
+# dout is read this long after done rises (done follows the code by a window already)
+READ_DELAY_S = 2e-9
 
 
 class MeasureError(Exception):
@@ -84,8 +86,6 @@ def ideal_code(vid):
 def code_at(table, when, vhalf):
     time = table["time"]
     return sum((at(time, table[f"v(dout{bit})"], when) > vhalf) << bit for bit in range(10))
-
-
 
 
 def data_file(argv, name):

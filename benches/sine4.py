@@ -23,9 +23,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from conversion import DOUT, MeasureError, at, code_at, crossings, data_file, ideal_code, read_table, report  # noqa: E402
+from conversion import DOUT, READ_DELAY_S, MeasureError, at, code_at, crossings, data_file, ideal_code, read_table, report  # noqa: E402
 CONVERSIONS = 4
-READ_DELAY_S = 2e-9
 APERTURE_SEARCH_S = 50e-9
 
 COLUMNS = ["time", "v(vdd)", "vsrc", "vsamp", "v(clks)", "phi_top", "ready", "v(done)",

@@ -68,7 +68,7 @@ module gavit_sar (
   // Output code: bits d9..d1 are the directions already stored in up[8:0]; d0 is this decision.
   always_ff @(posedge ready or negedge rst_n)
     if (!rst_n)                    dout <= 10'd0;
-    else if (!eoc && step == 4'd9)        dout <= {up, dec};
+    else if (!eoc && step == 4'd9) dout <= {up, dec};
 
   // done: set on the falling edge of ready after the 10th decision, cleared while clks is high.
   logic done_rst_n;

@@ -5,10 +5,11 @@ Usage: python3 scripts/datasheet.py [RUN_FOLDER] > doc/datasheet.md   (make data
 It reads the run's report.json (verdict), spec/values.csv (every judged value with where it was
 measured and from which netlist) and spec/table.md (signoff's own table of rows), and the figures
 that the benches print beside the judged ones (name = number lines in each run's logs). It
-computes nothing of its own but the worst value at each corner. Any missing input is an error.
+computes nothing of its own but the range of values at each corner. Any missing input is an error.
 """
 
 import csv
+import datetime
 import json
 import os
 import re
@@ -41,6 +42,13 @@ def corner_of(where):
     return word if word in CORNERS else None
 
 
+def span(values):
+    """One cell: the value, or the range of the values measured at one corner."""
+    if not values:
+        return ""
+    return f"{min(values):.4g} .. {max(values):.4g}" if len(values) > 1 else f"{values[0]:.4g}"
+
+
 def printed(folder, bench, name):
     """{corner: [values]} of 'name = number' lines in the run folders of a bench."""
     found = defaultdict(list)
@@ -71,7 +79,6 @@ def main(argv):
         fail(f"the run in {folder} is incomplete: {error}")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     stamp = os.path.getmtime(os.path.join(folder, "report.json"))
-    import datetime
     when = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     netlists = sorted({row["netlist"] for row in rows})
 
@@ -88,19 +95,16 @@ def main(argv):
            f" on commit {commit or 'unknown'}; its verdict: {report.get('verdict', 'unknown')}.",
            f"Netlists of the judged values: {', '.join(netlists)}. Transistor figures come from the schematic (the xschem"
            " netlists); no block is drawn and extracted yet; 'configured' marks a command bench's own figure.", "",
-           "## Rows by corner (worst value at each corner)", "",
+           "## Rows by corner (the value, or the range of values, at each corner)", "",
            "| row | unit | tt | slow | fast |", "|---|---|---|---|---|"]
     for name, corners in per.items():
-        cells = []
-        for corner in CORNERS:
-            values = corners.get(corner)
-            cells.append("" if not values else (f"{min(values):.4g} .. {max(values):.4g}" if len(values) > 1 else f"{values[0]:.4g}"))
+        cells = [span(corners.get(corner)) for corner in CORNERS]
         out.append(f"| {name} | {units[name]} | " + " | ".join(cells) + " |")
     out += ["", "## Other figures that the benches print (schematic)", "",
             "| bench.figure | unit | meaning | tt | slow | fast |", "|---|---|---|---|---|---|"]
     for bench, name, unit, words in EXTRA:
         values = printed(folder, bench, name)
-        cells = [("" if not values.get(c) else f"{min(values[c]):.4g} .. {max(values[c]):.4g}" if len(values[c]) > 1 else f"{values[c][0]:.4g}") for c in CORNERS]
+        cells = [span(values.get(corner)) for corner in CORNERS]
         out.append(f"| {bench}.{name} | {unit} | {words} | " + " | ".join(cells) + " |")
     out += ["", "## signoff's table of rows", "", table.strip(), ""]
     print("\n".join(out))
