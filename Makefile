@@ -1,5 +1,4 @@
 # GAVIT: 10-bit differential asynchronous SAR ADC on SKY130.
-# Targets: netlist cosim sim check test pending clean (see README.md).
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -8,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCH ?= dc16
 CORNER ?= tt
 
-.PHONY: all netlist cosim sim convert rtl-reset test check datasheet plots pending clean
+.PHONY: all netlist cosim layout sim convert rtl-reset test check datasheet plots pending clean
 all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
@@ -20,6 +19,18 @@ build/netlist/%.spice: cells/%.sch
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $@
 
 netlist: $(NETLISTS)
+
+# Drawn cells: each layout/CELL.tcl runs in Magic from build/layout and writes CELL.mag and CELL.gds
+# there (nothing drawn is committed).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	  > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+layout: $(LAYOUTS)
 
 # The SAR core for d_cosim: Verilator through ngspice's vlnggen script. Given .sv sources the
 # script names its library ".so"; it is renamed here.
