@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCH ?= dc16
 CORNER ?= tt
 
-.PHONY: all netlist cosim layout sim convert rtl-reset test check datasheet plots pending clean
+.PHONY: all netlist cosim layout sim convert rtl-reset test check crossings sweep datasheet plots pending clean
 all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
@@ -68,9 +68,18 @@ test:
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_gavit_sar.log
 	python3 tests/run_tests.py
 
-# The README's test command: build from source, the project's tests, then the whole sign-off run.
-check: netlist cosim test
-	signoff run signoff/gavit.toml
+# The README's test command: build from source, the project's tests, then the whole sign-off run of
+# each configuration (the two drawn cells, then the converter). Each verdict is printed; a FAIL or
+# ERROR stops the run.
+CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml signoff/gavit.toml
+check: netlist cosim layout test
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Long runs outside CI, recorded in doc/: the block benches at the crossings of the ranges.
+crossings: netlist cosim layout
+	python3 scripts/crossings.py
+
+sweep: crossings
 
 # doc/datasheet.md from the last whole sign-off run (make check or signoff run first).
 datasheet:
