@@ -38,6 +38,26 @@ flow are not built yet. What is not met or not built stands in [signoff/pending]
 | gavit_logic: SAR core at its kit-cell boundary | SPICE (hand-written) with d_cosim | spice/gavit_logic.spice |
 | gavit_sar: sequencer and code register, clocked by ready | SystemVerilog | rtl/gavit_sar.sv (rtl/gavit_sar_cosim.sv for simulation only) |
 
+## Ports
+
+The converter is the subcircuit `gavit` in spice/gavit.spice.
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V | one supply for analog and logic |
+| vinp, vinn | in | 0.3-1.5 V each | differential input, full scale vinp - vinn = +-1.2 V; common mode CM_RANGE |
+| vrefp, vcm, vrefn | in | 1.5, 0.9, 0.3 V | references from the chip; vcm feeds only the top switches |
+| ibias | in | 2 uA +-20 % | delay-cell bias, a current into the pin |
+| rst_n | in | 1.8 V logic | power-on reset, low clears dout, done and the sequencer |
+| clks | in | 1.8 V logic | sampling clock, high for the first 250 ns of every period |
+| speed | in | 1.8 V logic | 1 selects 1 MS/s from a 500 ohm driver, 0 selects 250 kS/s from a 5 kohm source |
+| dout9..dout0 | out | 1.8 V logic | offset binary code floor((vinp - vinn + 1.2 V) / LSB), clipped to 0..1023 |
+| done | out | 1.8 V logic | rises a window after dout takes a new code, falls at the next clks rise |
+
+An input pin outside 0.3-1.5 V (down to vss, up to vdd) clips the code to 0 or 1023 and leaves the
+next conversion intact. A conversion whose decision stalls is ended by the next clks rise: done stays
+low for that period and dout keeps its last code.
+
 ## Results
 
 Every figure below is from the schematic (transistor netlists from xschem, logic co-simulated),
@@ -111,7 +131,7 @@ seconds per run in the recorded run (8 runs at once on 8 cores).
 
 | bench | what one run does | rows | s per run |
 |---|---|---|---|
-| dc16, dc4_fast, dc4_slow | one DC conversion from the opposite full-scale state (benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc_transitions, dc4_fast, dc4_slow | 107-125 |
+| dc16, dc4_fast, dc4_slow | one DC conversion from rest (every half a on vrefp and half b on vrefn before sampling; benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc_transitions, dc4_fast, dc4_slow | 107-125 |
 | sine4 | supply ramp, reset released with clks idle, four conversions of a near-Nyquist sine, t_ap solved in the run (benches/sine4.py) | func_tt, func_corners, ready_margin, current_tt | 625 |
 | comp_offset | comparator with its ADC loads; offset by bisection with `alter`, mismatch checked unchanged | offset_sigma, comp_inv_term | 10 |
 | comp, comp_noise | decision, reset, dip, current; noise estimate on a mid-integration fixture | comp_* | 1-15 |
