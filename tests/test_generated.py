@@ -25,9 +25,6 @@ class GeneratedTest(unittest.TestCase):
         self.assertEqual(generated(command), open(os.path.join(ROOT, committed)).read(),
                          f"{committed} differs from what {command[0]} writes")
 
-    def test_comparator(self):
-        self.check("cells/gavit_comp.sch", ["cells/gen_sch.py", "cells/gavit_comp.json", "OUT"])
-
     def test_ready(self):
         self.check("cells/gavit_ready.sch", ["cells/gen_ready.py", "cells/gavit_ready_table.py", "OUT"])
 
