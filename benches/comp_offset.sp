@@ -9,8 +9,9 @@
 * (the comparator reset, inputs settled); between decisions only the input sources change, by
 * `alter`, so the run's mismatch draw is never re-made. The search: two decisions at the ends
 * of the bounded range (+-vrange: they must decide opposite ways, else the run fails), then
-* bisection, nbis decisions; 16 decisions in all (three more transients give the R7 term). One input device's threshold shift (delvto)
-* is read before and after the search, and the run fails if it changed.
+* bisection, nbis decisions; 16 decisions in all (three more transients give the R7 term). The two
+* ends of the final bracket are decided again after the search, and the run fails if they no longer
+* decide apart (the draw changed). The check names no device, so it holds on the extracted netlist.
 * Prints: offset_mv (signed: the differential input vinp - vinn at which the decision flips),
 * and the inter-stage inverters' term of the offset (design review R7): the difference of the
 * two inverters' switching points, each read as the stage-1 drain voltage at which its inverter
@@ -49,8 +50,6 @@ xflop 0 dec vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-let vth_before = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[delvto]
-set vth0s = "$&vth_before"
 set lo = "$&vrange"
 set hi = "$&vrange"
 set vh = "$&vddc"
@@ -111,15 +110,33 @@ end
 let offset_mv = 1e3*($lo + $hi)/2
 set off = "$&offset_mv"
 
-* the run keeps its draw: the input device's threshold shift is unchanged
-let vth_after = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[delvto]
-let vth_change = vth_after - $vth0s
-* (the value passes through a 6-digit string: compare to that precision)
-if abs(vth_change) gt 1e-5*abs(vth_after)+1e-12
-  echo "error: the mismatch draw changed during the search"
+* the run keeps its draw: the ends of the bracket still decide apart
+let vid = $lo
+let vp = $vcmv + vid/2
+let vn = $vcmv - vid/2
+alter vinp dc = $&vp
+alter vinn dc = $&vn
+tran 5p $tst
+meas tran op_lo find v(outp) at=$tst
+meas tran on_lo find v(outn) at=$tst
+if op_lo lt on_lo
+  echo "error: the mismatch draw changed during the search (lower end now decides positive)"
   quit 1
 end
-let delvto_m1_mv = 1e3*vth_after
+destroy all
+let vid = $hi
+let vp = $vcmv + vid/2
+let vn = $vcmv - vid/2
+alter vinp dc = $&vp
+alter vinn dc = $&vn
+tran 5p $tst
+meas tran op_hi find v(outp) at=$tst
+meas tran on_hi find v(outn) at=$tst
+if op_hi ge on_hi
+  echo "error: the mismatch draw changed during the search (upper end now decides negative)"
+  quit 1
+end
+destroy all
 
 * R7 term: inverter switching points at the offset, stage-1 gain from offset +-dvg
 let vid = $off*1e-3
@@ -168,6 +185,5 @@ echo "offset_mv = $&offset_mv"
 echo "inv_term_mv = $&inv_term_mv"
 echo "a1_vv = $&a1_vv"
 echo "vm_avg_mv = $&vm_avg_mv"
-echo "delvto_m1_mv = $&delvto_m1_mv"
 .endc
 .end
