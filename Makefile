@@ -77,9 +77,12 @@ datasheet:
 	python3 scripts/datasheet.py build/signoff/gavit > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md
 
-# doc/plots/ from the last whole sign-off run (needs matplotlib).
+# doc/plots/ from the last whole sign-off run (needs matplotlib) and from the drawn layouts
+# (KLayout's Python).
+PYTHON_EXE ?= python3
 plots:
 	python3 scripts/plot_sine4.py build/signoff/gavit/spec/sine4/tt doc/plots/sine4_tt.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/gavit_comp.gds doc/plots/gavit_comp_layout.png
 
 pending:
 	@cat signoff/pending
