@@ -142,3 +142,19 @@ Whole converter, project benches
   kickback, whose share at the crossing instant varies from one rise to the next (+-0.15 mV). Fix:
   both values are read 0.2 ns before the crossing, what the comparator starts to integrate: the
   rises then agree within 3 uV, and that case gives 0.0007 LSB.
+
+Comparator layout (gavit_comp)
+------------------------------
+
+- **LVS found one nfet more in the layout** (signoff extract, first drawn quad): the dummies at the
+  ends of each quad row had their gates on vss and both diffusions on tl, a device that netgen keeps
+  and counts. Fix: the dummy gates go to tl as well, so each dummy is wholly shorted and dropped.
+- **tl extracted as vss** (signoff extract, the next run): the Magic script loaded the
+  gavit_comp.mag of the earlier run and painted over it, so the li that had tied the dummy gates
+  to the substrate ring was still there. Fix: the script deletes gavit_comp.mag before it loads the
+  cell.
+- **comp_offset could not run on the extracted netlist** (signoff sim of gavit_comp.toml, tt: "no
+  such device or model name m.xdut.xm1a"): its check that the mismatch draw holds during the
+  search read the threshold shift of xm1a, a schematic name that Magic's numbered devices do not
+  keep. Fix: after the search, the two ends of the final bracket are decided again and must still
+  decide apart. The check names no device.
