@@ -30,6 +30,7 @@
 .param vdd=1.8 ibias_ua=2.0
 .param vstep={0.5*lsb_mv*1e-3/2}
 .csparam vddc={vdd}
+.csparam vcmc={vcm}
 * .noise needs the Sparse solver (KLU breaks it)
 .options sparse
 
@@ -91,9 +92,32 @@ set tdc = "$&tdegc"
 destroy all
 alter vholdp dc = $vhl
 alter vholdn dc = $vhl
+* One side's drain current is what its hold source delivers (the precharge is off and the inverters
+* draw no DC). gm comes from a differential step of +-1 mV, which leaves the tail node in place.
+* Both read the same in the schematic and the extracted netlist, whose devices are renumbered.
+let vup = vcmc + 1m
+let vdown = vcmc - 1m
+set vup = "$&vup"
+set vdown = "$&vdown"
+set vmid = "$&vcmc"
+save all
+alter vfp dc = $vup
+alter vfn dc = $vdown
 op
-let id_pair = @m.xfix.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xfix.xm1b.msky130_fd_pr__nfet_01v8[id]
-let gm_pair = @m.xfix.xm1a.msky130_fd_pr__nfet_01v8[gm] + @m.xfix.xm1b.msky130_fd_pr__nfet_01v8[gm]
+let ipu = vholdp#branch
+set ipu = "$&ipu"
+destroy all
+alter vfp dc = $vdown
+alter vfn dc = $vup
+op
+let ipd = vholdp#branch
+set ipd = "$&ipd"
+destroy all
+alter vfp dc = $vmid
+alter vfn dc = $vmid
+op
+let id_pair = -vholdp#branch
+let gm_pair = ($ipd - $ipu)/2m
 set idp = "$&id_pair"
 set gmp = "$&gm_pair"
 * the noise analysis writes its own vectors
