@@ -7,6 +7,8 @@ benches/dc_conversion.inc writes (dc.dat).
   ideal_code floor((vid + 1.2 V) / LSB), clipped to 0..1023
   code_err_lsb = |code - ideal_code|
   t_conv_ns  t_start to the last rise of ready before done (the conversion time from the period's start)
+  done_gap_ns  the last change of any dout bit after t_sample to that rise of done; left out when
+             no bit changes (the code equals the one before)
 
 Usage: python3 benches/dc.py [DATAFILE]; with no argument it reads $SIGNOFF_DIR/dc.dat. Any missing
 or garbled input, or a conversion that never ends, is an error (exit 1).
@@ -41,12 +43,18 @@ def figures(table):
         raise MeasureError("no ready edge between the sampling edge and done")
     code = code_at(table, done + READ_DELAY_S, vhalf)
     ideal = ideal_code(at(time, table["vsrc"], t_sample))
-    return {
+    found = {
         "code": code,
         "ideal_code": ideal,
         "code_err_lsb": abs(code - ideal),
         "t_conv_ns": (readies[-1] - starts[-1]) * 1e9,
     }
+
+    changes = [t for bit in DOUT for edge in ("rise", "fall")
+               for t in crossings(time, table[bit], vhalf, edge) if t_sample < t < done]
+    if changes:
+        found["done_gap_ns"] = (done - max(changes)) * 1e9
+    return found
 
 
 def main(argv):

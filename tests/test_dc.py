@@ -14,19 +14,24 @@ from synthetic import VDD, bits, edge, write_table  # noqa: E402
 T_RISE, T_FALL = 0.05e-9, 250.05e-9
 LAST_READY = 470e-9          # the 10th ready edge; t_conv is 470 - 0.05 ns
 DONE = 490e-9
+OLD_CODE = 0b0101010101      # dout before the conversion; 725 differs from it in bits 9, 8 and 7
+DOUT_CHANGE = LAST_READY + 1e-9
 
 
 class Conversion:
-    def __init__(self, vid=0.5, code=None, done=True, readies=10):
+    def __init__(self, vid=0.5, code=None, done=True, readies=10, late=None):
         self.vid, self.done, self.readies = vid, done, readies
         self.code = conversion.ideal_code(vid) if code is None else code
+        self.late = late or {}   # {bit: time} for bits that change later than the others
 
     def row(self, t):
         clks = edge(t, T_RISE, T_FALL)
         ready = sum(edge(t, LAST_READY - i * 20e-9, LAST_READY - i * 20e-9 + 8e-9) for i in range(self.readies))
         done = edge(t, DONE, 1e-6) if self.done else 0.0
-        # dout holds an old, unrelated code until the 10th edge
-        shown = self.code if t > LAST_READY + 1e-9 else 0b0101010101
+        shown = self.code if t > DOUT_CHANGE else OLD_CODE
+        for bit, when in self.late.items():
+            old = (OLD_CODE >> bit) & 1
+            shown = (shown & ~(1 << bit)) | ((old if t <= when else (self.code >> bit) & 1) << bit)
         return [t, VDD, self.vid, clks, ready, done, *bits(shown)]
 
     def measure(self, folder, columns=None, garble=None):
@@ -54,6 +59,28 @@ class DcTest(unittest.TestCase):
         for offset in (3, -3):
             got = Conversion(vid=0.1, code=conversion.ideal_code(0.1) + offset).measure(self.folder)
             self.assertEqual(got["code_err_lsb"], 3)
+
+    def test_done_gap_known_answer(self):
+        # on the 0.5 ns grid dout crosses its 50 % point at 471.25 ns and done at 490.25 ns
+        got = Conversion(vid=0.5).measure(self.folder)
+        self.assertAlmostEqual(got["done_gap_ns"], 19.0, delta=0.05)
+
+    def test_done_gap_takes_the_last_bit_either_order(self):
+        for bit in (9, 7):
+            got = Conversion(vid=0.5, late={bit: 480.2e-9}).measure(self.folder)
+            self.assertAlmostEqual(got["done_gap_ns"], 10.0, delta=0.05, msg=f"bit {bit} late")
+
+    def test_done_gap_counts_a_falling_bit(self):
+        got = Conversion(vid=0.5, late={8: 485.2e-9}).measure(self.folder)
+        self.assertAlmostEqual(got["done_gap_ns"], 5.0, delta=0.05)
+
+    def test_done_gap_left_out_when_no_bit_changes(self):
+        got = Conversion(code=OLD_CODE).measure(self.folder)
+        self.assertNotIn("done_gap_ns", got)
+
+    def test_missing_dout_column_fails(self):
+        with self.assertRaises(conversion.MeasureError):
+            Conversion().measure(self.folder, columns=[c for c in dc.COLUMNS if c != "v(dout0)"] + ["x"])
 
     def test_conversion_that_never_ends_fails(self):
         with self.assertRaises(conversion.MeasureError):
