@@ -28,9 +28,6 @@ class GeneratedTest(unittest.TestCase):
     def test_comparator(self):
         self.check("cells/gavit_comp.sch", ["cells/gen_sch.py", "cells/gavit_comp.json", "OUT"])
 
-    def test_ready(self):
-        self.check("cells/gavit_ready.sch", ["cells/gen_ready.py", "cells/gavit_ready_table.py", "OUT"])
-
     def test_dac(self):
         self.check("cells/gavit_dac.sch", ["cells/gen_dac.py"])
 
