@@ -1,43 +1,19 @@
-GAVIT ready bench: gavit_ready windows, start, rearm, ready delay and lead, current (schematic)
-* Serves the project's ready rows (windows in both settings, t_start, t_rearm, nand-to-ready
-* delay, t_lead, delay-cell current, conversion time) and the window side of the DAC budget
-* (architecture.md, "Budgets").
-* One run: two gavit_ready instances, xf with speed = 1 (1 MS/s) and xs with speed = 0 (250 kS/s),
-* each with its own ibias current source, clks buffer, comparator stand-in and logic stand-in.
-* clks is high (sampling) for the first 250 ns of the period and then falls; each instance then
-* runs a whole conversion of ten decisions, closed loop:
-*   comparator stand-in: clkc -> kit delay gate (decision time) -> kit nand2 with a side select,
-*     so outp/outn are both high in reset and one falls per decision (sides alternate; the select
-*     toggles on the comparator's reset); each output loaded by a kit inv_2 as in gavit_comp
-*     (the one on outp is dec); clkc also loaded by an estimated 30 fF (comparator clock devices,
-*     estimate, labelled so);
-*   logic stand-in: ready into one kit clkbuf_1 (the logic's clock pin), a kit flop storing dec,
-*     a 4-bit kit ripple counter of readies that raises eoc through a kit buffer at the 10th ready;
-*     clks resets both.
-* Figures: win_fast_ns, win_slow_ns (nand rise to clkc fall, decision 1), t_start_ns (clks fall to
-* the first clkc rise; t_start_slow_ns likewise), t_rearm_ns and t_rearm_slow_ns (nand fall to
-* the next clkc rise), t_nand_ready_ns (nand rise to ready rise, the shorter of an outp and an outn
-* decision), t_lead_ns (dec rise 50 % to ready rise 50 %, decision 1, an outp decision),
-* t_conv_fast_ns and t_conv_slow_ns (clks fall to the 10th ready rise),
-* i_ready_ua (average current of xf from vdd and ibias together over its 1 us period);
-* a third, idle instance whose inputs fall slowly in turn gives nand_th_pct, the input level at
-* which nand crosses vdd/2, in % of vdd (the higher of its two inputs, the other input high).
-* All levels are taken at vdd/2. Every figure is from the schematic.
+GAVIT ready bench: gavit_ready windows, start, rearm, ready delay and lead, conversion time, current
 
 .param vdd=1.8
 .param ibias_ua=2.0
 .param t_samp=250n
 .param t_edge=200p
-.param c_clkc_est=30f
 
 Vdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}
+Vcm vcm 0 0.9
 
-* ---- fast-setting instance (1 MS/s): ammeters on its supply and bias pin ----
+* FAST SETTING (1 MS/s)
+* Ammeters on the detector's supply and bias pin; clks high from the period start until t_samp.
 Vmf vdd vddf 0
 Iibf vdd ibf0 {ibias_ua*1u}
 Vibf ibf0 ibf 0
-* clks: high from the period start, falls at t_samp, high again at 1 us; 100 ohm source, kit clock buffer
 Vclkf clksrc_f 0 pulse({vdd} 0 {t_samp} {t_edge} {t_edge} {1u-t_samp-t_edge} 4u)
 Rclkf clksrc_f clksi_f 100
 Xclkf clksi_f 0 0 vdd vdd clks_f sky130_fd_sc_hd__clkbuf_2
@@ -45,16 +21,17 @@ Vspf spsrc_f 0 {vdd}
 Rspf spsrc_f spi_f 100
 Xspf spi_f 0 0 vdd vdd speed_f sky130_fd_sc_hd__buf_2
 Xf vddf 0 outp_f outn_f clks_f eoc_f speed_f ibf ready_f clkc_f gavit_ready
-Cclkcf clkc_f 0 {c_clkc_est}
-* comparator stand-in
-Xdlf clkc_f 0 0 vdd vdd cd_f sky130_fd_sc_hd__dlygate4sd3_1
-Xcdnf cd_f 0 0 vdd vdd cdn_f sky130_fd_sc_hd__inv_1
+
+* comparator, its input swapped at every reset so that outp and outn decide in turn
+Xcf vdd 0 inp_f inn_f clkc_f outp_f outn_f dec_f gavit_comp
+Xcdnf clkc_f 0 0 vdd vdd cdn_f sky130_fd_sc_hd__inv_1
 Xself cdn_f seln_f rstb_f 0 0 vdd vdd sel_f seln_f sky130_fd_sc_hd__dfrbp_1
-Xopf cd_f seln_f 0 0 vdd vdd outp_f sky130_fd_sc_hd__nand2_1
-Xonf cd_f sel_f 0 0 vdd vdd outn_f sky130_fd_sc_hd__nand2_1
-Xdecf outp_f 0 0 vdd vdd dec_f sky130_fd_sc_hd__inv_2
-Xdecnf outn_f 0 0 vdd vdd decn_f sky130_fd_sc_hd__inv_2
-* logic stand-in
+Rinp_f vcm inp_f 1k
+Rinp_sel_f seln_f inp_f 100k
+Rinn_f vcm inn_f 1k
+Rinn_sel_f sel_f inn_f 100k
+
+* logic stand-in: clock pin, decision flop and a ripple counter that raises eoc at the tenth ready
 Xrstf clks_f 0 0 vdd vdd rstb_f sky130_fd_sc_hd__inv_1
 Xrbf ready_f 0 0 vdd vdd rck_f sky130_fd_sc_hd__clkbuf_1
 Xregf rck_f dec_f rstb_f 0 0 vdd vdd bit_f sky130_fd_sc_hd__dfrtp_1
@@ -65,7 +42,7 @@ Xc3f q2n_f q3n_f rstb_f 0 0 vdd vdd q3_f q3n_f sky130_fd_sc_hd__dfrbp_1
 Xeaf q3_f q1_f 0 0 vdd vdd eo_f sky130_fd_sc_hd__and2_1
 Xebf eo_f 0 0 vdd vdd eoc_f sky130_fd_sc_hd__buf_2
 
-* ---- slow-setting instance (250 kS/s): same surroundings, speed = 0, one long period ----
+* SLOW SETTING (250 kS/s)
 Vms vdd vdds 0
 Iibs vdd ibs0 {ibias_ua*1u}
 Vibs ibs0 ibs 0
@@ -76,14 +53,13 @@ Vsps spsrc_s 0 0
 Rsps spsrc_s spi_s 100
 Xsps spi_s 0 0 vdd vdd speed_s sky130_fd_sc_hd__buf_2
 Xs vdds 0 outp_s outn_s clks_s eoc_s speed_s ibs ready_s clkc_s gavit_ready
-Cclkcs clkc_s 0 {c_clkc_est}
-Xdls clkc_s 0 0 vdd vdd cd_s sky130_fd_sc_hd__dlygate4sd3_1
-Xcdns cd_s 0 0 vdd vdd cdn_s sky130_fd_sc_hd__inv_1
+Xcs vdd 0 inp_s inn_s clkc_s outp_s outn_s dec_s gavit_comp
+Xcdns clkc_s 0 0 vdd vdd cdn_s sky130_fd_sc_hd__inv_1
 Xsels cdn_s seln_s rstb_s 0 0 vdd vdd sel_s seln_s sky130_fd_sc_hd__dfrbp_1
-Xops cd_s seln_s 0 0 vdd vdd outp_s sky130_fd_sc_hd__nand2_1
-Xons cd_s sel_s 0 0 vdd vdd outn_s sky130_fd_sc_hd__nand2_1
-Xdecs outp_s 0 0 vdd vdd dec_s sky130_fd_sc_hd__inv_2
-Xdecns outn_s 0 0 vdd vdd decn_s sky130_fd_sc_hd__inv_2
+Rinp_s vcm inp_s 1k
+Rinp_sel_s seln_s inp_s 100k
+Rinn_s vcm inn_s 1k
+Rinn_sel_s sel_s inn_s 100k
 Xrsts clks_s 0 0 vdd vdd rstb_s sky130_fd_sc_hd__inv_1
 Xrbs ready_s 0 0 vdd vdd rck_s sky130_fd_sc_hd__clkbuf_1
 Xregs rck_s dec_s rstb_s 0 0 vdd vdd bit_s sky130_fd_sc_hd__dfrtp_1
@@ -94,9 +70,9 @@ Xc3s q2n_s q3n_s rstb_s 0 0 vdd vdd q3_s q3n_s sky130_fd_sc_hd__dfrbp_1
 Xeas q3_s q1_s 0 0 vdd vdd eo_s sky130_fd_sc_hd__and2_1
 Xebs eo_s 0 0 vdd vdd eoc_s sky130_fd_sc_hd__buf_2
 
-* ---- NAND threshold: a third instance, idle (clks high); its outp falls slowly from vdd to 0 over
-* 100-300 ns (outn high), then its outn over 400-600 ns (outp high), about 9 mV/ns; the figure
-* includes the nand's own lag at that rate ----
+* NAND THRESHOLD
+* A third detector, idle (clks high): its outp falls from vdd to 0 over 100-300 ns, then its outn
+* over 400-600 ns, about 9 mV/ns; the figure includes the NAND's own lag at that rate.
 Vtp outp_t 0 pwl(0 {vdd} 100n {vdd} 300n 0 320n {vdd})
 Vtn outn_t 0 pwl(0 {vdd} 400n {vdd} 600n 0 620n {vdd})
 Xt vdd 0 outp_t outn_t vdd 0 vdd ibt ready_t clkc_t gavit_ready

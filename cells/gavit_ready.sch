@@ -6,10 +6,10 @@ S {}
 E {}
 T {gavit_ready: ready detector, current-starved delay cell and clkc generator (sky130A 1.8 V devices)} -600 -700 0 0 0.5 0.5 {}
 T {nand = NAND(outp, outn), skewed low; ready = nand through four inverters.
-start = NOR(clks, NOR(nand, F)); the latch F is set by clks and cleared by dl.
+start = NOR(clks, NOR(nand, F)); the latch F is set by clks and cleared by dl2, a buffered dl.
 Delay cell: x is held at vdd while start = 0; while start = 1 the mirrored ibias discharges x, and dl
 rises once x passes the threshold inverter. speed = 0 joins five more units to x (window 4.4x).
-clkc = !dl & !F & !stop. stop takes eoc when dl rises, so after the tenth decision clkc falls only
+clkc = !dl & !F & !stop. stop takes eoc when dl2 rises, so after the tenth decision clkc falls only
 at the end of the tenth window; clks clears it.
 NAND and clkc sequence after "A Study of SAR ADC and Implementation of 10-bit Asynchronous Design",
 sections 5.3 and 5.4.} -600 -640 0 0 0.3 0.3 {}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1880 250 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 420 0 0 {name=MPF1 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 390 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1320 420 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 1280 420 0 0 {name=l63 lab=dl}
+C {lab_pin.sym} 1280 420 0 0 {name=l63 lab=dl2}
 N 1320 450 1320 490 {lab=fa}
 C {lab_pin.sym} 1320 490 0 1 {name=l64 lab=fa}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 520 0 0 {name=MPF2 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ N 1320 580 1480 580 {lab=F}
 N 1480 580 1480 610 {lab=F}
 C {lab_pin.sym} 1480 580 0 1 {name=l67 lab=F}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MNF1 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 640 0 0 {name=l68 lab=dl}
+C {lab_pin.sym} 1280 640 0 0 {name=l68 lab=dl2}
 C {lab_pin.sym} 1320 640 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1320 670 0 1 {name=l70 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 640 0 0 {name=MNF2 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -365,8 +365,23 @@ C {lab_pin.sym} 3520 870 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 3520 900 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 3520 1040 0 1 {name=l160 lab=vss}
 C {lab_pin.sym} 3520 1070 0 1 {name=l161 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 900 0 0 {name=MPD2 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1040 0 0 {name=MND2 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+N 3680 900 3680 970 {lab=dlb}
+N 3680 970 3680 1040 {lab=dlb}
+C {lab_pin.sym} 3680 970 0 0 {name=l219 lab=dlb}
+N 3720 930 3720 970 {lab=dl2}
+N 3720 970 3720 1010 {lab=dl2}
+C {lab_pin.sym} 3720 970 0 1 {name=l220 lab=dl2}
+C {lab_pin.sym} 3720 870 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 3720 900 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 3720 1040 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 3720 1070 0 1 {name=l224 lab=vss}
+N 3520 970 3680 970 {lab=dlb}
 T {MPT, MNT W=0.42 L=0.5 nf=1: threshold inverter on x (about 0.6 V); L=0.5 limits its crowbar current while x slews
-MPD W=0.84, MND W=0.42, L=0.15 nf=1: dl inverter} 3300 1120 0 0 0.2 0.2 {}
+MPD W=0.84, MND W=0.42, L=0.15 nf=1: dl inverter
+MPD2 W=0.84, MND2 W=0.42, L=0.15 nf=1: dl2 = !dlb drives the F latch and the stop latch, so the weak threshold
+inverter sees only MFB and the dl inverter beside it} 3300 1120 0 0 0.2 0.2 {}
 
 T {CLKC GENERATOR AND END-OF-CONVERSION STOP} 4800 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MPE1 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -376,7 +391,7 @@ C {lab_pin.sym} 4780 0 0 0 {name=l164 lab=eoc}
 C {sky130_fd_pr/pfet_01v8.sym} 4960 0 0 0 {name=MPE2 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4980 -30 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 4980 0 0 1 {name=l166 lab=vdd}
-C {lab_pin.sym} 4940 0 0 0 {name=l167 lab=dl}
+C {lab_pin.sym} 4940 0 0 0 {name=l167 lab=dl2}
 N 4820 30 4820 60 {lab=sa}
 N 4980 30 4980 60 {lab=sa}
 N 4820 60 4900 60 {lab=sa}
@@ -397,7 +412,7 @@ C {lab_pin.sym} 4900 260 0 1 {name=l173 lab=vss}
 N 4900 290 4900 350 {lab=sb}
 C {lab_pin.sym} 4900 350 0 1 {name=l174 lab=sb}
 C {sky130_fd_pr/nfet_01v8.sym} 4880 380 0 0 {name=MNE2 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4860 380 0 0 {name=l175 lab=dl}
+C {lab_pin.sym} 4860 380 0 0 {name=l175 lab=dl2}
 C {lab_pin.sym} 4900 380 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 4900 410 0 1 {name=l177 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5060 260 0 0 {name=MNE3 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -471,7 +486,7 @@ C {lab_pin.sym} 5320 550 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 5320 580 0 1 {name=l216 lab=vdd}
 C {lab_pin.sym} 5320 720 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 5320 750 0 1 {name=l218 lab=vss}
-T {MPE1-MPE3 W=0.84, MNE1-MNE3 W=0.42, L=0.15 nf=1: stopb = AOI21(dl & eoc, stop); eoc is taken only while dl is high,
+T {MPE1-MPE3 W=0.84, MNE1-MNE3 W=0.42, L=0.15 nf=1: stopb = AOI21(dl2 & eoc, stop); eoc is taken only while dl2 is high,
 at the end of the tenth window, so the comparator holds the last decision (and dec) for a whole window before it resets
 MPE4, MPE5 W=0.84, MNE4, MNE5 W=0.42, L=0.15 nf=1: stop = NOR(clks, stopb), cleared by clks
 MPC1-MPC3 W=0.42, MNC1-MNC3 W=1, L=0.15 nf=1: c1 = NAND3(dlb, Fb, stopb); dlb, the last to arrive, at the top of the stack

@@ -10,9 +10,10 @@
 //   clks falls  the ready detector opens the first window, then the comparator decides the MSB.
 //   ready rise  j-th decision (j = 1..10) is stored. Decision j < 10 sets the direction of
 //               capacitor b(9-j): dec = 1 raises up[9-j], dec = 0 raises dn[9-j].
-//               The 10th stores the LSB, latches dout and raises eoc, which keeps clkc low.
-//   ready fall  after the 10th decision the comparator resets, ready falls and done rises, so
-//               that every dout bit has had a whole window to settle before done moves.
+//               The 10th stores the LSB, latches dout and raises eoc; the ready detector
+//               takes eoc only when that window ends and then keeps clkc low.
+//   ready fall  at the end of the 10th window the comparator resets, ready falls and done
+//               rises, so that every dout bit has had a whole window to settle before done moves.
 //   clks rises  done falls; the next conversion begins.
 // A decision that never comes (metastable comparator) is ended by the next clks rise: eoc never
 // rises, done stays low for that period and dout keeps its last code.
