@@ -142,3 +142,26 @@ Whole converter, project benches
   kickback, whose share at the crossing instant varies from one rise to the next (+-0.15 mV). Fix:
   both values are read 0.2 ns before the crossing, what the comparator starts to integrate: the
   rises then agree within 3 uV, and that case gives 0.0007 LSB.
+
+Ready detector, drawn and extracted (gavit_ready)
+-------------------------------------------------
+
+- **done rose 2.7 ns after the last dout change** (dc16 at tt, vid 598.8 mV, schematic; design
+  review F1): eoc sat in clkc's NAND3 beside dl, so after the tenth decision clkc fell as soon as
+  eoc arrived and the comparator reset before the window ended, taking dec with it. Fix: a stop
+  latch takes eoc only while dl is high, at the end of the tenth window, and clks clears it
+  (clkc = !dl & !F & !stop). The gap is now 12.3 ns at fast, 15.7 ns at tt and 24.4 ns at slow
+  (project row done_gap, at least 10 ns).
+- **Every device of the first Magic script was drawn twice its size** (signoff extract, LVS):
+  Magic's `box values` takes lambda unless the snap is internal. Fix: the script sets
+  `snap internal` first.
+- **Extracted window 43 ns against 16 ns on the schematic** (ready bench on the first extracted
+  layout, tt): one metal2 track a net along a 156 um row, the MIM units at its far end and metal1
+  columns across a 20 um channel put 28 fF of wiring on x (27 fF in all on the schematic) and
+  20-33 fF on dl, dlb, Fb and clks; rearm 2.3 ns, current 11 uA. Fix, in steps: nets that do not
+  overlap share a track (11 tracks instead of 41) and the tracks lie over the rows, the loop's
+  devices are placed in loop order, x runs alone over the NMOS guard ring with its PMOS devices in
+  an n-well pocket of the NMOS row and CX over the row beside them, and the F and stop latches take
+  a buffered dl (dl2 = !dlb), so that the weak threshold inverter drives only MFB and the dl
+  inverter. At tt: 7.5 fF of wiring on x, window 22.7 ns, rearm 1.12 ns; area 2,335 um2 from
+  6,065 um2.

@@ -52,7 +52,8 @@ proc column {net x y_from top} {
     }
 }
 
-# One transistor: source column on the left, gate contact on the channel side, drain on the right.
+# One transistor: source column on the left, gate contact on the side facing the other row,
+# drain column on the right.
 proc device {type w l gate drain source} {
     global x y_n y_p
     set half [expr {$l / 2.0 + 0.515}]
@@ -87,9 +88,7 @@ proc device {type w l gate drain source} {
     rect pc [expr {$cx - 0.085}] [expr {$y_gate - 0.085}] [expr {$cx + 0.085}] [expr {$y_gate + 0.085}]
     rect mcon [expr {$cx - 0.085}] [expr {$y_gate - 0.085}] [expr {$cx + 0.085}] [expr {$y_gate + 0.085}]
     rect m1 [expr {$cx - 0.115}] [expr {$y_gate - 0.145}] [expr {$cx + 0.115}] [expr {$y_gate + 0.145}]
-    if {$gate ne ""} {
-        column $gate $cx $y_gate [expr {$type eq "p"}]
-    }
+    column $gate $cx $y_gate [expr {$type eq "p"}]
     foreach {net side} [list $source -1 $drain 1] {
         set c [expr {$cx + $side * ($l / 2.0 + 0.37)}]
         rect li [expr {$c - 0.085}] [expr {$y1 - 0.02}] [expr {$c + 0.085}] [expr {$y2 + 0.02}]
@@ -107,19 +106,10 @@ proc device {type w l gate drain source} {
         }
     }
     set x [expr {$cx + $half + 0.3}]
-    return [list $cx $y_gate]
 }
 
-# A dummy NMOS with gate, source and drain on vss: its gate contact joins the source column.
-proc dummy {w l} {
-    lassign [device n $w $l "" vss vss] cx y_gate
-    set c [expr {$cx - $l / 2.0 - 0.37}]
-    rect m1 [expr {$c - 0.115}] [expr {$y_gate - 0.145}] [expr {$cx + 0.115}] [expr {$y_gate + 0.145}]
-    rect m1 [expr {$c - 0.115}] 0.3 [expr {$c + 0.115}] [expr {$y_gate + 0.145}]
-}
-
-# An n-well pocket in the NMOS row for the PMOS devices on x, so that x stays on one side of the
-# channel; its tap joins the vdd track.
+# An n-well pocket in the NMOS row for the PMOS devices on x, so that x never reaches the PMOS
+# row; its tap joins the vdd track.
 proc pocket_begin {} {
     global x y_n pocket_x
     set x [expr {$x + 0.25}]
@@ -298,6 +288,7 @@ foreach c $cap_x y $cap_y {
     rect m4 [expr {$c + 0.2}] [expr {$y + 0.2}] [expr {$c + 2.6}] [expr {$y + 2.6}]
     rect mimcc [expr {$c + 0.4}] [expr {$y + 0.4}] [expr {$c + 2.4}] [expr {$y + 2.4}]
 }
+# CY top plates joined along each row and between the rows in the first column
 rect m4 [expr {$x_caps + 2.5}] -2.5 [expr {$x_caps + 4.1}] -1.9
 rect m4 [expr {$x_caps + 6.3}] -2.5 [expr {$x_caps + 7.9}] -1.9
 rect m4 [expr {$x_caps + 2.5}] -6.3 [expr {$x_caps + 4.1}] -5.7
