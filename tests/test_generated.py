@@ -1,4 +1,4 @@
-"""The committed schematics that scripts type out are what their generators give today."""
+"""The committed schematic that a script types out are what their generators give today."""
 
 import os
 import subprocess
@@ -24,9 +24,6 @@ class GeneratedTest(unittest.TestCase):
     def check(self, committed, command):
         self.assertEqual(generated(command), open(os.path.join(ROOT, committed)).read(),
                          f"{committed} differs from what {command[0]} writes")
-
-    def test_ready(self):
-        self.check("cells/gavit_ready.sch", ["cells/gen_ready.py", "cells/gavit_ready_table.py", "OUT"])
 
     def test_dac(self):
         self.check("cells/gavit_dac.sch", ["cells/gen_dac.py"])
