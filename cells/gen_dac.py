@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Type out cells/gavit_dac.sch, the regular schematic of the GAVIT DAC.
-
-gavit_dac holds, per side (p, n), 1024 cap_mim_m3_1 units (W = L = 1 um) split into the halves
-a and b of bits b8..b0 (2^k units each) and of the dummy (1 unit each), every unit its own
-instance (xschem instance arrays, so each draws its own mismatch); per bottom-plate line a PMOS
-to vrefp and an NMOS to vrefn with a break-before-make driver; and the phase generator that
-makes phi_top, phi_s and hold from clks.  Sizes and the reason for each are written as text
-beside the devices.  Usage: python3 cells/gen_dac.py > cells/gavit_dac.sch
-"""
+"""Types out the DAC's schematic: python3 cells/gen_dac.py > cells/gavit_dac.sch"""
 
 MOS_AREAS = (
     "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
@@ -94,6 +86,12 @@ class Sch:
     def gate3(self, cell, x, y, name, a, b, c, z):
         self.cell(cell, x, y, name, [(-60, -40, a), (-60, 0, b), (-60, 40, c), (60, 0, z)])
 
+    def gate4(self, cell, x, y, name, a, b, c, d, z):
+        self.cell(cell, x, y, name, [(-60, -60, a), (-60, -20, b), (-60, 20, c), (-60, 60, d), (60, 0, z)])
+
+    def a21oi(self, x, y, name, a1, a2, b1, z):
+        self.cell("a21oi_1", x, y, name, [(-80, -40, a1), (-80, 0, a2), (-80, 40, b1), (80, 0, z)])
+
 
 def main():
     s = Sch()
@@ -106,7 +104,8 @@ def main():
            "Hold: p side a on vrefn if dn_k else vrefp, b on vrefp if up_k else vrefn; n side a on\n"
            "vrefn if up_k else vrefp, b on vrefp if dn_k else vrefn; dummy a on vrefp, b on vrefn.\n"
            "Phases: on clks falling phi_top falls, then phi_s, then (break before make) hold; on\n"
-           "clks rising hold ends before phi_top and phi_s rise. No rail switch is on while sampling.",
+           "clks rising phi_top rises, hold ends once up/dn are cleared, then phi_s rises.\n"
+           "No rail switch is on while sampling.",
            0.3)
 
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "clks"), ("iopin", "vrefp"),
@@ -129,9 +128,12 @@ def main():
            "while the top plate jumps to vcm (a floating line would be kicked past the rails).\n"
            "phi_s = (phi_top OR phi_top delayed 0.9 ns) AND en, en = holdb delayed 0.9 ns: it falls\n"
            "after the top switch is off and rises only after the rails have let go (break before make).\n"
-           "hold = NOR(phi_top delayed 1.7 ns, phi_s delayed 0.9 ns): the rails connect after the\n"
-           "input switch is off, and let go 1.7 ns after phi_top rises, once the top switch's boosted\n"
-           "gate is up (1.1 ns to 95 % at ff, 125 C), so no plate line floats while the top plate moves.\n"
+           "hold = NOT((ptd4 AND clrd) OR psd), ptd4 = phi_top delayed 1.7 ns, psd = phi_s delayed\n"
+           "0.9 ns: the rails connect after the input switch is off. On clks rising they let go only\n"
+           "once up and dn are cleared (clr) and the lines are back at rest through their drivers'\n"
+           "slow turn-on edge (clrd = clr delayed 2.6 ns), and no sooner than 1.7 ns after phi_top.\n"
+           "The logic clears up/dn about 1.1 ns after clks rises, later than a fixed delay can be\n"
+           "trusted to follow, and a line let go early floats while the top plate still moves.\n"
            "Delays: clkdlybuf4s50_1, 0.43 ns each at tt (dlygate4sd3_1 cannot be used: its\n"
            "hvt device fails the kit's model check at ss, -40 C).")
     s.buf("buf_2", x0, y0, "xclk", "clks", "clki")
@@ -145,11 +147,26 @@ def main():
     s.buf("clkdlybuf4s50_1", x0 + 200, y0 + 300, "xd4", "psd1", "psd")
     s.buf("clkdlybuf4s50_1", x0 + 400, y0 + 560, "xd7", "ptd", "ptd3")
     s.buf("clkdlybuf4s50_1", x0 + 600, y0 + 560, "xd8", "ptd3", "ptd4")
-    s.gate2("nor2_1", x0 + 400, y0 + 300, "xhn", "ptd4", "psd", "h0")
+    s.a21oi(x0 + 400, y0 + 300, "xhn", "ptd4", "clrd", "psd", "h0")
     s.buf("buf_4", x0 + 600, y0 + 300, "xhb", "h0", "hold")
     s.buf("inv_4", x0 + 600, y0 + 420, "xhi", "h0", "holdb")
     s.buf("clkdlybuf4s50_1", x0, y0 + 450, "xd5", "holdb", "hbd1")
     s.buf("clkdlybuf4s50_1", x0 + 200, y0 + 450, "xd6", "hbd1", "en")
+
+    # ---- up/dn cleared ----
+    s.text(x0, y0 + 780, "clr = NOR of the eighteen up/dn lines (NOR4 and NOR2, NAND3 and NAND2, NOR2);\n"
+           "clrd = clr delayed 2.6 ns")
+    updn = [f"up{k}" for k in range(8, -1, -1)] + [f"dn{k}" for k in range(8, -1, -1)]
+    for i in range(4):
+        s.gate4("nor4_1", x0 + 150 * i, y0 + 880, f"xcz{i}", *updn[4 * i:4 * i + 4], f"cz{i}")
+    s.gate2("nor2_1", x0 + 600, y0 + 880, "xcz4", updn[16], updn[17], "cz4")
+    s.gate3("nand3_1", x0, y0 + 1020, "xcn0", "cz0", "cz1", "cz2", "cn0")
+    s.gate2("nand2_1", x0 + 150, y0 + 1020, "xcn1", "cz3", "cz4", "cn1")
+    s.gate2("nor2_1", x0 + 300, y0 + 1020, "xclr", "cn0", "cn1", "clr")
+    chain = ["clr", "clrd1", "clrd2", "clrd3", "clrd4", "clrd5", "clrd"]
+    for i in range(6):
+        s.buf("clkdlybuf4s50_1", x0 + 450 + 200 * (i % 3), y0 + 1020 + 120 * (i // 3), f"xd{9 + i}",
+              chain[i], chain[i + 1])
     s.text(x0 + 900, y0 - 20, "buf_4 on phi_top, phi_s: each drives two boosters' inputs;\n"
            "buf_4 / inv_4 on hold, holdb: each drives 40 gate inputs (about 0.1 pF)")
 

@@ -142,3 +142,22 @@ Whole converter, project benches
   kickback, whose share at the crossing instant varies from one rise to the next (+-0.15 mV). Fix:
   both values are read 0.2 ns before the crossing, what the comparator starts to integrate: the
   rises then agree within 3 uV, and that case gives 0.0007 LSB.
+- **Plate lines 0.26 V past vdd at the phase change after a full-scale code** (edges, slow, vinp
+  at vdd and vinn at vss, first run; top plate 0.24 V past vdd, worst device 1.88 V): the logic
+  clears up/dn about 1.1 ns after clks rises (sequencer reset and the core's delay), while the
+  rails let go at a fixed 1.7 ns, so the lines floated while they and the top plate were still
+  returning from the code (design review F2). At tt and fast nothing passed the rails, but every
+  line was let go part way (b8 half b at 1.26 V on its way from 1.5 to 0.3 V, tt). Fix: the phase
+  generator lets the rails go only once a NOR of the eighteen up/dn lines is high, delayed, and
+  no sooner than 1.7 ns after phi_top. Lines past the rails at the phase change: 0.26 to 0 V at
+  slow, 0 before and after at tt and fast.
+- **Lines still let go part way with 0.9 ns after the clear** (edges, tt, first cut of that fix):
+  the drivers turn a rail switch on through their weak series devices, and b8's line needs about
+  1.5 ns from the clear to reach its rail; it was let go at 0.81 V. Fix: 2.6 ns (six
+  clkdlybuf4s50_1) from the clear to the release.
+- **Top plate 0.24 V past vdd at slow on clks rising** (edges, slow, after the fix above): the
+  lines return to rest while the top switch's boosted gate is still on its way up (1.5 V at the
+  clear, 2.36 V 2 ns later), so the top plate follows them up to 1.86 V before the switch pulls it
+  back to vcm. Only NMOS drains and gates sit on the top plate and none exceeds its rule (worst
+  device 1.65 V over the phase change), so no fix; the project row holds the top plates below
+  vss, where the top switch's drain junction would conduct.
