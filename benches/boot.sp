@@ -326,42 +326,42 @@ let sb = mx(sb, st(v(sa8), v(xdac.pg_pa8), v(vrefp)))
 let sb = mx(sb, st(v(sa8), v(xdac.ng_pa8), v(vrefn)))
 let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.hold), vddc))
 let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.dnb8), vddc))
-let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.dnb8), v(xdac.nx_pa8)))
-let sb = mx(sb, st(v(xdac.nx_pa8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.pg_pa8), v(xdac.hold), v(xdac.nx_pa8)))
+let sb = mx(sb, st(v(xdac.nx_pa8), v(xdac.dnb8), 0))
 let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.holdb), 0))
 let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.dnb8), 0))
-let sb = mx(sb, st(v(xdac.px_pa8), v(xdac.holdb), vddc))
-let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.dnb8), v(xdac.px_pa8)))
+let sb = mx(sb, st(v(xdac.px_pa8), v(xdac.dnb8), vddc))
+let sb = mx(sb, st(v(xdac.ng_pa8), v(xdac.holdb), v(xdac.px_pa8)))
 let sb = mx(sb, st(v(sb8), v(xdac.pg_pb8), v(vrefp)))
 let sb = mx(sb, st(v(sb8), v(xdac.ng_pb8), v(vrefn)))
 let sb = mx(sb, st(v(xdac.pg_pb8), v(xdac.hold), vddc))
 let sb = mx(sb, st(v(xdac.pg_pb8), v(zu8), vddc))
-let sb = mx(sb, st(v(xdac.pg_pb8), v(zu8), v(xdac.nx_pb8)))
-let sb = mx(sb, st(v(xdac.nx_pb8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.pg_pb8), v(xdac.hold), v(xdac.nx_pb8)))
+let sb = mx(sb, st(v(xdac.nx_pb8), v(zu8), 0))
 let sb = mx(sb, st(v(xdac.ng_pb8), v(xdac.holdb), 0))
 let sb = mx(sb, st(v(xdac.ng_pb8), v(zu8), 0))
-let sb = mx(sb, st(v(xdac.px_pb8), v(xdac.holdb), vddc))
-let sb = mx(sb, st(v(xdac.ng_pb8), v(zu8), v(xdac.px_pb8)))
+let sb = mx(sb, st(v(xdac.px_pb8), v(zu8), vddc))
+let sb = mx(sb, st(v(xdac.ng_pb8), v(xdac.holdb), v(xdac.px_pb8)))
 let sb = mx(sb, st(v(bpna8), v(xdac.pg_na8), v(vrefp)))
 let sb = mx(sb, st(v(bpna8), v(xdac.ng_na8), v(vrefn)))
 let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.hold), vddc))
 let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.upb8), vddc))
-let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.upb8), v(xdac.nx_na8)))
-let sb = mx(sb, st(v(xdac.nx_na8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.pg_na8), v(xdac.hold), v(xdac.nx_na8)))
+let sb = mx(sb, st(v(xdac.nx_na8), v(xdac.upb8), 0))
 let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.holdb), 0))
 let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.upb8), 0))
-let sb = mx(sb, st(v(xdac.px_na8), v(xdac.holdb), vddc))
-let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.upb8), v(xdac.px_na8)))
+let sb = mx(sb, st(v(xdac.px_na8), v(xdac.upb8), vddc))
+let sb = mx(sb, st(v(xdac.ng_na8), v(xdac.holdb), v(xdac.px_na8)))
 let sb = mx(sb, st(v(bpnb8), v(xdac.pg_nb8), v(vrefp)))
 let sb = mx(sb, st(v(bpnb8), v(xdac.ng_nb8), v(vrefn)))
 let sb = mx(sb, st(v(xdac.pg_nb8), v(xdac.hold), vddc))
 let sb = mx(sb, st(v(xdac.pg_nb8), v(zd8), vddc))
-let sb = mx(sb, st(v(xdac.pg_nb8), v(zd8), v(xdac.nx_nb8)))
-let sb = mx(sb, st(v(xdac.nx_nb8), v(xdac.hold), 0))
+let sb = mx(sb, st(v(xdac.pg_nb8), v(xdac.hold), v(xdac.nx_nb8)))
+let sb = mx(sb, st(v(xdac.nx_nb8), v(zd8), 0))
 let sb = mx(sb, st(v(xdac.ng_nb8), v(xdac.holdb), 0))
 let sb = mx(sb, st(v(xdac.ng_nb8), v(zd8), 0))
-let sb = mx(sb, st(v(xdac.px_nb8), v(xdac.holdb), vddc))
-let sb = mx(sb, st(v(xdac.ng_nb8), v(zd8), v(xdac.px_nb8)))
+let sb = mx(sb, st(v(xdac.px_nb8), v(zd8), vddc))
+let sb = mx(sb, st(v(xdac.ng_nb8), v(xdac.holdb), v(xdac.px_nb8)))
 let stress_rail_v = sb
 let stress_max_v = mx(mx(stress_in_v, stress_top_v), mx(stress_seq_v, stress_rail_v))
 

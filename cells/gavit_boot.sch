@@ -609,3 +609,19 @@ C {lab_pin.sym} 730 1200 0 1 {name=l514 lab=phits4}
 C {lab_pin.sym} 770 1230 0 1 {name=l515 lab=vss}
 C {lab_pin.sym} 770 1200 0 1 {name=l516 lab=vss}
 T {MTI9/MTI10 W=1/0.5: mt1g = phi delayed five inverters, inverted: the bottom-plate clamp lets go after the boost transistor is on and returns only after the discharge has taken the switch gate down (no terminal pair above vdd)} 600 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 1560 0 0 {name=XCP1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1000 1530 0 0 {name=l601 lab=pg}
+C {lab_pin.sym} -1000 1590 0 0 {name=l602 lab=cbb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -850 1560 0 0 {name=XCP2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} -850 1530 0 0 {name=l603 lab=phis2}
+C {lab_pin.sym} -850 1590 0 0 {name=l604 lab=vss}
+T {XCP1 MIM 4x4 um (40 fF) from M3's gate pg to cbb, XCP2 40 fF on phis2: each edge of phis2 (and of phib before it) reaches pg and phis2
+through 1 um of gate-drain overlap; with only about 5 fF on the node that put it 0.08-0.10 V past vdd, more than the 1.98 V rule
+leaves at vdd = 1.98 V (design review R5). Both take about 0.2 ns more of the gate's rise (budget 10 ns).} -1000 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1560 0 0 {name=XCP3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1530 0 0 {name=l605 lab=pgt}
+C {lab_pin.sym} 900 1590 0 0 {name=l606 lab=cbbt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1560 0 0 {name=XCP4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1050 1530 0 0 {name=l607 lab=phits2}
+C {lab_pin.sym} 1050 1590 0 0 {name=l608 lab=vss}
+T {XCP3/XCP4 MIM 4x4 um (40 fF) on pgt (to cbbt) and phits2: as XCP1/XCP2} 900 1620 0 0 0.2 0.2 {}

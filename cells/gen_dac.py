@@ -211,18 +211,20 @@ def main():
                         sel = f"upb{k}" if half == "a" else f"dn{k}"
                     pg, ng = f"pg_{t}", f"ng_{t}"
                     (wpu, wpd), (wnd, wnu) = DRV.get(k, DRV_MIN)
-                    # NAND2 -> pg: parallel PMOS (P off, strong), series NMOS (P on, weak)
+                    # NAND2 -> pg: parallel PMOS (P off, strong), series NMOS (P on, weak).
+                    # The hold devices of both stacks sit at the output: the stack node then rests a
+                    # threshold from the rail when hold switches, where the other order left it held
+                    # at a rail and hold's edge kicked it 0.18 V past (2.16 V across a device at ff).
                     s.mos("pfet_01v8", x + 300, y, f"MDA{tag}", wpu, 0.15, 1, pg, "hold", "vdd", "vdd")
                     s.mos("pfet_01v8", x + 400, y, f"MDB{tag}", wpu, 0.15, 1, pg, sel, "vdd", "vdd")
-                    s.mos("nfet_01v8", x + 500, y, f"MDC{tag}", wpd, 0.15, 1, pg, sel, f"nx_{t}", "vss")
-                    s.mos("nfet_01v8", x + 600, y, f"MDD{tag}", wpd, 0.15, 1, f"nx_{t}", "hold", "vss",
-                          "vss")
+                    s.mos("nfet_01v8", x + 500, y, f"MDC{tag}", wpd, 0.15, 1, pg, "hold", f"nx_{t}", "vss")
+                    s.mos("nfet_01v8", x + 600, y, f"MDD{tag}", wpd, 0.15, 1, f"nx_{t}", sel, "vss", "vss")
                     # NOR2 -> ng: parallel NMOS (N off, strong), series PMOS (N on, weak)
                     s.mos("nfet_01v8", x + 700, y, f"MDE{tag}", wnd, 0.15, 1, ng, "holdb", "vss", "vss")
                     s.mos("nfet_01v8", x + 800, y, f"MDF{tag}", wnd, 0.15, 1, ng, sel, "vss", "vss")
-                    s.mos("pfet_01v8", x + 900, y, f"MDG{tag}", wnu, 0.15, 1, f"px_{t}", "holdb", "vdd",
+                    s.mos("pfet_01v8", x + 900, y, f"MDG{tag}", wnu, 0.15, 1, f"px_{t}", sel, "vdd", "vdd")
+                    s.mos("pfet_01v8", x + 1000, y, f"MDH{tag}", wnu, 0.15, 1, ng, "holdb", f"px_{t}",
                           "vdd")
-                    s.mos("pfet_01v8", x + 1000, y, f"MDH{tag}", wnu, 0.15, 1, ng, sel, f"px_{t}", "vdd")
                 s.mos("pfet_01v8", x, y, f"MP{tag}", wp, 0.15, nfp, bp, pg, "vrefp", "vdd")
                 s.mos("nfet_01v8", x + 150, y, f"MN{tag}", wn, 0.15, nfn, bp, ng, "vrefn", "vss")
                 n = units(k)
