@@ -67,7 +67,7 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 * WAVEFORMS
 * codes and clocks; then the terminals of every 1.8 V device on a plate line or a top plate (rail
 * switches and their gates, input segments, top switches, the comparator's input pair)
-.save v(vdd) v(vsp) v(vsn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(clks) v(done) v(xadc.ready)
+.save v(vdd) v(vsp) v(vsn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(clks) v(done)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 +  v(xadc.topp) v(xadc.topn) v(xadc.xbootp.g) v(xadc.xbootn.g) v(xadc.xbootp.gt) v(xadc.xbootn.gt)
 +  v(xadc.xcomp.dip) v(xadc.xcomp.din) v(xadc.xcomp.tl) v(xadc.xdac.hold) v(xadc.xdac.holdb)

@@ -146,3 +146,35 @@ Changes to the plan after the review
        then phi_s rises. The sampling edge (phi_top falling, then phi_s, then hold) is unchanged.
      - boot bench stress_max_v at every corner (project row boot_stress). This change has not had a
        review of its own by reviewers outside the design; that review is listed in signoff/pending.
+
+Review of the changes made during design (F2, F3)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - The logic clears up/dn about 1.1 ns after clks rises, while the rails let go at a fixed 1.7 ns,
+       so the plate lines float while they and the top plate still return from the last code.
+     - device overstress
+     - The phase generator lets the rails go only once a NOR of the eighteen up/dn lines is high,
+       2.6 ns after that, and no sooner than 1.7 ns after phi_top (gavit_dac).
+     - edges bench from a clipped full-scale code at every corner: edge_f2_stress, edge_f2_lines,
+       edge_f2_top, edge_clip_high, edge_clip_high_next.
+   * - F3
+     - Both pins at one rail: the top plates sit near vcm + 0.9 V times k (both at 0 V) or near vss
+       (both at vdd), and the MSB step takes one further.
+     - device stress beyond the rule; an undefined code
+     - Not fixed. The runs give the input common-mode range for the port table: 0.81-0.99 V (pins
+       at vdd and vss) converts at every corner; both pins at 0 V put 2.06 V on the top switch at
+       slow; both at vdd, and vinp at vdd with vinn at 0.9 V (1.35 V), leave the comparator too
+       low a common mode to decide, so that conversion ends without a code. A common-mode window
+       detector is the fix that the runs call for.
+     - edges bench with both pins at 0 V and at vdd at the slow and fast corners: edge_cm_low_stress,
+       edge_cm_low_next, edge_cm_high_stress, edge_cm_high_next; edge_pin_high at tt.

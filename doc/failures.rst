@@ -161,3 +161,47 @@ Whole converter, project benches
   back to vcm. Only NMOS drains and gates sit on the top plate and none exceeds its rule (worst
   device 1.65 V over the phase change), so no fix; the project row holds the top plates below
   vss, where the top switch's drain junction would conduct.
+- **boot_stress, attempt 2: 2.156 to 2.109 V** (boot, fast, vin 1.98 V). The worst pair was a b8
+  driver's series NMOS: with the line resting on vrefn the NAND2's stack node sat at vss under
+  hold's device, and hold's falling edge pushed it to -0.18 V, with pg at vdd above it (2.16 V);
+  the NOR2's stack node likewise went to 2.10 V. Change: in every line driver the hold-gated device
+  of each stack sits at the output and the select-gated one at the rail, so the stack node rests a
+  threshold away from the rail when hold switches. Worst pair after it: M3 of the input booster,
+  its gate pg kicked to 2.08 V by phis2's edge through M5 and M6 (2.11 V).
+- **boot_stress, attempt 3: 2.109 to 2.076 V** (boot, fast, vin 1.98 V). Change: 40 fF MIM (4 x 4
+  um) on each booster's pg (to cbb) and pgt (to cbbt), and on phis2 and phits2, to dilute the
+  gate-drain charge of each edge; t_gate 1.07 to 1.32 ns at fast. The same capacitors to vss gave
+  2.084 V. What is left, each within 0.1 V of the rule and each a node pushed past a rail by an
+  edge: pg pulled to -0.10 V as cbb falls at turn-off (M5, 2.076 V); the n-side b8 lines at -0.08 V
+  from the input switch's turn-off charge with the 0 V over-range input, against their rail
+  PMOS's gate at 1.994 V (2.075 V); the top booster's capacitor at 2.10 V at turn-off (MT4); and
+  the kit buffers' own outputs phi_top and phi_s at 2.045 V, which put 2.045 V on the gate of every
+  inverter they drive.
+- **boot_stress is not met: analysis** (after attempts 1 to 3, best 2.076 V at fast). At the fast
+  corner vdd is 1.98 V, equal to the rule, so a device between a node at one rail and a node at
+  the other has no margin at all, and every node held at a rail leaves it for a moment when a
+  neighbouring edge couples into it through a gate-drain or junction capacitance. The kit's own
+  buffers do so by 0.045 to 0.065 V at their outputs, which alone puts the gates they drive past
+  the rule, and each capacitor added to slow or damp one node (attempts 1 and 3) moved the worst
+  pair to the next node. Meeting 1.98 V at vdd = 1.98 V would need every rail-to-rail node of the
+  phase generator, the boosters and the 36 line drivers to stay within 1 mV of its rail, which
+  no CMOS gate with a real input edge does. The row stays unmet with its best figure (2.076 V at
+  fast; tt and slow meet it).
+- **Both pins at 0 V put 2.06 V on the top switch** (edges, slow, both pins at 0 V, then an
+  in-range conversion): the top plates sample at vcm + 0.9 V times k and the MSB step lifts topp to
+  2.06 V with the top switch's gate at 0 (and 2.04 V on the comparator's input pair, gate to
+  source). Both pins at vdd (fast) leave the top plates at -0.13 V and the comparator's tail at
+  -0.2 V, 2.18 V across its input pair, and that conversion never ends (the next clks ends it). The
+  next in-range conversion is right in every case (design review F3). Not fixed: the input
+  common-mode range is stated instead, and a common-mode window detector is the fix these runs
+  call for.
+- **vinp at vdd with vinn at 0.9 V gives no code** (edges, tt, vid +0.9 V at 1.35 V common mode):
+  both top plates converge near 0.46 V, where the comparator's NMOS pair no longer decides within
+  a window; the conversion runs until the next clks rise, done stays low and dout keeps its code,
+  and the next conversion is right. The common-mode range that the runs support stops short of
+  1.35 V. Not fixed.
+- **The comparator's first-stage drains overshoot vdd** (edges, every run): at each clkc rise the
+  precharge devices' gate-drain charge lifts din and dip above vdd (2.16 V at fast, 1.95 V at tt)
+  while the tail node dips below vss, 2.23 V from drain to source of the input pair at fast and
+  2.0 V at tt with a full-scale input. The edges rows that hold the whole run (edge_cm_*_stress)
+  see it; gavit_comp is not changed here.
