@@ -1,4 +1,4 @@
-"""The committed schematic that a script types out are what their generators give today."""
+"""The committed schematic that a script types out is what its generator gives today."""
 
 import os
 import subprocess
