@@ -70,8 +70,9 @@ First review (R1-R9)
    * - R8
      - CI time at 90 CPU-s per simulated us is 38-50 minutes against the 30-minute aim.
      - CI over its aim
-     - DC runs from initial conditions ending after the last ready (<= 0.7 us fast, <= 1.2 us
-       slow); offset by bisection in one run; agree one input a run.
+     - DC runs that start from rest (the rails hold every line before the first sampling phase)
+       and end after the last ready (<= 0.7 us fast, <= 1.2 us slow); offset by bisection in one
+       run; agree one input a run.
      - README records CPU-s per simulated us and the whole sign-off run's wall time.
    * - R9
      - The window follows ibias while the DAC's time constant grows 2-3x at slow with cap high; fixed
@@ -113,8 +114,10 @@ Second review (S1-S4)
      - done and the last dout bits launch on the same ready edge through separate paths; a chip that
        captures dout on done's rise can take a mix of two codes.
      - wrong codes at the chip level
-     - done rises on the falling edge of ready that follows the 10th decision, a window after dout.
+     - done rises on the falling edge of ready that follows the 10th decision, a window after dout
+       once F1 below was repaired (before that repair the gap was 2.7 ns).
      - tests/rtl/tb_gavit_sar.sv (done low at the 10th rising edge, high at the next fall); the
+       gap on the transistors at every corner (dc16, project row done_gap, F1); the
        routed-timing check that dout settles before done: not yet run (logic flow pending).
    * - S4
      - After power-on reset the ready loop runs with clks idle; the logic would count ten ready
@@ -144,11 +147,17 @@ Changes to the plan after the review
      - device overstress
      - phi_top closes first while the rails still hold the lines; the rails let go 1.7 ns later;
        then phi_s rises. The sampling edge (phi_top falling, then phi_s, then hold) is unchanged.
-     - boot bench stress_max_v at every corner (project row boot_stress). This change has not had a
-       review of its own by reviewers outside the design; that review is listed in signoff/pending.
+     - boot bench stress_max_v at every corner (project row boot_stress). Reviewed by reading with
+       the other changes below; the phase generator's order logic was found sound, and the phase
+       change after a finished code is F2.
 
-Review of the changes made during design (F2, F3)
--------------------------------------------------
+Review of the changes made during design (F1-F3)
+------------------------------------------------
+
+One reviewer who had no part in the design read the changed parts (D1, the `armed` flop and done on
+ready's fall, the ready detector's start logic) once the whole converter worked, by reading and
+hand calculation. The `armed` flop, the sequencer reset, the start and F-latch logic and the phase
+generator's order logic were found sound. Each fault below was then run.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +168,16 @@ Review of the changes made during design (F2, F3)
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - eoc sat in clkc's gate beside dl, so after the tenth decision clkc fell as soon as eoc
+       arrived: done rose 2.71-2.73 ns after the last dout change (dc16, tt, eight conversions),
+       where S3's fix promised a window.
+     - a chip capturing dout on done's rise has about 2 ns for its bus skew
+     - A stop latch takes eoc only while dl is high, at the end of the tenth window, and clks clears
+       it (clkc = !dl & !F & !stop, gavit_ready), so done follows the last dout change by a window
+       and dec holds through it.
+     - dc16 prints done_gap_ns at every corner (project row done_gap, at least the shortest window
+       of 10 ns); the routed timing of dout before done is not yet run (logic flow pending).
    * - F2
      - The logic clears up/dn about 1.1 ns after clks rises, while the rails let go at a fixed 1.7 ns,
        so the plate lines float while they and the top plate still return from the last code.
