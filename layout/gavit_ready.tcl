@@ -19,17 +19,16 @@ set y_n 3.0
 set y_p 5.95
 set y_vdd 10.65
 foreach {net index} {
-    ibias 0 m 0 spdb 0
-    enb 1 c1 1 dl2 1 sc 1
-    vdd 2 dl 2 ena 2 Fb 2 sa 2 sb 2
-    en 3 stopb 3
-    y 4 xf 4 dlb 4 clks 4
-    start 5 n1a 5 outp 5 r1 5 r3 5 fa 5 fba 5 eoc 5
-    speed 6
-    c1a 7 clkc 7 sta 7 nand 7 r2 7 ready 7 stop 7
-    c1b 8 n1 8 outn 8
-    F 9
-    na 10
+    ibias 0 m 0 start 0 c1a 0 dl2 0 stop 0
+    spdb 1 ena 1 n1 1 c1b 1 na 1 sb 1
+    vdd 2 dl 2 F 2
+    xf 3 Fb 3
+    y 4 stopb 4
+    speed 5 clks 5
+    enb 6 nand 6
+    en 7 c1 7 r1 7 r3 7 fa 7 sa 7
+    dlb 8 outp 8 r2 8 ready 8 fba 8 sc 8
+    sta 9 n1a 9 clkc 9 outn 9 eoc 9
 } {
     set track_y($net) [expr {$index < 5 ? 1.2 + $index * 0.5 : 4.7 + ($index - 5) * 0.5}]
 }
@@ -140,6 +139,22 @@ proc vdd_strap {} {
     set x [expr {$x + 0.75}]
 }
 
+# An NMOS and a PMOS of the same length in one column: shared gate and drain nets share a metal1
+# column, and where the nets differ the NMOS net has a track over the NMOS row and the PMOS net one
+# over the PMOS row.
+proc pair {n p} {
+    global x
+    set x_start $x
+    device n {*}$n
+    set x_n $x
+    set x $x_start
+    device p {*}$p
+    set x [expr {max($x, $x_n)}]
+}
+
+# SPEED INVERTER
+pair {0.42 0.15 speed spdb vss} {0.42 0.15 speed spdb vdd}
+
 # BIAS MIRROR AND STEERING
 # MB0 and MB1 side by side in the same orientation; m stays short from MB1 to the steering pair.
 device n 1 4 ibias ibias vss
@@ -163,78 +178,48 @@ device n 0.42 0.15 dl x xf
 set x_cx $x
 device n 0.42 0.5 x dl vss
 device n 0.42 0.15 start xf vss
-device p 0.84 0.15 dl dlb vdd
-device n 0.42 0.15 dl dlb vss
+pair {0.42 0.15 dl dlb vss} {0.84 0.15 dl dlb vdd}
 
 # STEERING ENABLE
-device p 0.42 0.15 start enb vdd
-device p 0.42 0.15 dlb enb vdd
-device n 0.42 0.15 start enb ena
-device n 0.42 0.15 dlb ena vss
-device p 0.42 0.15 enb en vdd
-device n 0.42 0.15 enb en vss
-
-# CLKC GENERATOR
-device p 0.42 0.15 dlb c1 vdd
-device p 0.42 0.15 Fb c1 vdd
-device p 0.42 0.15 stopb c1 vdd
-device n 1 0.15 dlb c1 c1a
-device n 1 0.15 Fb c1a c1b
-device n 1 0.15 stopb c1b vss
-device p 2 0.15 c1 clkc vdd
-device n 1 0.15 c1 clkc vss
-device p 0.84 0.15 dlb dl2 vdd
-device n 0.42 0.15 dlb dl2 vss
+pair {0.42 0.15 start enb ena} {0.42 0.15 start enb vdd}
+pair {0.42 0.15 dlb ena vss} {0.42 0.15 dlb enb vdd}
+pair {0.42 0.15 enb en vss} {0.42 0.15 enb en vdd}
 
 # START
-device p 2 0.15 clks sta vdd
-device p 2 0.15 n1 start sta
-device n 0.5 0.15 clks start vss
-device n 0.5 0.15 n1 start vss
-device p 1 0.15 nand n1a vdd
-device p 1 0.15 F n1 n1a
-device n 0.42 0.15 nand n1 vss
-device n 0.42 0.15 F n1 vss
+pair {0.5 0.15 clks start vss} {2 0.15 clks sta vdd}
+pair {0.5 0.15 n1 start vss} {2 0.15 n1 start sta}
+pair {0.42 0.15 F n1 vss} {1 0.15 F n1 n1a}
+pair {0.42 0.15 nand n1 vss} {1 0.15 nand n1a vdd}
+
+# CLKC GENERATOR
+pair {1 0.15 dlb c1 c1a} {0.42 0.15 dlb c1 vdd}
+pair {1 0.15 Fb c1a c1b} {0.42 0.15 Fb c1 vdd}
+pair {1 0.15 stopb c1b vss} {0.42 0.15 stopb c1 vdd}
+pair {1 0.15 c1 clkc vss} {2 0.15 c1 clkc vdd}
+pair {0.42 0.15 dlb dl2 vss} {0.84 0.15 dlb dl2 vdd}
 
 # SKEWED NAND
-device p 0.42 0.5 outp nand vdd
-device p 0.42 0.5 outn nand vdd
 device n 2 0.15 outp nand na
 device n 2 0.15 outn na vss
+device p 0.42 0.5 outp nand vdd
+device p 0.42 0.5 outn nand vdd
 
 # READY DELAY CHAIN
-device p 0.42 0.8 nand r1 vdd
-device n 0.42 0.8 nand r1 vss
-device p 0.42 0.8 r1 r2 vdd
-device n 0.42 0.8 r1 r2 vss
-device p 0.42 0.8 r2 r3 vdd
-device n 0.42 0.8 r2 r3 vss
-device p 1 0.15 r3 ready vdd
-device n 0.5 0.15 r3 ready vss
+pair {0.42 0.8 nand r1 vss} {0.42 0.8 nand r1 vdd}
+pair {0.42 0.8 r1 r2 vss} {0.42 0.8 r1 r2 vdd}
+pair {0.42 0.8 r2 r3 vss} {0.42 0.8 r2 r3 vdd}
+pair {0.5 0.15 r3 ready vss} {1 0.15 r3 ready vdd}
 
 # F LATCH AND END-OF-CONVERSION STOP, FROM THE BUFFERED dl2
-device p 0.84 0.15 dl2 fa vdd
-device p 0.84 0.15 Fb F fa
-device n 0.42 0.15 dl2 F vss
-device n 0.42 0.15 Fb F vss
-device p 0.84 0.15 clks fba vdd
-device p 0.84 0.15 F Fb fba
-device n 0.42 0.15 clks Fb vss
-device n 0.42 0.15 F Fb vss
-device p 0.84 0.15 eoc sa vdd
-device p 0.84 0.15 dl2 sa vdd
-device p 0.84 0.15 stop stopb sa
-device n 0.42 0.15 eoc stopb sb
-device n 0.42 0.15 dl2 sb vss
-device n 0.42 0.15 stop stopb vss
-device p 0.84 0.15 clks sc vdd
-device p 0.84 0.15 stopb stop sc
-device n 0.42 0.15 clks stop vss
-device n 0.42 0.15 stopb stop vss
-
-# SPEED INVERTER
-device p 0.42 0.15 speed spdb vdd
-device n 0.42 0.15 speed spdb vss
+pair {0.42 0.15 dl2 F vss} {0.84 0.15 dl2 fa vdd}
+pair {0.42 0.15 Fb F vss} {0.84 0.15 Fb F fa}
+pair {0.42 0.15 F Fb vss} {0.84 0.15 F Fb fba}
+pair {0.42 0.15 clks Fb vss} {0.84 0.15 clks fba vdd}
+pair {0.42 0.15 dl2 sb vss} {0.84 0.15 dl2 sa vdd}
+pair {0.42 0.15 eoc stopb sb} {0.84 0.15 eoc sa vdd}
+pair {0.42 0.15 stop stopb vss} {0.84 0.15 stop stopb sa}
+pair {0.42 0.15 stopb stop vss} {0.84 0.15 stopb stop sc}
+pair {0.42 0.15 clks stop vss} {0.84 0.15 clks sc vdd}
 
 set x_end $x
 
