@@ -107,13 +107,13 @@ T {MPR1-MPR3, MNR1-MNR3 W=0.42 L=0.8 nf=1: delay inverters; nand to ready 0.78 n
 MPR4 W=1, MNR4 W=0.5, L=0.15 nf=1: ready driver, a sharp edge into the logic's clock buffer} 0 780 0 0 0.2 0.2 {}
 
 T {START AND F LATCH} 1300 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPN1 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPN1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l37 lab=nand}
 N 1320 30 1320 70 {lab=n1a}
 C {lab_pin.sym} 1320 70 0 1 {name=l38 lab=n1a}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPN2 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPN2 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 100 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1280 100 0 0 {name=l40 lab=F}
 N 1320 130 1320 160 {lab=n1}
@@ -147,7 +147,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 220 0 0 {name=MNS1 W=0.5 L=0.15 nf=1 model=n
 C {lab_pin.sym} 1680 220 0 0 {name=l55 lab=clks}
 C {lab_pin.sym} 1720 220 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1720 250 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 220 0 0 {name=MNS2 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 220 0 0 {name=MNS2 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 220 0 0 {name=l58 lab=n1}
 C {lab_pin.sym} 1880 220 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1880 250 0 1 {name=l60 lab=vss}
@@ -278,7 +278,7 @@ N 3320 100 3450 100 {lab=x}
 N 3450 100 3450 130 {lab=x}
 N 3320 100 3320 210 {lab=x}
 C {lab_pin.sym} 3390 100 0 1 {name=l122 lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 160 0 0 {name=CX model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 160 0 0 {name=CX model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3450 190 0 1 {name=l123 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 240 0 0 {name=MFB W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 240 0 0 {name=l124 lab=dl}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 3320 900 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 3320 1040 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 3320 1070 0 1 {name=l155 lab=vss}
 N 3320 970 3480 970 {lab=dl}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MPD W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MPD W=1.26 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 1040 0 0 {name=MND W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 N 3480 900 3480 970 {lab=dl}
 N 3480 970 3480 1040 {lab=dl}
@@ -460,21 +460,21 @@ N 4820 600 4980 600 {lab=c1}
 N 4980 600 5140 600 {lab=c1}
 N 4980 600 4980 650 {lab=c1}
 C {lab_pin.sym} 5140 600 0 1 {name=l203 lab=c1}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 680 0 0 {name=MNC1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 680 0 0 {name=MNC1 W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 680 0 0 {name=l204 lab=dlb}
 C {lab_pin.sym} 4980 680 0 1 {name=l205 lab=vss}
 N 4980 710 4980 750 {lab=c1a}
 C {lab_pin.sym} 4980 750 0 1 {name=l206 lab=c1a}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 780 0 0 {name=MNC2 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 780 0 0 {name=MNC2 W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 780 0 0 {name=l207 lab=Fb}
 C {lab_pin.sym} 4980 780 0 1 {name=l208 lab=vss}
 N 4980 810 4980 850 {lab=c1b}
 C {lab_pin.sym} 4980 850 0 1 {name=l209 lab=c1b}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 880 0 0 {name=MNC3 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 880 0 0 {name=MNC3 W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 880 0 0 {name=l210 lab=stopb}
 C {lab_pin.sym} 4980 880 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 4980 910 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 580 0 0 {name=MPK1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 580 0 0 {name=MPK1 W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 720 0 0 {name=MNK1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 N 5280 580 5280 650 {lab=c1}
 N 5280 650 5280 720 {lab=c1}

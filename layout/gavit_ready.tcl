@@ -178,7 +178,7 @@ device n 0.42 0.15 dl x xf
 set x_cx $x
 device n 0.42 0.5 x dl vss
 device n 0.42 0.15 start xf vss
-pair {0.42 0.15 dl dlb vss} {0.84 0.15 dl dlb vdd}
+pair {0.42 0.15 dl dlb vss} {1.26 0.15 dl dlb vdd}
 
 # STEERING ENABLE
 pair {0.42 0.15 start enb ena} {0.42 0.15 start enb vdd}
@@ -187,15 +187,15 @@ pair {0.42 0.15 enb en vss} {0.42 0.15 enb en vdd}
 
 # START
 pair {0.5 0.15 clks start vss} {2 0.15 clks sta vdd}
-pair {0.5 0.15 n1 start vss} {2 0.15 n1 start sta}
-pair {0.42 0.15 F n1 vss} {1 0.15 F n1 n1a}
-pair {0.42 0.15 nand n1 vss} {1 0.15 nand n1a vdd}
+pair {1 0.15 n1 start vss} {2 0.15 n1 start sta}
+pair {0.42 0.15 F n1 vss} {2 0.15 F n1 n1a}
+pair {0.42 0.15 nand n1 vss} {2 0.15 nand n1a vdd}
 
 # CLKC GENERATOR
-pair {1 0.15 dlb c1 c1a} {0.42 0.15 dlb c1 vdd}
-pair {1 0.15 Fb c1a c1b} {0.42 0.15 Fb c1 vdd}
-pair {1 0.15 stopb c1b vss} {0.42 0.15 stopb c1 vdd}
-pair {1 0.15 c1 clkc vss} {2 0.15 c1 clkc vdd}
+pair {1.5 0.15 dlb c1 c1a} {0.42 0.15 dlb c1 vdd}
+pair {1.5 0.15 Fb c1a c1b} {0.42 0.15 Fb c1 vdd}
+pair {1.5 0.15 stopb c1b vss} {0.42 0.15 stopb c1 vdd}
+pair {1 0.15 c1 clkc vss} {3 0.15 c1 clkc vdd}
 pair {0.42 0.15 dlb dl2 vss} {0.84 0.15 dlb dl2 vdd}
 
 # SKEWED NAND
@@ -253,13 +253,15 @@ rect m1 $x_rail_left 10.3 $x_rail_right 11.0
 # through a via stack kept 1.34 um clear of it. The five slow-setting units CY lie below the vss
 # rail under the first half of the delay cell and rise to the y track. The bottom plates (metal3)
 # are tied to the vss rail.
-rect m3 [expr {$x_cx - 0.5}] -0.1 [expr {$x_cx + 3.3}] 3.19
-rect mimcap $x_cx 0.25 [expr {$x_cx + 2.8}] 3.05
-rect m4 [expr {$x_cx + 0.2}] 0.45 [expr {$x_cx + 2.6}] 2.85
-rect mimcc [expr {$x_cx + 0.4}] 0.65 [expr {$x_cx + 2.4}] 2.65
+set cx_side 1.8
+set y_cx [expr {3.05 - $cx_side}]
+rect m3 [expr {$x_cx - 0.5}] -0.1 [expr {$x_cx + $cx_side + 0.5}] 3.19
+rect mimcap $x_cx $y_cx [expr {$x_cx + $cx_side}] 3.05
+rect m4 [expr {$x_cx + 0.2}] [expr {$y_cx + 0.2}] [expr {$x_cx + $cx_side - 0.2}] 2.85
+rect mimcc [expr {$x_cx + 0.4}] [expr {$y_cx + 0.4}] [expr {$x_cx + $cx_side - 0.4}] 2.65
 set x_via [expr {$x_cx - 1.74}]
-rect m4 [expr {$x_via - 0.2}] 1.35 [expr {$x_cx + 0.4}] 1.95
-rect m4 [expr {$x_via - 0.2}] 1.35 [expr {$x_via + 0.2}] 4.25
+rect m4 [expr {$x_via - 0.2}] 2.25 [expr {$x_cx + 0.4}] 2.85
+rect m4 [expr {$x_via - 0.2}] 2.25 [expr {$x_via + 0.2}] 4.25
 rect via3 [expr {$x_via - 0.16}] 3.79 [expr {$x_via + 0.16}] 4.11
 rect m3 [expr {$x_via - 0.3}] 3.65 [expr {$x_via + 0.3}] 4.25
 rect via2 [expr {$x_via - 0.14}] 3.81 [expr {$x_via + 0.14}] 4.09
@@ -288,7 +290,7 @@ lappend pins(y) $x_via
 
 # bottom plates to the vss rail
 foreach c [list [expr {$x_caps + 1.4}] [expr {$x_caps + 3.3}] [expr {$x_caps + 5.2}] \
-               [expr {$x_cx - 0.3}] [expr {$x_cx + 3.1}]] {
+               [expr {$x_cx - 0.3}] [expr {$x_cx + $cx_side + 0.3}]] {
     rect via2 [expr {$c - 0.14}] 0.11 [expr {$c + 0.14}] 0.39
     rect via1 [expr {$c - 0.13}] 0.12 [expr {$c + 0.13}] 0.38
     rect m2 [expr {$c - 0.2}] 0.05 [expr {$c + 0.2}] 0.45
