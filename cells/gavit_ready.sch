@@ -54,8 +54,8 @@ MNA1, MNA2 W=2 L=0.15 nf=1: wide series pull-down against the weak
 pull-up; switching point 0.64 V at tt, 0.61 V at slow} 340 120 0 0 0.2 0.2 {}
 
 T {READY DELAY CHAIN} 0 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MPR1 W=0.42 L=0.8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNR1 W=0.42 L=0.8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MPR1 W=0.42 L=0.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNR1 W=0.42 L=0.6 nf=1 model=nfet_01v8 spiceprefix=X}
 N -20 560 -20 630 {lab=nand}
 N -20 630 -20 700 {lab=nand}
 C {lab_pin.sym} -20 630 0 0 {name=l14 lab=nand}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 20 530 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 560 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 20 700 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 730 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=MPR2 W=0.42 L=0.8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNR2 W=0.42 L=0.8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=MPR2 W=0.42 L=0.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNR2 W=0.42 L=0.6 nf=1 model=nfet_01v8 spiceprefix=X}
 N 180 560 180 630 {lab=r1}
 C {lab_pin.sym} 180 630 0 0 {name=l19 lab=r1}
 N 180 630 180 700 {lab=r1}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 220 530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 220 560 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 220 700 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 220 730 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 560 0 0 {name=MPR3 W=0.42 L=0.8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MNR3 W=0.42 L=0.8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 560 0 0 {name=MPR3 W=0.42 L=0.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MNR3 W=0.42 L=0.6 nf=1 model=nfet_01v8 spiceprefix=X}
 N 380 560 380 630 {lab=r2}
 C {lab_pin.sym} 380 630 0 0 {name=l24 lab=r2}
 N 380 630 380 700 {lab=r2}
@@ -107,13 +107,13 @@ T {MPR1-MPR3, MNR1-MNR3 W=0.42 L=0.8 nf=1: delay inverters; nand to ready 0.78 n
 MPR4 W=1, MNR4 W=0.5, L=0.15 nf=1: ready driver, a sharp edge into the logic's clock buffer} 0 780 0 0 0.2 0.2 {}
 
 T {START AND F LATCH} 1300 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPN1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPN1 W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l37 lab=nand}
 N 1320 30 1320 70 {lab=n1a}
 C {lab_pin.sym} 1320 70 0 1 {name=l38 lab=n1a}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPN2 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPN2 W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 100 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1280 100 0 0 {name=l40 lab=F}
 N 1320 130 1320 160 {lab=n1}

@@ -26,9 +26,10 @@ foreach {net index} {
     y 4 stopb 4
     speed 5 clks 5
     enb 6 nand 6
-    en 7 c1 7 r1 7 r3 7 fa 7 sa 7
+    r1 7 r3 7 fa 7 sa 7
     dlb 8 outp 8 r2 8 ready 8 fba 8 sc 8
     sta 9 n1a 9 clkc 9 outn 9 eoc 9
+    en 10 c1 10
 } {
     set track_y($net) [expr {$index < 5 ? 1.2 + $index * 0.5 : 4.7 + ($index - 5) * 0.5}]
 }
@@ -188,8 +189,8 @@ pair {0.42 0.15 enb en vss} {0.42 0.15 enb en vdd}
 # START
 pair {0.5 0.15 clks start vss} {2 0.15 clks sta vdd}
 pair {1 0.15 n1 start vss} {2 0.15 n1 start sta}
-pair {0.42 0.15 F n1 vss} {2 0.15 F n1 n1a}
-pair {0.42 0.15 nand n1 vss} {2 0.15 nand n1a vdd}
+pair {0.42 0.15 F n1 vss} {1.5 0.15 F n1 n1a}
+pair {0.42 0.15 nand n1 vss} {1.5 0.15 nand n1a vdd}
 
 # CLKC GENERATOR
 pair {1.5 0.15 dlb c1 c1a} {0.42 0.15 dlb c1 vdd}
@@ -205,9 +206,9 @@ device p 0.42 0.5 outp nand vdd
 device p 0.42 0.5 outn nand vdd
 
 # READY DELAY CHAIN
-pair {0.42 0.8 nand r1 vss} {0.42 0.8 nand r1 vdd}
-pair {0.42 0.8 r1 r2 vss} {0.42 0.8 r1 r2 vdd}
-pair {0.42 0.8 r2 r3 vss} {0.42 0.8 r2 r3 vdd}
+pair {0.42 0.6 nand r1 vss} {0.42 0.6 nand r1 vdd}
+pair {0.42 0.6 r1 r2 vss} {0.42 0.6 r1 r2 vdd}
+pair {0.42 0.6 r2 r3 vss} {0.42 0.6 r2 r3 vdd}
 pair {0.5 0.15 r3 ready vss} {1 0.15 r3 ready vdd}
 
 # F LATCH AND END-OF-CONVERSION STOP, FROM THE BUFFERED dl2
