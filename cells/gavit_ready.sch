@@ -8,7 +8,7 @@ T {gavit_ready: ready detector, current-starved delay cell and clkc generator (s
 T {nand = NAND(outp, outn), skewed low; ready = nand through four inverters.
 start = NOR(clks, NOR(nand, F)); the latch F is set by clks and cleared by dl2, a buffered dl.
 Delay cell: x is held at vdd while start = 0; while start = 1 the mirrored ibias discharges x, and dl
-rises once x passes the threshold inverter. speed = 0 joins five more units to x (window 4.4x).
+rises once x passes the threshold inverter. speed = 0 joins five more units to x.
 clkc = !dl & !F & !stop. stop takes eoc when dl2 rises, so after the tenth decision clkc falls only
 at the end of the tenth window; clks clears it.
 NAND and clkc sequence after "A Study of SAR ADC and Implementation of 10-bit Asynchronous Design",
@@ -102,8 +102,8 @@ C {lab_pin.sym} 620 530 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 560 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 620 700 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 620 730 0 1 {name=l34 lab=vss}
-T {MPR1-MPR3, MNR1-MNR3 W=0.42 L=0.8 nf=1: delay inverters; nand to ready 0.78 ns at fast
-(at least 0.5 ns, so dec has settled at the register, design review R3), 1.43 ns at slow
+T {MPR1-MPR3, MNR1-MNR3 W=0.42 L=0.6 nf=1: delay inverters; nand to ready 0.79 ns at fast
+(at least 0.5 ns, so dec has settled at the register, design review R3), 1.74 ns at slow (extracted layout)
 MPR4 W=1, MNR4 W=0.5, L=0.15 nf=1: ready driver, a sharp edge into the logic's clock buffer} 0 780 0 0 0.2 0.2 {}
 
 T {START AND F LATCH} 1300 -120 0 0 0.4 0.4 {}
@@ -195,9 +195,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1860 640 0 0 {name=MNF4 W=0.42 L=0.15 nf=1 model=
 C {lab_pin.sym} 1840 640 0 0 {name=l84 lab=F}
 C {lab_pin.sym} 1880 640 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1880 670 0 1 {name=l86 lab=vss}
-T {MPN1, MPN2 W=1, MNN1, MNN2 W=0.42, L=0.15 nf=1: n1 = NOR(nand, F); the series pull-up's rise starts the rearm
-MPS1, MPS2 W=2, MNS1, MNS2 W=0.5, L=0.15 nf=1: start = NOR(clks, n1); it drives MRS, MRY, MFS and the steering
-enable, and its pull-down resets the cell fast
+T {MPN1, MPN2 W=1.5, MNN1, MNN2 W=0.42, L=0.15 nf=1: n1 = NOR(nand, F); the series pull-up's rise starts the rearm
+MPS1, MPS2 W=2, MNS1 W=0.5, MNS2 W=1, L=0.15 nf=1: start = NOR(clks, n1); it drives MRS, MRY, MFS and the steering
+enable, and MNS2 pulls it down at the rearm
 MPF1-MPF4 W=0.84, MNF1-MNF4 W=0.42, L=0.15 nf=1: F latch, minimum logic. F = NOR(dl, Fb), Fb = NOR(clks, F):
 clks high sets F, so the first window runs from clks falling; the first dl clears it} 1300 720 0 0 0.2 0.2 {}
 
@@ -329,14 +329,14 @@ C {lab_pin.sym} 4320 230 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 4320 260 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 4320 400 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 4320 430 0 1 {name=l149 lab=vss}
-T {MRS W=2 L=0.15 nf=1: reset of x, back past the threshold within 1 ns (rearm 0.95 ns at slow)
-CX W=L=2.8: timing capacitor, 18 fF beside about 9 fF of devices on x; the window stays at least 10 ns
-even at ff, 125 C, 1.62 V, cap low and 2.4 uA
+T {MRS W=2 L=0.15 nf=1: reset of x, back past the threshold within 1 ns (rearm 1.12 ns at slow, extracted layout)
+CX W=L=1.8: timing capacitor, 7.6 fF beside about 9 fF of devices and 6.5 fF of drawn wiring on x; sized on the
+extracted layout, where the window is 12.5 ns at fast and 22.7 ns at slow
 MFB, MFS W=0.42 L=0.15 nf=1: once dl rises x snaps low (no slow crossing); MFS is off in reset so MRS never fights MFB
 MTN, MTP W=1 L=0.15 nf=1: speed gate, a full-swing transmission gate from x to the slow-setting units
 MPK W=0.42 L=0.15 nf=1: parks the slow-setting units at vdd when speed = 1
 MRY W=4 L=0.15 nf=1: resets the slow-setting units to vdd within 1 ns, not through the speed gate
-CY[4:0] W=L=2.8: five slow-setting units, each as CX: window 4.4x the fast one (68 ns at tt)
+CY[4:0] W=L=2.8: five slow-setting units of 17 fF (slow-setting window 75 ns at tt, extracted layout)
 MPSP, MNSP W=0.42 L=0.15 nf=1: speed inverter, minimum} 3300 480 0 0 0.2 0.2 {}
 
 T {THRESHOLD INVERTER} 3300 780 0 0 0.4 0.4 {}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 3720 1040 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 3720 1070 0 1 {name=l224 lab=vss}
 N 3520 970 3680 970 {lab=dlb}
 T {MPT, MNT W=0.42 L=0.5 nf=1: threshold inverter on x (about 0.6 V); L=0.5 limits its crowbar current while x slews
-MPD W=0.84, MND W=0.42, L=0.15 nf=1: dl inverter
+MPD W=1.26, MND W=0.42, L=0.15 nf=1: dl inverter; dlb's rise is on the rearm path
 MPD2 W=0.84, MND2 W=0.42, L=0.15 nf=1: dl2 = !dlb drives the F latch and the stop latch, so the weak threshold
 inverter sees only MFB and the dl inverter beside it} 3300 1120 0 0 0.2 0.2 {}
 
@@ -489,5 +489,5 @@ C {lab_pin.sym} 5320 750 0 1 {name=l218 lab=vss}
 T {MPE1-MPE3 W=0.84, MNE1-MNE3 W=0.42, L=0.15 nf=1: stopb = AOI21(dl2 & eoc, stop); eoc is taken only while dl2 is high,
 at the end of the tenth window, so the comparator holds the last decision (and dec) for a whole window before it resets
 MPE4, MPE5 W=0.84, MNE4, MNE5 W=0.42, L=0.15 nf=1: stop = NOR(clks, stopb), cleared by clks
-MPC1-MPC3 W=0.42, MNC1-MNC3 W=1, L=0.15 nf=1: c1 = NAND3(dlb, Fb, stopb); dlb, the last to arrive, at the top of the stack
-MPK1 W=2, MNK1 W=1, L=0.15 nf=1: clkc driver, about 30 fF of comparator clock in 0.2 ns} 4800 980 0 0 0.2 0.2 {}
+MPC1-MPC3 W=0.42, MNC1-MNC3 W=1.5, L=0.15 nf=1: c1 = NAND3(dlb, Fb, stopb); dlb, the last to arrive, at the top of the stack
+MPK1 W=3, MNK1 W=1, L=0.15 nf=1: clkc driver into about 30 fF of comparator clock; its rise ends the rearm} 4800 980 0 0 0.2 0.2 {}

@@ -181,6 +181,28 @@ Ready detector, drawn and extracted (gavit_ready)
   a buffered dl (dl2 = !dlb), so that the weak threshold inverter drives only MFB and the dl
   inverter. At tt: 7.5 fF of wiring on x, window 22.7 ns, rearm 1.12 ns; area 2,335 um2 from
   6,065 um2.
+- **Extracted window 33.3 ns at slow, rearm 1.77 and 1.80 ns, current 8.63 uA at tt** (signoff run
+  of gavit_ready.toml with the extracted comparator as load, against 25 ns, 1.2 ns and 8 uA; the
+  schematic gives 22.4 ns, 0.88 ns and 6.0 uA). The drawn wiring on x (7.5 fF beside 18 fF of CX)
+  and on dl (4.6 fF) lengthened the window by about 5 ns and 2 ns at slow, because the weak
+  threshold inverter crosses later with more load on dl. Every device had its own column along a
+  120 um row, so start, dlb, dl2, enb and en ran 25 to 55 um.
+  Fix, attempt 1: the NMOS and PMOS of the logic share columns and the groups follow the rearm
+  loop (row 78 um, area 1,525 um2). Window 31.7 ns and rearm 1.57 ns at slow (ready bench run on
+  the extracted layout).
+  Attempt 2: CX from 2.8 to 1.8 um a side (7.6 fF), sized with the drawn wiring on x, and a
+  stronger rearm path (MNS2 1 um, MPD 1.26 um, MNC1-MNC3 1.5 um, MPK1 3 um). The signoff run then
+  passed every row but the current, 8.10 uA.
+  Attempt 3: en and c1 were moved off the tracks beside enb and dlb, which switch the other way
+  (2.7 fF between en and enb), and the ready chain went from L=0.8 to L=0.6. The last signoff
+  run on the extracted layout passes with a window of 12.5, 15.6 and 22.7 ns at fast, tt and slow,
+  a rearm of 1.12 ns (1.16 ns in the slow setting) at slow and 7.86 uA at tt.
+- **Open: the schematic window is 7.7 ns at fast with 2.4 uA** (signoff sim of gavit.toml, bench
+  ready, schematic of gavit_ready, against at least 10 ns; 14.3 ns at slow with 1.6 uA). CX is
+  now sized for the 6.5 fF of drawn wiring on x, which the schematic does not have. No single CX
+  keeps both views within 10-25 ns, because the wiring is about as large as CX itself. gavit.toml
+  simulates gavit_ready from its schematic and should take its extraction, as it does for
+  gavit_comp.
 
 Whole converter: phase change, edge cases and device stress
 -----------------------------------------------------------
