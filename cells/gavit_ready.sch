@@ -8,7 +8,7 @@ T {gavit_ready: ready detector, current-starved delay cell and clkc generator (s
 T {nand = NAND(outp, outn), skewed low; ready = nand through four inverters.
 start = NOR(clks, NOR(nand, F)); the latch F is set by clks and cleared by dl2, a buffered dl.
 Delay cell: x is held at vdd while start = 0; while start = 1 the mirrored ibias discharges x, and dl
-rises once x passes the threshold inverter. speed = 0 joins five more units to x (window 4.4x).
+rises once x passes the threshold inverter. speed = 0 joins five more units to x.
 clkc = !dl & !F & !stop. stop takes eoc when dl2 rises, so after the tenth decision clkc falls only
 at the end of the tenth window; clks clears it.
 NAND and clkc sequence after "A Study of SAR ADC and Implementation of 10-bit Asynchronous Design",
@@ -54,8 +54,8 @@ MNA1, MNA2 W=2 L=0.15 nf=1: wide series pull-down against the weak
 pull-up; switching point 0.64 V at tt, 0.61 V at slow} 340 120 0 0 0.2 0.2 {}
 
 T {READY DELAY CHAIN} 0 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MPR1 W=0.42 L=0.8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNR1 W=0.42 L=0.8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MPR1 W=0.42 L=0.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNR1 W=0.42 L=0.6 nf=1 model=nfet_01v8 spiceprefix=X}
 N -20 560 -20 630 {lab=nand}
 N -20 630 -20 700 {lab=nand}
 C {lab_pin.sym} -20 630 0 0 {name=l14 lab=nand}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 20 530 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 560 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 20 700 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 730 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=MPR2 W=0.42 L=0.8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNR2 W=0.42 L=0.8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=MPR2 W=0.42 L=0.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNR2 W=0.42 L=0.6 nf=1 model=nfet_01v8 spiceprefix=X}
 N 180 560 180 630 {lab=r1}
 C {lab_pin.sym} 180 630 0 0 {name=l19 lab=r1}
 N 180 630 180 700 {lab=r1}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 220 530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 220 560 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 220 700 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 220 730 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 560 0 0 {name=MPR3 W=0.42 L=0.8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MNR3 W=0.42 L=0.8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 560 0 0 {name=MPR3 W=0.42 L=0.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MNR3 W=0.42 L=0.6 nf=1 model=nfet_01v8 spiceprefix=X}
 N 380 560 380 630 {lab=r2}
 C {lab_pin.sym} 380 630 0 0 {name=l24 lab=r2}
 N 380 630 380 700 {lab=r2}
@@ -102,18 +102,18 @@ C {lab_pin.sym} 620 530 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 560 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 620 700 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 620 730 0 1 {name=l34 lab=vss}
-T {MPR1-MPR3, MNR1-MNR3 W=0.42 L=0.8 nf=1: delay inverters; nand to ready 0.78 ns at fast
-(at least 0.5 ns, so dec has settled at the register, design review R3), 1.43 ns at slow
+T {MPR1-MPR3, MNR1-MNR3 W=0.42 L=0.6 nf=1: delay inverters; nand to ready 0.79 ns at fast
+(at least 0.5 ns, so dec has settled at the register, design review R3), 1.74 ns at slow (extracted layout)
 MPR4 W=1, MNR4 W=0.5, L=0.15 nf=1: ready driver, a sharp edge into the logic's clock buffer} 0 780 0 0 0.2 0.2 {}
 
 T {START AND F LATCH} 1300 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPN1 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPN1 W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l37 lab=nand}
 N 1320 30 1320 70 {lab=n1a}
 C {lab_pin.sym} 1320 70 0 1 {name=l38 lab=n1a}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPN2 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPN2 W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 100 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1280 100 0 0 {name=l40 lab=F}
 N 1320 130 1320 160 {lab=n1}
@@ -147,7 +147,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 220 0 0 {name=MNS1 W=0.5 L=0.15 nf=1 model=n
 C {lab_pin.sym} 1680 220 0 0 {name=l55 lab=clks}
 C {lab_pin.sym} 1720 220 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1720 250 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 220 0 0 {name=MNS2 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 220 0 0 {name=MNS2 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 220 0 0 {name=l58 lab=n1}
 C {lab_pin.sym} 1880 220 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1880 250 0 1 {name=l60 lab=vss}
@@ -195,9 +195,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1860 640 0 0 {name=MNF4 W=0.42 L=0.15 nf=1 model=
 C {lab_pin.sym} 1840 640 0 0 {name=l84 lab=F}
 C {lab_pin.sym} 1880 640 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1880 670 0 1 {name=l86 lab=vss}
-T {MPN1, MPN2 W=1, MNN1, MNN2 W=0.42, L=0.15 nf=1: n1 = NOR(nand, F); the series pull-up's rise starts the rearm
-MPS1, MPS2 W=2, MNS1, MNS2 W=0.5, L=0.15 nf=1: start = NOR(clks, n1); it drives MRS, MRY, MFS and the steering
-enable, and its pull-down resets the cell fast
+T {MPN1, MPN2 W=1.5, MNN1, MNN2 W=0.42, L=0.15 nf=1: n1 = NOR(nand, F); the series pull-up's rise starts the rearm
+MPS1, MPS2 W=2, MNS1 W=0.5, MNS2 W=1, L=0.15 nf=1: start = NOR(clks, n1); it drives MRS, MRY, MFS and the steering
+enable, and MNS2 pulls it down at the rearm
 MPF1-MPF4 W=0.84, MNF1-MNF4 W=0.42, L=0.15 nf=1: F latch, minimum logic. F = NOR(dl, Fb), Fb = NOR(clks, F):
 clks high sets F, so the first window runs from clks falling; the first dl clears it} 1300 720 0 0 0.2 0.2 {}
 
@@ -278,7 +278,7 @@ N 3320 100 3450 100 {lab=x}
 N 3450 100 3450 130 {lab=x}
 N 3320 100 3320 210 {lab=x}
 C {lab_pin.sym} 3390 100 0 1 {name=l122 lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 160 0 0 {name=CX model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 160 0 0 {name=CX model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3450 190 0 1 {name=l123 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 240 0 0 {name=MFB W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 240 0 0 {name=l124 lab=dl}
@@ -329,14 +329,14 @@ C {lab_pin.sym} 4320 230 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 4320 260 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 4320 400 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 4320 430 0 1 {name=l149 lab=vss}
-T {MRS W=2 L=0.15 nf=1: reset of x, back past the threshold within 1 ns (rearm 0.95 ns at slow)
-CX W=L=2.8: timing capacitor, 18 fF beside about 9 fF of devices on x; the window stays at least 10 ns
-even at ff, 125 C, 1.62 V, cap low and 2.4 uA
+T {MRS W=2 L=0.15 nf=1: reset of x, back past the threshold within 1 ns (rearm 1.12 ns at slow, extracted layout)
+CX W=L=1.8: timing capacitor, 7.6 fF beside about 9 fF of devices and 6.5 fF of drawn wiring on x; sized on the
+extracted layout, where the window is 12.5 ns at fast and 22.7 ns at slow
 MFB, MFS W=0.42 L=0.15 nf=1: once dl rises x snaps low (no slow crossing); MFS is off in reset so MRS never fights MFB
 MTN, MTP W=1 L=0.15 nf=1: speed gate, a full-swing transmission gate from x to the slow-setting units
 MPK W=0.42 L=0.15 nf=1: parks the slow-setting units at vdd when speed = 1
 MRY W=4 L=0.15 nf=1: resets the slow-setting units to vdd within 1 ns, not through the speed gate
-CY[4:0] W=L=2.8: five slow-setting units, each as CX: window 4.4x the fast one (68 ns at tt)
+CY[4:0] W=L=2.8: five slow-setting units of 17 fF (slow-setting window 75 ns at tt, extracted layout)
 MPSP, MNSP W=0.42 L=0.15 nf=1: speed inverter, minimum} 3300 480 0 0 0.2 0.2 {}
 
 T {THRESHOLD INVERTER} 3300 780 0 0 0.4 0.4 {}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 3320 900 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 3320 1040 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 3320 1070 0 1 {name=l155 lab=vss}
 N 3320 970 3480 970 {lab=dl}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MPD W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MPD W=1.26 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 1040 0 0 {name=MND W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 N 3480 900 3480 970 {lab=dl}
 N 3480 970 3480 1040 {lab=dl}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 3720 1040 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 3720 1070 0 1 {name=l224 lab=vss}
 N 3520 970 3680 970 {lab=dlb}
 T {MPT, MNT W=0.42 L=0.5 nf=1: threshold inverter on x (about 0.6 V); L=0.5 limits its crowbar current while x slews
-MPD W=0.84, MND W=0.42, L=0.15 nf=1: dl inverter
+MPD W=1.26, MND W=0.42, L=0.15 nf=1: dl inverter; dlb's rise is on the rearm path
 MPD2 W=0.84, MND2 W=0.42, L=0.15 nf=1: dl2 = !dlb drives the F latch and the stop latch, so the weak threshold
 inverter sees only MFB and the dl inverter beside it} 3300 1120 0 0 0.2 0.2 {}
 
@@ -460,21 +460,21 @@ N 4820 600 4980 600 {lab=c1}
 N 4980 600 5140 600 {lab=c1}
 N 4980 600 4980 650 {lab=c1}
 C {lab_pin.sym} 5140 600 0 1 {name=l203 lab=c1}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 680 0 0 {name=MNC1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 680 0 0 {name=MNC1 W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 680 0 0 {name=l204 lab=dlb}
 C {lab_pin.sym} 4980 680 0 1 {name=l205 lab=vss}
 N 4980 710 4980 750 {lab=c1a}
 C {lab_pin.sym} 4980 750 0 1 {name=l206 lab=c1a}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 780 0 0 {name=MNC2 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 780 0 0 {name=MNC2 W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 780 0 0 {name=l207 lab=Fb}
 C {lab_pin.sym} 4980 780 0 1 {name=l208 lab=vss}
 N 4980 810 4980 850 {lab=c1b}
 C {lab_pin.sym} 4980 850 0 1 {name=l209 lab=c1b}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 880 0 0 {name=MNC3 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 880 0 0 {name=MNC3 W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 880 0 0 {name=l210 lab=stopb}
 C {lab_pin.sym} 4980 880 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 4980 910 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 580 0 0 {name=MPK1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 580 0 0 {name=MPK1 W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 720 0 0 {name=MNK1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 N 5280 580 5280 650 {lab=c1}
 N 5280 650 5280 720 {lab=c1}
@@ -489,5 +489,5 @@ C {lab_pin.sym} 5320 750 0 1 {name=l218 lab=vss}
 T {MPE1-MPE3 W=0.84, MNE1-MNE3 W=0.42, L=0.15 nf=1: stopb = AOI21(dl2 & eoc, stop); eoc is taken only while dl2 is high,
 at the end of the tenth window, so the comparator holds the last decision (and dec) for a whole window before it resets
 MPE4, MPE5 W=0.84, MNE4, MNE5 W=0.42, L=0.15 nf=1: stop = NOR(clks, stopb), cleared by clks
-MPC1-MPC3 W=0.42, MNC1-MNC3 W=1, L=0.15 nf=1: c1 = NAND3(dlb, Fb, stopb); dlb, the last to arrive, at the top of the stack
-MPK1 W=2, MNK1 W=1, L=0.15 nf=1: clkc driver, about 30 fF of comparator clock in 0.2 ns} 4800 980 0 0 0.2 0.2 {}
+MPC1-MPC3 W=0.42, MNC1-MNC3 W=1.5, L=0.15 nf=1: c1 = NAND3(dlb, Fb, stopb); dlb, the last to arrive, at the top of the stack
+MPK1 W=3, MNK1 W=1, L=0.15 nf=1: clkc driver into about 30 fF of comparator clock; its rise ends the rearm} 4800 980 0 0 0.2 0.2 {}
