@@ -20,7 +20,9 @@ GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detect
 
 .param vid_mv=900 rs=500
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
-.option klu
+* Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
+* detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
+.option klu method=gear
 
 vdd vdd 0 {vdd}
 vsp vsp 0 {0.9 + vid_mv/2000}

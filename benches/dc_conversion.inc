@@ -4,7 +4,9 @@
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver.
 * reltol 1e-3 (the block benches keep 1e-4) halves the time points; at tt the top plates' difference at
 * every decision stays within 21 uV (0.01 LSB) of a reltol 1e-4 run of the same input.
-.option klu reltol=1e-3
+* Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
+* detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
+.option klu reltol=1e-3 method=gear
 
 .param vid_mv=0
 .param lsb_v=2.34375e-3

@@ -2,7 +2,9 @@ GAVIT edges: a full-scale or out-of-range conversion, the next sampling phase, t
 .include ../spice/gavit.spice
 .include ../spice/gavit_logic.spice
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
-.option klu
+* Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
+* detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
+.option klu method=gear
 
 * CONDITIONS
 .param vinp1_v=1.98 vinn1_v=0 vid2_mv=-1.171875
@@ -13,12 +15,11 @@ GAVIT edges: a full-scale or out-of-range conversion, the next sampling phase, t
 .param vp2={0.9 + vid2_mv/2000} vn2={0.9 - vid2_mv/2000}
 
 * CLOCK SCHEDULE
-* The first period ends 560 ns after its start (700 ns with the speed change), 10 ns past the
-* slow corner's done, not at 1 us. Nothing that the next clks rise meets decays in the idle time:
-* the rail switches hold every plate line and up/dn hold the code.
+* The first period is the 1 MS/s period, so that the phase change meets the state in which the
+* chip leaves a conversion.
 * A stalled period ends 100 ns after its sampling edge. The stall does not depend on its length.
 .param tr1=50p
-.param per1={speed_change > 0.5 ? 700n : 560n}
+.param per1=1u
 .param tr2={tr1 + per1}
 .param tr3={stall > 0.5 ? tr2 + 350n : 1}
 .param tlast={(stall > 0.5 ? tr3 : tr2) + 250.2n}
