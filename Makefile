@@ -92,6 +92,7 @@ PYTHON_EXE ?= python3
 plots:
 	python3 scripts/plot_sine4.py build/signoff/gavit/spec/sine4/tt doc/plots/sine4_tt.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/gavit_comp.gds doc/plots/gavit_comp_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/gavit_ready.gds doc/plots/gavit_ready_layout.png
 
 pending:
 	@cat signoff/pending

@@ -197,12 +197,18 @@ Ready detector, drawn and extracted (gavit_ready)
   (2.7 fF between en and enb), and the ready chain went from L=0.8 to L=0.6. The last signoff
   run on the extracted layout passes with a window of 12.5, 15.6 and 22.7 ns at fast, tt and slow,
   a rearm of 1.12 ns (1.16 ns in the slow setting) at slow and 7.86 uA at tt.
-- **Open: the schematic window is 7.7 ns at fast with 2.4 uA** (signoff sim of gavit.toml, bench
-  ready, schematic of gavit_ready, against at least 10 ns; 14.3 ns at slow with 1.6 uA). CX is
-  now sized for the 6.5 fF of drawn wiring on x, which the schematic does not have. No single CX
-  keeps both views within 10-25 ns, because the wiring is about as large as CX itself. gavit.toml
-  simulates gavit_ready from its schematic and should take its extraction, as it does for
-  gavit_comp.
+- **The schematic window is 7.7 ns at fast with 2.4 uA** (signoff sim of gavit.toml, bench ready,
+  schematic of gavit_ready, against at least 10 ns; 14.3 ns at slow with 1.6 uA). CX is sized for
+  the 6.5 fF of drawn wiring on x, which the schematic does not have, and no single CX keeps both
+  views within 10-25 ns because that wiring is about as large as CX itself. Fix: gavit.toml
+  simulates gavit_ready from its extraction, as it does gavit_comp, so every whole-converter row
+  sees the detector that is drawn. The schematic alone no longer meets the window.
+- **A conversion stalled after its fourth decision** (dc16 at tt, vid 235 mV, and sine4 at tt,
+  comparator extracted): the stop latch flipped with eoc low, in a single 0.37 ns step at the
+  instant dl began to rise, and clkc stayed low. No node drives it there. With a step limit of
+  0.5 ns or with Gear integration the same netlist converts to the right code, so the flip is the
+  trapezoidal rule ringing on the latch's stiff nodes after the long steps of a quiet window. Fix:
+  the whole-converter decks integrate with Gear (same CPU time).
 
 Whole converter: phase change, edge cases and device stress
 -----------------------------------------------------------
