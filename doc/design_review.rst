@@ -190,10 +190,12 @@ generator's order logic were found sound. Each fault below was then run.
      - Both pins at one rail: the top plates sit near vcm + 0.9 V times k (both at 0 V) or near vss
        (both at vdd), and the MSB step takes one further.
      - device stress beyond the rule; an undefined code
-     - Not fixed. The runs give the input common-mode range for the port table: 0.81-0.99 V (pins
-       at vdd and vss) converts at every corner; both pins at 0 V put 2.06 V on the top switch at
-       slow; both at vdd, and vinp at vdd with vinn at 0.9 V (1.35 V), leave the comparator too
-       low a common mode to decide, so that conversion ends without a code. A common-mode window
-       detector is the fix that the runs call for.
+     - Not fixed. The README's port table states the input common-mode range that was run at both
+       ends, 0.75-1.05 V (1.1 V differential at slow and fast, right codes). Both pins at 0 V put
+       2.06 V on the top switch at slow; both at vdd, and vinp at vdd with vinn at 0.9 V (1.35 V),
+       leave the comparator too low a common mode to decide, so that conversion ends without a
+       code. The next in-range conversion is right in every case. A common-mode window detector
+       that holds the conversion is the fix that the runs call for; it is listed in
+       signoff/pending with these rows.
      - edges bench with both pins at 0 V and at vdd at the slow and fast corners: edge_cm_low_stress,
        edge_cm_low_next, edge_cm_high_stress, edge_cm_high_next; edge_pin_high at tt.

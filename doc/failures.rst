@@ -257,7 +257,9 @@ Whole converter: phase change, edge cases and device stress
   pair to the next node. Meeting 1.98 V at vdd = 1.98 V would need every rail-to-rail node of the
   phase generator, the boosters and the 36 line drivers to stay within 1 mV of its rail, which
   no CMOS gate with a real input edge does. The row stays unmet with its best figure (2.076 V at
-  fast; tt and slow meet it).
+  fast). In the signoff run of gavit.toml at commit b4d29fa slow gives 1.892 V and tt 2.008 V, in
+  the top booster's group; tt gave 1.967 V before attempts 2 and 3, and that rise is not analysed
+  yet.
 - **Both pins at 0 V put 2.06 V on the top switch** (edges, slow, both pins at 0 V, then an
   in-range conversion): the top plates sample at vcm + 0.9 V times k and the MSB step lifts topp to
   2.06 V with the top switch's gate at 0 (and 2.04 V on the comparator's input pair, gate to

@@ -65,6 +65,8 @@ def configuration(config):
                                           "res": passives, "cap": passives,
                                           "params": {"ibias_ua": ibias}}))
     parts.append(table("[library]", config["library"]))
+    for cell in config.get("cell", []):
+        parts.append(table("[[cell]]", cell))
     if "spice" in config:
         parts.append(table("[spice]", config["spice"]))
     benches = {bench["name"]: bench for bench in config.get("bench", [])}

@@ -14,3 +14,5 @@ Row boot_stress, boot bench at the fast corner, vin 1.98 V, schematic.
   one rail and a node at the other has no margin, and every node held at a rail leaves it for a
   moment when a neighbouring edge couples into it. Each capacitor that slows or damps one node
   moves the worst pair to the next one. The row stays unmet with its best figure.
+- At the other corners (signoff run of gavit.toml at commit b4d29fa): slow 1.892 V, tt 2.008 V in
+  the top booster's group. tt gave 1.967 V before attempts 2 and 3; that rise is not analysed yet.
