@@ -45,13 +45,13 @@ build/cosim/gavit_sar.so: $(RTL)
 
 cosim: build/cosim/gavit_sar.so
 
-sim: netlist cosim
+sim: netlist cosim layout
 	signoff sim signoff/gavit.toml $(BENCH) --corner $(CORNER)
 
 # The main job: one conversion of the whole converter at typical (transistors, fast setting,
 # 500 ohm source) of the input VID_MV; prints the code and the ideal code.
 VID_MV ?= 500
-convert: netlist cosim
+convert: netlist cosim layout
 	signoff sim signoff/gavit.toml dc16 --corner tt --at vid_mv=$(VID_MV)
 
 # Reset test of the logic in Icarus (row rtl_reset): prints reset_unknowns = N.

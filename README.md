@@ -7,9 +7,11 @@ a 10-bit differential SAR ADC that converts at 1 MS/s from a 500 ohm driver or a
 gate, launches the next bit after a window of a current-starved delay cell that the speed pin sets.
 The sampling clock `clks` is high for the first 250 ns of each period.
 
-Status: the whole converter works at transistor level (schematic) at the typical, slow and fast
-corners; the layouts of the comparator and ready detector, the real-number model and the logic's
-flow are not built yet. What is not met or not built stands in [signoff/pending](signoff/pending).
+Status: the whole converter works at transistor level at the typical, slow and fast corners with
+the comparator and the ready detector drawn in Magic and simulated from their extracted layouts
+(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The
+real-number model and the logic's flow are not built yet. What is not met or not built stands in
+[signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -45,7 +47,7 @@ The converter is the subcircuit `gavit` in spice/gavit.spice.
 | port | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | one supply for analog and logic |
-| vinp, vinn | in | 0.3-1.5 V each | differential input, full scale vinp - vinn = +-1.2 V; common mode CM_RANGE |
+| vinp, vinn | in | 0.3-1.5 V each | differential input, full scale vinp - vinn = +-1.2 V; common mode 0.75-1.05 V |
 | vrefp, vcm, vrefn | in | 1.5, 0.9, 0.3 V | references from the chip; vcm feeds only the top switches |
 | ibias | in | 2 uA +-20 % | delay-cell bias, a current into the pin |
 | rst_n | in | 1.8 V logic | power-on reset, low clears dout, done and the sequencer |
@@ -54,100 +56,162 @@ The converter is the subcircuit `gavit` in spice/gavit.spice.
 | dout9..dout0 | out | 1.8 V logic | offset binary code floor((vinp - vinn + 1.2 V) / LSB), clipped to 0..1023 |
 | done | out | 1.8 V logic | rises a window after dout takes a new code, falls at the next clks rise |
 
-An input pin outside 0.3-1.5 V (down to vss, up to vdd) clips the code to 0 or 1023 and leaves the
-next conversion intact. A conversion whose decision stalls is ended by the next clks rise: done stays
-low for that period and dout keeps its last code.
+The input common-mode range is the one run at both ends: common mode 0.75 V and 1.05 V with 1.1 V of
+differential input converted to the ideal code at the slow and fast corners (edges bench, `signoff
+sim` at commit a52baf7 for slow at 1.05 V and at b4d29fa for the others). With the common mode in
+range, an input pin driven to vss or vdd clips the code to 0 or 1023 and leaves the next conversion
+intact. Outside it (both pins at one rail, or one pin at vdd with the other at 0.9 V) a conversion
+may end without a code and devices see more than their rule, and the next in-range conversion is
+right. A conversion whose decision stalls is ended by the next clks rise: done stays low for that
+period and dout keeps its last code.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists from xschem, logic co-simulated),
-from the whole sign-off run recorded in [doc/datasheet.md](doc/datasheet.md) (its header names the
-run and the commit); the datasheet has every row at every corner.
+The comparator and the ready detector are simulated from their extracted layouts (Magic,
+capacitance) in every run below; the bootstrapped switch and the DAC from their schematics, and the
+logic is co-simulated. Figures are from run B, `signoff run signoff/gavit.toml` at commit b4d29fa
+(2026-12-25, verdict OPEN), recorded in [doc/datasheet.md](doc/datasheet.md) with every row at every
+corner, unless the row names another run. Min and max are over the three corners.
 
-| parameter | min | typ (tt) | max | unit | limit | run |
+| parameter | min | typ (tt) | max | unit | limit | bench |
 |---|---|---|---|---|---|---|
-| DC code error, 16 inputs, fast setting | | 0 | | LSB | <= 1 | dc16 at tt |
-| DC code error, 4 inputs, each setting through its source | | 0-1 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
+| DC code error, 16 inputs, fast setting | | 0-1 | | LSB | <= 1 | dc16 at tt |
+| DC code error, 4 inputs, each setting through its source | | 0 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
 | DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
-| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0007 | 0.0007 | LSB | <= 0.1 (project) | dac_ready at every corner |
-| near-Nyquist sine, 4 conversions from power-up | | 0 | 1 | LSB | <= 2 | sine4 at every corner |
-| last ready to next sampling edge, 1 MS/s | 477.8 | 564.7 | 603.9 | ns | >= 50 | sine4 at every corner |
-| current (supply, references, bias), 1 MS/s | | 20.9 | | uA | <= 200 | sine4 at tt |
-| comparator offset sigma, 30 samples | | 1.35 | | mV | <= 4 (stretch 2.5) | comp_offset at tt |
-| comparator noise, input-referred (estimate from .noise) | 165 | 210 | 266 | uV rms | budget 400 | comp_noise |
-| comparator decision at 0.5 LSB | 1.76 | 1.81 | 2.09 | ns | budget 3 | comp |
+| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0002 | 0.0006 | LSB | <= 0.1 (project) | dac_ready at every corner |
+| near-Nyquist sine, 4 conversions from power-up | | 0 | 0 | LSB | <= 2 | sine4 at every corner |
+| last ready to next sampling edge, 1 MS/s | 468.2 | 555.6 | 593.1 | ns | >= 50 | sine4 at every corner |
+| current (supply, references, bias), 1 MS/s | | 25.9 | | uA | <= 200 | sine4 at tt |
+| comparator offset sigma, 30 samples | 1.07 | 1.10 | 1.17 | mV | <= 4 (stretch 2.5) | comp_offset (slow and fast: gavit_comp.toml run C) |
+| comparator noise, input-referred (estimate from .noise) | 148 | 187 | 238 | uV rms | budget 400 | comp_noise |
+| comparator decision at 0.5 LSB | 2.23 | 2.31 | 2.69 | ns | budget 3 | comp |
 | aperture delay t_ap (500 ohm source) | 1.51 | 1.85 | 2.30 | ns | datasheet figure | sine4 |
-| fast-setting window, ibias 1.6-2.4 uA | 12.1 | 13.3-19.1 | 23.1 | ns | 10-25 | ready |
-| slow-setting conversion, period start to last ready | 806 | 958 | 1291 | ns | budget 2000 | dc4_slow |
+| fast-setting window, ibias 1.6-2.4 uA | 12.5 | 13.4-18.9 | 22.7 | ns | 10-25 | ready |
+| fast-setting conversion, period start to last ready | 406 | 443 | 533 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
+| slow-setting conversion, period start to last ready | 874 | 1035 | 1408 | ns | budget 2000 | dc4_slow |
+| last dout change to done's rise | 12.8 | 16.1 | 23.5 | ns | >= 10 (project) | dc16 at every corner |
 | sampling switch on-resistance, 0.3-1.5 V | 31.3 | 31.3 | 33.3 | ohm | budget 200 | boot |
-| worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.87 | 1.97 | 2.16 | V | <= 1.98: **missed at fast**, pending | boot |
+| worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.89 | 2.01 | 2.08 | V | <= 1.98: **missed at tt and fast**, pending | boot (schematic) |
+| phase change after a full-scale code: worst device voltage | 1.66 | 1.71 | 1.86 | V | <= 1.98 (project) | edges at every corner |
 
 ![sine4 at tt](doc/plots/sine4_tt.png)
 
-The sine4 run at tt of the same sign-off run (schematic; generated by `make plots`,
-scripts/plot_sine4.py): the source, the array's sampled bottom-plate voltage, and each code placed
-at its sampling instant, the top switch's opening less the aperture delay solved in the run.
+The sine4 run at tt of run B (generated by `make plots`, scripts/plot_sine4.py): the source, the
+array's sampled bottom-plate voltage, and each code placed at its sampling instant, the top
+switch's opening less the aperture delay solved in the run.
+
+### Schematic beside extracted
+
+The drawn wiring lengthens every delay of the comparator and the ready detector. The timing
+capacitor CX of the delay cell is sized with the 6.5 fF of drawn wiring on its node, so the
+schematic alone gives windows below the 10 ns minimum at tt and fast; the converter is judged
+on the extracted cells. Extracted figures of the comparator and detector are from run C, the
+`signoff run` of signoff/gavit_comp.toml and signoff/gavit_ready.toml in `make check` at commit
+87e3eca (both SIGNOFF PASS); the converter's current from run B. Schematic figures are from
+`signoff sim --schematic` of the same benches at commit b4d29fa (sine4 at tt for the current).
+
+| figure | unit | schematic tt / slow / fast | extracted tt / slow / fast |
+|---|---|---|---|
+| comparator decision time at 0.5 LSB | ns | 1.69 / 1.95 / 1.66 | 2.31 / 2.69 / 2.23 |
+| comparator offset sigma, 30 samples (tt) | mV | 1.35 | 1.10 |
+| fast-setting window (ibias 2.0 / 1.6 / 2.4 uA) | ns | 9.8 / 14.3 / 7.7 | 15.6 / 22.7 / 12.5 |
+| slow-setting window | ns | 62.2 / 91.1 / 48.7 | 75.0 / 110.2 / 59.4 |
+| clks fall to the tenth ready, fast setting (t_conv) | ns | 124.8 / 180.3 / 99.7 | 196.7 / 284.0 / 158.9 |
+| ready detector current at 1 MS/s (tt) | uA | 6.0 | 7.9 |
+| converter current at 1 MS/s (tt) | uA | 22.5 | 25.9 |
+
+| cell | area | extracted wiring | layout |
+|---|---|---|---|
+| gavit_comp | 684 um2 | 91.5 fF | ![gavit_comp](doc/plots/gavit_comp_layout.png) |
+| gavit_ready | 1,525 um2 | 187.6 fF | ![gavit_ready](doc/plots/gavit_ready_layout.png) |
+
+The comparator's input pair is a common-centroid quad with dummies at both ends, its outputs routed
+mirror-symmetric, in substrate and n-well rings. The ready detector is one row, its delay node x
+alone over the guard ring, with the MIM timing capacitor beside it. Both pass DRC (KLayout and
+Magic) and LVS (netgen) in run C.
+
+### Edge cases and ranges
+
+Pins driven to the rails (vinp at vdd, vinn at vss and the reverse) give 1023 and 0, and the next
+conversion is right; a conversion stalled by ibias at zero is ended by the next clks with done low
+and dout kept; a speed change mid-conversion completes that conversion and the next (edges, run B).
+Both pins at one rail, and vinp at vdd with vinn at 0.9 V, are outside the input common-mode
+range: such a conversion may end without a code or overstress the top switch and the comparator's
+input pair (up to 2.17 V at fast), and the next in-range conversion is right. These rows stand in
+signoff/pending, as does the comparator's input-pair voltage at fast in normal operation (2.16 V).
+doc/crossings.md has the block benches at the crossings of the supply, temperature and process
+ranges.
 
 GAVIT has no feedback amplifier and no self-biased block (the delay cell's current is mirrored from
 the chip's ibias, and the sine4 run starts from a supply ramp), so no stability run applies; the
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
-Not yet shown: rows with the comparator and ready detector extracted (their layouts are not drawn),
-the model's DNL, INL, missing codes and SNDR, the model's agreement with the transistors, and the
-logic's routed flow. Min and max are over the three corners; doc/datasheet.md has each corner.
+Not yet shown: the model's DNL, INL, missing codes and SNDR, the model's agreement with the
+transistors, and the logic's routed flow.
 
-Simulation cost (R8 of doc/design_review.rst): the whole converter takes 144 CPU-s per simulated us
-at typical (dc16 at vid -715 mV, one run of 0.7 us: 101 s of CPU measured with `time`, ngspice
-single-threaded, KLU), against the architecture's budget of 90, which is listed in signoff/pending.
-`make check` in .ci/run on a clean clone took 1,459 s (24.3 min) on 8 cores, the sign-off run's
-spec check 1,364 s of it, against the 30-minute aim (the run named in doc/datasheet.md).
+Simulation cost (R8 of doc/design_review.rst): the DC decks take 86 CPU-s per simulated us at
+typical (dc16 at vid -715 mV, one run of 0.7 us: 60.1 s of CPU measured with `time` on an idle
+machine, ngspice single-threaded, KLU, Gear, reltol 1e-3), inside the architecture's budget of 90.
+The edges bench keeps reltol 1e-4, because 1e-3 reads the phase change's device voltage 20 mV low.
+`make check` at commit 87e3eca took 2,017 s (33.6 min) on 8 cores and 14,146 CPU-s (236 CPU-min)
+in all; run B alone took 12,851 CPU-s. Both are over the 30-minute and 200 CPU-minute aims, which
+signoff/pending lists (cpu_budget). .ci/run prints the wall and CPU time of every run.
 
 ## The two commands
 
-On a fresh machine of this project's kind (the kit under $PDK_ROOT, ngspice, xschem, Verilator,
-Icarus and `signoff` installed), from the project's root:
+On a fresh machine of this project's kind (the kit under $PDK_ROOT, ngspice, xschem, Magic, netgen,
+KLayout, Verilator, Icarus and `signoff` installed), from the project's root:
 
 ```
 make convert VID_MV=500     # the main job: one conversion at typical; prints code and ideal_code
 make check                  # the test command: build, the project's tests, the whole sign-off run
 ```
 
-`make convert` netlists the leaves, builds the SAR core for d_cosim and runs the dc16 bench at the
-typical corner for one input (a few minutes of CPU). `make check` is what CI runs (.ci/run); it
-takes about 25 minutes on 8 cores.
+`make convert` netlists the leaves, builds the SAR core for d_cosim, draws the comparator and the
+ready detector in Magic and runs the dc16 bench at the typical corner for one input, with both cells
+extracted (about a minute and a half of CPU). `make check` is what CI runs (.ci/run); its time is
+under Simulation cost above.
 
 **Tool needed: `signoff`**, the project's tested sign-off command (`signoff help`). Its last line
 is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in signoff/pending; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 Other targets: `make netlist`, `make cosim`, `make sim BENCH=dc16 CORNER=tt`, `make test` (the
-measurement code's tests and the logic's handshake test), `make rtl-reset`, `make datasheet`,
-`make pending`.
+measurement code's tests and the logic's handshake test), `make rtl-reset`, `make layout`, `make crossings`,
+`make datasheet`, `make plots`, `make pending`.
 
 ## Benches
 
 Plain ngspice decks in benches/; signoff supplies models, corners and kit cells. Times are wall
-seconds per run in the recorded run (8 runs at once on 8 cores).
+seconds per run in run B (six runs at once on 8 cores, two of them busy with other runs).
 
 | bench | what one run does | rows | s per run |
 |---|---|---|---|
-| dc16, dc4_fast, dc4_slow | one DC conversion from rest (every half a on vrefp and half b on vrefn before sampling; benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc_transitions, dc4_fast, dc4_slow | 107-125 |
-| sine4 | supply ramp, reset released with clks idle, four conversions of a near-Nyquist sine, t_ap solved in the run (benches/sine4.py) | func_tt, func_corners, ready_margin, current_tt | 625 |
-| comp_offset | comparator with its ADC loads; offset by bisection with `alter`, mismatch checked unchanged | offset_sigma, comp_inv_term | 10 |
-| comp, comp_noise | decision, reset, dip, current; noise estimate on a mid-integration fixture | comp_* | 1-15 |
-| ready | windows in both settings, start, rearm, NAND to ready, t_lead, current | ready_* | 86 |
-| boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 42-78 |
-| dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 49 |
+| dc16, dc4_fast, dc4_slow | one DC conversion from rest (every half a on vrefp and half b on vrefn before sampling; benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc_transitions, done_gap, dc4_fast, dc4_slow | 67-103 |
+| sine4 | supply ramp, reset released with clks idle, four conversions of a near-Nyquist sine, t_ap solved in the run (benches/sine4.py) | func_tt, func_corners, ready_margin, current_tt | 356-371 |
+| edges | a clipped, over-range, stalled or speed-changed conversion, the next sampling phase, then an in-range conversion; device voltages of the plate lines, top plates and input pair (benches/edges.py) | edge_* | 214-453 |
+| comp_offset | comparator with its ADC loads; offset by bisection with `alter`, mismatch checked unchanged | offset_sigma, comp_inv_term, comp_offset_sigma* | 7-10 |
+| comp, comp_noise | decision, reset, dip, current; noise estimate on a mid-integration fixture | comp_* | 1-11 |
+| ready | the detector loaded by the comparator: windows in both settings, start, rearm, NAND to ready, t_lead, t_conv, current | ready_* | 92-127 |
+| boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 28-181 |
+| dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 40-74 |
 | rtl | reset test of the logic in Icarus | rtl_reset | <1 |
 
-A planted fault (tests/faults/ready_window.patch, a mirror drawn 1:2) is caught by ready_win_fast.
+`make crossings` (outside CI) runs boot, dac, comp, ready and dac_ready once at four crossings of
+the supply, temperature, process and passive ranges, and writes doc/crossings.md.
+
+Two planted faults, each a patch in tests/faults/ that signoff applies to a copy:
+tests/faults/ready_window.patch (the delay cell's mirror drawn 1:2 in schematic and layout alike)
+is caught by ready_win_fast, and tests/faults/comp_layout_via.patch (a missing via in the
+comparator's layout script) by LVS in signoff/gavit_comp.toml.
 
 ## Project layout
 
-cells/ (xschem leaves and their generators), spice/ (top level and logic wrapper), rtl/,
-benches/ (decks and their measurement scripts), tests/ (tests of the measurement code, the logic's
-test, faults/), signoff/ (gavit.toml, the locked limits copy, pending), scripts/ (datasheet),
-doc/ (datasheet, design_review.rst, failures.rst), Makefile, .ci/run.
+cells/ (xschem leaves and the DAC's generator), layout/ (Magic scripts of the drawn cells), spice/
+(top level and logic wrapper), rtl/, benches/ (decks and their measurement scripts), tests/ (tests
+of the measurement code, the logic's test, faults/), signoff/ (one configuration per drawn cell and
+one for the converter, the locked limits copies, pending), scripts/ (datasheet, crossings, plots),
+doc/ (datasheet, crossings, design_review.rst, failures.rst, attempts/, plots/), Makefile, .ci/run.
 
 ## Background documents
 
