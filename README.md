@@ -153,11 +153,10 @@ Simulation cost (R8 of doc/design_review.rst): the DC decks take 86 CPU-s per si
 typical (dc16 at vid -715 mV, one run of 0.7 us: 60.1 s of CPU measured with `time` on an idle
 machine, ngspice single-threaded, KLU, Gear, reltol 1e-3), inside the architecture's budget of 90.
 The edges bench keeps reltol 1e-4, because 1e-3 reads the phase change's device voltage 20 mV low.
-`make check` took 1,784 s (29.7 min) on 8 cores in .ci/run on a clean clone at commit 6ab254e,
-inside the 30-minute aim. Its CPU time is 14,146 CPU-s (236 CPU-min) in the `make check` at commit
-87e3eca, measured with `time`, and 12,851 CPU-s for run B alone, over the aim of about 200
-CPU-minutes, which signoff/pending lists (cpu_budget). .ci/run prints the wall and CPU time of
-every run.
+In .ci/run on a clean clone, `make check` took 1,784 s on 8 cores at commit 6ab254e and 1,845 s
+(30.8 min) at commit ee4b17c, with 212.2 CPU-minutes of user time and 1.7 of system time (printed
+by .ci/run). Both the 30-minute and the 200 CPU-minute aims are missed or just met, which
+signoff/pending lists (cpu_budget).
 
 ## The two commands
 
