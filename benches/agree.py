@@ -1,0 +1,32 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dc  # noqa: E402
+from conversion import read_table  # noqa: E402
+from model_params import BenchError, block_params, environment, main, run_deck, run_model, write_params  # noqa: E402
+
+
+def figures():
+    vid_mv = float(environment("SIGNOFF_VID_MV"))
+    folder = environment("SIGNOFF_DIR")
+
+    run_deck("benches/dc4_fast.sp", "conversion", {"vid_mv": vid_mv})
+    transistors = dc.figures(read_table(os.path.join(folder, "dc.dat"), dc.COLUMNS))
+
+    params = block_params(noise=False)
+    params_path = os.path.join(folder, "agree.params")
+    write_params(params, params_path)
+    model_code = run_model(params_path, [vid_mv * 1e-3], "agree")[0]
+    if model_code > 1023:
+        raise BenchError("the model's conversion gave no code")
+    return {
+        "code_diff_lsb": abs(model_code - transistors["code"]),
+        "code": transistors["code"],
+        "model_code": model_code,
+        "ideal_code": transistors["ideal_code"],
+    }
+
+
+if __name__ == "__main__":
+    main(figures)
