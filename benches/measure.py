@@ -1,8 +1,11 @@
 import cmath
 import collections
 import math
+import os
+import sys
 
-FULL_SCALE_V = 1.2
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from conversion import FULL_SCALE_V  # noqa: E402
 
 Linearity = collections.namedtuple("Linearity", "dnl_max inl_max missing dnl inl")
 Spectrum = collections.namedtuple("Spectrum", "sndr_db sfdr_db enob")
