@@ -1,24 +1,4 @@
 GAVIT boot: on-resistance, tracking delay, gate rise and device stress of gavit_boot in its DAC
-* Project rows boot_ron_in, boot_ron_top, boot_t_ap_spread, boot_t_gate, boot_ratio, boot_stress
-* (design review R1, R4, R5; architecture, Blocks: gavit_boot).
-* What one run does: both gavit_boot switches with gavit_dac (their real load) and the comparator (clock
-* held low) on the top plates. vinp comes from a 500 ohm source with 0.5 pF at the pin; vinn sits at
-* vcm. Period 1 (clks high 50-300 ns) ramps the source 0.1 -> 1.6 V at 7.5 mV/ns; at the instants the
-* pin passes 0.3, 0.9 and 1.5 V it takes
-*   ron_in_ohm   input switch, all twenty segments together: 1 / sum(I_k / (v_pin - v_k)), each segment
-*                current I_k read by a 0 V source between the switch and its plate line;
-*   ron_top_ohm  top switch: (v_top - v_vcm) / I_vcm, likewise;
-*   t_ap_ns      source to sampled charge: v_eq = vcm + sum(n_k*(v_bp_k - v_top))/1024 lags the source
-*                ramp by t_ap (design review R1); t_ap_spread_ns is its change over 0.3-1.5 V.
-* t_gate_ns: phi_s (phi_top) rise to the boosted gate within 5 % of its final boost, the slower of the
-* two switches; boost_ratio: Cb/Cg implied by the boost, (g - vin)/(vdd - (g - vin)), the lower of the two.
-* Period 2: vinp = {vin_v} (clipped to vdd), vinn = 0 V (over-range both ways), sampled and held;
-* stress_max_v is the largest |Vgs|, |Vgd| or |Vds| over the whole run of every 1.8 V device of both
-* gavit_boot cells (boosters, their sequencing inverters, all twenty segments, top switch) and of the
-* four b8 lines of gavit_dac (rail switches and their NAND2/NOR2 drivers), each with the terminals the
-* netlist gives it; stress_in_v, stress_top_v, stress_seq_v and stress_rail_v are its four groups.
-* Gate to bulk is left out: every gate above its bulk by more than vdd has a channel then. The 5 V
-* cascodes M2 and MT2 are not 1.8 V devices. Figures come from the schematic.
 
 .param vin_v=1.98 rs=500
 .param vin_s={min(vin_v, vdd)}
@@ -196,6 +176,8 @@ let boost_ratio = -mx(-rin, -rtop)
 
 * ---- stress: worst |Vgs|, |Vgd|, |Vds| of every 1.8 V device over the run (D, G, S), each device
 * with the terminals that the netlist gives it (vdd and vss are ideal sources: vddc and 0) ----
+* Gate to bulk is left out, because a gate more than vdd above its bulk has a channel then. The 5 V
+* cascodes M2 and MT2 are not 1.8 V devices and are left out too.
 define st(d, g, s) vecmax(mx(mx(abs(d - g), abs(g - s)), abs(d - s)))
 * input booster, p then n side: MI1 MI2 M1 M4 M3 M5 M6 M7 M8 M9, then the twenty segments
 let sb = 0

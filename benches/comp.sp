@@ -1,22 +1,4 @@
-* GAVIT comparator bench: decision time, reset time, charge per decision, non-deciding dip
-*
-* Serves the project's comparator rows (decision time at 0.5 LSB, reset time, current at
-* 10 decisions per us, no partial drop past the ready NAND's threshold). One run: gavit_comp
-* in its ADC loads makes four decisions 100 ns apart, at +0.5, -0.5, +0.5, -0.5 LSB
-* differential input (each decision opposite to the one before, the hysteresis worst case),
-* 0.9 V common mode. Each input comes from a DC-settled source through the top plate's
-* drive resistance into 2.7 pF (a plain C: the estimate of one side of the DAC array).
-* clkc comes from a 200 ps-edge pulse through a kit buffer (the ready detector's clkc driver);
-* outp and outn drive the ready NAND (one sky130_fd_sc_hd__nand2_1, A = outp, B = outn); dec
-* drives a sky130_fd_sc_hd__dfrtp_1 D pin. Two more nand2_1, each with one input on a slow
-* ramp, give the NAND's switching threshold of each pin in the same run.
-* Prints: t_dec_ns (worst of the four, clkc 50 % rise to the falling output at vdd/2),
-* t_reset_ns (clkc 50 % fall to the low output back at 0.9 vdd, worst), t_prech_ns
-* (clkc 50 % fall to both stage-1 drains at 0.95 vdd, worst), i_avg_ua (comparator supply,
-* average over the four 100 ns periods: 10 decisions per us), q_dec_fc (charge per decision),
-* dip_margin_mv (lowest non-deciding output less the NAND threshold of the pin that it
-* drives, worst), dec_errors (decisions with the wrong dec level 10 ns after clkc rises).
-* The run fails (exit 1) on a wrong decision and on any failed measure.
+GAVIT comp: decision time, reset time, charge per decision, non-deciding dip
 
 .param vcm=0.9 lsb_mv=2.34375 vid_lsb=0.5
 .param rtop=2k ctop=2.7p tper=100n t0=10n thigh=30n tedge=200p

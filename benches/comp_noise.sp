@@ -1,30 +1,4 @@
-* GAVIT comparator bench: input-referred noise, an estimate from .noise (design review R6)
-*
-* Serves the project's comparator noise row (budget 0.40 mV rms at the comparator's input,
-* 0.8 mV the ceiling). ngspice's transient devices are silent and a dynamic comparator has no
-* DC operating point to linearise, so the figure is an estimate in three steps, one run:
-* 1. A transient of the real comparator (xdut, in its ADC loads, +0.5 LSB input at 0.9 V common
-*    mode, clkc through a kit buffer) gives the integration time t_int: clkc's 50 % rise to the
-*    first inter-stage inverter output at vdd/2, when the first stage's result is handed on; and
-*    the stage-1 drain level vtrip at that instant.
-* 2. A fixture (xfix, a second gavit_comp) holds its first stage at the middle of that
-*    integration: clkc high (tail on), inputs at 0.9 V, each stage-1 drain held at
-*    vhold = (vdd + vtrip)/2 by a DC source through 1 mH (a noiseless DC hold; the
-*    input-referred density does not depend on the noiseless load). .noise (Sparse solver: KLU breaks .noise) gives the
-*    input-referred density from the input source to v(dip, din); an .ac run moves it from
-*    the source to the comparator's pin (through the top plate's RC): S(f). The input resistors are noiseless
-*    (noisy=0): their kT/C on the top plates is the DAC's share, budgeted apart.
-* 3. noise_uv_rms = sqrt( integral of S(f) * sinc^2(pi f t_int) df ), the integrator's weight
-*    (an integration over t_int passes white noise of density S as S/(2 t_int)).
-*    Cross-check: 2kT*gamma/(gm*t_int) for each input device, two devices, gamma = 2/3, with gm
-*    and the drain current of one side read from the fixture's operating point.
-* Prints: noise_uv_rms (estimate), noise_hand_uv_rms (cross-check), id_pair_ua (drain current
-* of one side of the pair in the fixture), gm_pair_us, t_int_ns, vhold_mv. The run fails
-* (exit 1) when id_pair_ua is below 1 uA (a fixture with the pair off), when the noise is not
-* finite, or when the estimate is outside 0.5 to 3 times the cross-check. (The kit's BSIM4
-* channel-noise model gives the L = 1 um pair about 1.7 times the power of gamma = 2/3 in the
-* 0.1-1 GHz band where the weight sits, and the pair's flicker noise adds below 1 MHz, so the
-* estimate sits above the cross-check; a ratio outside that window means a broken fixture.)
+GAVIT comp_noise: input-referred noise of gavit_comp, an estimate from .noise
 
 .param vcm=0.9 lsb_mv=2.34375 rtop=2k ctop=2.7p tedge=200p t0=2n
 .param vdd=1.8 ibias_ua=2.0
@@ -52,6 +26,8 @@ xnand outp outn 0 0 vddl vddl rdy sky130_fd_sc_hd__nand2_1
 xflop 0 dec vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
 
 * --- noise fixture: first stage held in the middle of its integration ---
+* The input resistors are noiseless because their kT/C on the top plates is the DAC's share,
+* budgeted apart.
 vfp fp_s 0 dc {vcm} ac 1
 vfn fn_s 0 dc {vcm}
 rfp fp_s fp {rtop} noisy=0
@@ -64,6 +40,7 @@ xfnand foutp foutn 0 0 vddl vddl frdy sky130_fd_sc_hd__nand2_1
 xfflop 0 fdec vddl 0 0 vddl vddl fq sky130_fd_sc_hd__dfrtp_1
 vholdp holdp 0 dc {vdd*0.75}
 vholdn holdn 0 dc {vdd*0.75}
+* each stage-1 drain held at (vdd + vtrip)/2 through 1 mH, a DC hold that adds no noise in band
 lholdp holdp xfix.dip 1m
 lholdn holdn xfix.din 1m
 * thermometer for the cross-check's kT (bench only, outside every signal path)
@@ -154,6 +131,9 @@ if id_pair_ua lt 1
   echo "error: the fixture's input pair carries no current"
   quit 1
 end
+* The kit's channel-noise model gives the pair about 1.7 times the power of gamma = 2/3 where the
+* weight sits, and flicker noise adds below 1 MHz, so the estimate sits above the cross-check. A
+* ratio outside 0.5 to 3 means a broken fixture.
 let ratio = noise_uv_rms/noise_hand_uv_rms
 * a nan fails both comparisons, so ok stays 0
 let ok = (ratio le 3)*(ratio ge 0.5)

@@ -1,24 +1,4 @@
-* GAVIT comparator bench: input-referred offset of one mismatch sample
-*
-* Serves the locked row offset_sigma (and its stretch row): signoff runs this deck once per
-* fixed-seed mismatch sample and takes the sigma of offset_mv over the samples. One run is one
-* sample: gavit_comp in its ADC loads (the ready NAND on outp/outn, a flop's D pin on dec), its
-* inputs at 0.9 V common mode, each from a DC source through the top plate's drive resistance
-* into 2.7 pF (a plain C: the estimate of one side of the DAC array); clkc from a 200 ps-edge
-* pulse through a kit buffer. Each decision is one short transient from its operating point
-* (the comparator reset, inputs settled); between decisions only the input sources change, by
-* `alter`, so the run's mismatch draw is never re-made. The search: two decisions at the ends
-* of the bounded range (+-vrange: they must decide opposite ways, else the run fails), then
-* bisection, nbis decisions; 16 decisions in all (three more transients give the R7 term). The two
-* ends of the final bracket are decided again after the search, and the run fails if they no longer
-* decide apart (the draw changed). The check names no device, so it holds on the extracted netlist.
-* Prints: offset_mv (signed: the differential input vinp - vinn at which the decision flips),
-* and the inter-stage inverters' term of the offset (design review R7): the difference of the
-* two inverters' switching points, each read as the stage-1 drain voltage at which its inverter
-* output crosses vdd/2 in the transient at the offset, divided by the first stage's gain
-* a1_vv (the change of the stage-1 drain difference, at the inverters' switching level, over
-* the change of input, from two more transients at offset +-dvg).
-* inv_term_mv is signed as a term of offset_mv: (vm_n - vm_p) / a1_vv.
+GAVIT comp_offset: input-referred offset of gavit_comp, one mismatch sample
 
 .param vcm=0.9 rtop=2k ctop=2.7p tedge=200p t0=2n
 .param vdd=1.8 ibias_ua=2.0
@@ -28,7 +8,8 @@
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
-* differential input, changed between decisions by alter
+* differential input, changed between decisions by alter so that the run's mismatch draw is never
+* made again
 vinp inp_s 0 dc {vcm}
 vinn inn_s 0 dc {vcm}
 rinp inp_s inp {rtop}
@@ -110,7 +91,8 @@ end
 let offset_mv = 1e3*($lo + $hi)/2
 set off = "$&offset_mv"
 
-* the run keeps its draw: the ends of the bracket still decide apart
+* the run keeps its draw: the ends of the bracket still decide apart (no device is named, so the
+* check holds on the extracted netlist)
 let vid = $lo
 let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2

@@ -1,10 +1,3 @@
-"""Shared measurement of GAVIT's whole-converter benches: waveform tables that the decks write
-with wrdata, edge times, interpolation and the converter's ideal code.
-
-Full scale is +-1.2 V differential; LSB = 2.4 V / 1024; code = floor((vid + 1.2 V) / LSB),
-clipped to 0..1023 (architecture, Top-level ports: dout).
-"""
-
 import math
 import os
 import sys

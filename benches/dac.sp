@@ -1,17 +1,4 @@
 GAVIT dac: bit weights, top-plate attenuation and b8 settling of gavit_dac with both sampling switches
-* Project rows dac_k, dac_w*, dac_b8_settle (design review R9; architecture, Blocks: gavit_dac).
-* What one run does: gavit_dac with both gavit_boot switches and the comparator (clock held high,
-* integrating, as at a decision) as the top plates' load; inputs through 500 ohm with 0.5 pF at each
-* pin. Period 1 samples vid = +64 LSB, period 2 samples vid = 0; then, in hold, each bit k (b8 first)
-* is raised (up_k) for 22 ns, released, and lowered (dn_k) for 22 ns, through kit buffers with real
-* edges. The up and dn states of a bit sit symmetrically about vcm, as the code transitions do, so
-* the top plates' voltage-dependent load (the comparator's gates) cancels from the weights as it
-* does from the converter's transitions.
-* Figures (schematic): k_att (top-plate attenuation, topp - topn = -k*vid, from the two samples),
-* off_lsb (vid = 0 sample, differential top-plate offset), w8_lsb .. w0_lsb (each bit's weight
-* (d_up - d_dn)/2 in LSB = k*2.34375 mV, ideal 256 .. 1), b8_settle_err_lsb (distance of the
-* differential top plate from its settled value 7 ns after the up8 edge at the DAC pin), t_hold_ns
-* (clks fall to hold: the first window must cover it).
 
 .param lsb=2.34375m vid1={64*lsb} rs=500
 .param tc1=50n ts1=300n tc2=330n ts2=580n t8=600n tb=50n tu=22n tg=25n tend=1050n tr=200p
@@ -111,6 +98,8 @@ let off_lsb = d_0/lsbt
 meas tran t_u8 when v(up8)=$&vh rise=1
 let t_u8s = t_u8 + 7e-9
 meas tran d_8s find d at=$&t_u8s
+* Each weight is half the difference of the up and dn states, which sit symmetrically about vcm as
+* the code transitions do, so the comparator gates' voltage-dependent load cancels from it.
 meas tran du8 find d at=621n
 meas tran dd8 find d at=646n
 let w8_lsb = (du8 - dd8)/(2*lsbt)

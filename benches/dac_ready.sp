@@ -1,23 +1,7 @@
 GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detector
-* Project row dac_ready_settle (design review R9 and S1): at every corner and at ibias 1.6, 2.0 and 2.4 uA
-* (the chip's bias is independent of this block's process, so the shortest window, slow devices with
-* the highest bias, is checked too), the top plates' differential voltage at the comparator's next
-* clock rise after a b8 step is within 0.1 LSB of where it settles.
-*
-* What one run does: both sampling switches, the DAC, the comparator and the ready detector as in
-* spice/gavit.spice, with the logic replaced by a kit flop clocked by ready that raises up8 at the
-* first decision (clock to output, then a kit buffer, as the logic's boundary drives it); nothing
-* moves after it, while the comparator goes on deciding. The settled value is taken at the
-* fourth clkc rise, two windows later (a b8 step short of 8 tau at the second rise is still 100x
-* further along at the fourth), in the same comparator state as at the second (just out of reset),
-* so that the comparator's own pull on the top plates and its kickback cancel; two windows keep the
-* slow drift of the floating top plates (junction leakage, hot) out of the figure.
-* Both are read 0.2 ns before the clkc crossing. vid = +900 mV: MSB = 1, so up8 moves, and the
-* second decision is 1 again, so that the comparator's history (which output fell last) is the
-* same at the second clkc rise as at the fourth. Prints b8_residual_lsb (|v(t_clkc2) - v(t_clkc4)|
-* in units of the b8 step / 256), t_b8_window_ns (first ready rise to the second clkc rise) and
-* b8_step_mv.
 
+* vid 900 mV gives the MSB 1 (up8 moves) and the second decision 1 again, so the comparator's last
+* decision is the same at the second clkc rise as at the fourth
 .param vid_mv=900 rs=500
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
 * Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
@@ -70,6 +54,8 @@ meas tran t_fall when v(clks)=$&vh fall=1
 meas tran t_c1 when v(clkc)=$&vh rise=1 from=$&t_fall
 meas tran t_r1 when v(ready)=$&vh rise=1 from=$&t_fall
 meas tran t_c2 when v(clkc)=$&vh rise=2 from=$&t_fall
+* The settled value is read at the fourth clkc rise, in the same comparator state as the second, so
+* the comparator's pull and kickback cancel. A later rise would add the floating top plates' leakage.
 meas tran t_end when v(clkc)=$&vh rise=4 from=$&t_fall
 let t_before = t_r1
 let vtop = v(topn) - v(topp)

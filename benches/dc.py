@@ -1,19 +1,3 @@
-"""Figures of one DC conversion (benches dc16, dc4_fast, dc4_slow) from the waveforms that
-benches/dc_conversion.inc writes (dc.dat).
-
-  t_sample   first falling edge of clks (the sampling edge); t_start the rising edge before it
-  vid        the source's own differential voltage at t_sample
-  code       dout read 2 ns after the first rise of done that follows t_sample
-  ideal_code floor((vid + 1.2 V) / LSB), clipped to 0..1023
-  code_err_lsb = |code - ideal_code|
-  t_conv_ns  t_start to the last rise of ready before done (the conversion time from the period's start)
-  done_gap_ns  the last change of any dout bit after t_sample to that rise of done; left out when
-             no bit changes (the code equals the one before)
-
-Usage: python3 benches/dc.py [DATAFILE]; with no argument it reads $SIGNOFF_DIR/dc.dat. Any missing
-or garbled input, or a conversion that never ends, is an error (exit 1).
-"""
-
 import os
 import sys
 

@@ -1,4 +1,3 @@
-* GAVIT: one DC conversion of the whole converter, included by dc16.sp, dc4_fast.sp and dc4_slow.sp
 .include ../spice/gavit.spice
 .include ../spice/gavit_logic.spice
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver.

@@ -1,8 +1,3 @@
-// rtl_reset: reset test of gavit_sar in Icarus (four-state), for the locked row rtl_reset.
-// Inputs start unknown; rst_n is driven low while clks, ready and dec are unknown or toggling,
-// then every output bit that is not 0 or 1 is counted, during reset and after rst_n is released
-// with clks low (the sequencer must stay reset until the next clks rise). Prints
-// reset_unknowns = N (the total over the checks) and exits.
 `timescale 1ns / 1ps
 module rtl_reset;
   logic ready, dec, clks, rst_n;

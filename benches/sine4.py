@@ -1,24 +1,3 @@
-"""Figures of the sine4 bench from the waveforms that benches/sine4.sp writes (sine4.dat).
-
-For each conversion k (one falling edge of phi_top, the top switch opening, at t_open[k]):
-  v_samp[k]  differential bottom-plate voltage at t_open[k]: the charge sampled on the array
-  t_ap[k]    aperture delay: t_open[k] - t*, where the source's own differential voltage equals
-             v_samp[k] at t* (the latest such time before t_open[k])
-  t_ap       mean of t_ap[k]; t_ap_spread = max - min (design review R1)
-  t_s[k]     sampling instant = t_open[k] - t_ap
-  ideal[k]   floor((vsrc(t_s[k]) + FS) / LSB), clipped to 0..1023
-  code[k]    dout read 2 ns after the k-th rise of done
-  err[k]     |code[k] - ideal[k]|                  -> code_err_lsb = max over k
-  margin[k]  next clks rise after t_open[k] - last ready rise before the k-th done
-                                                   -> ready_margin_ns = min over k
-  current    mean over whole periods (first clks rise to the fifth) of the currents drawn from the
-             supply and each reference (absolute value of each mean), plus the delay bias
-                                                   -> current_ua
-
-Usage: python3 benches/sine4.py [DATAFILE]; with no argument it reads $SIGNOFF_DIR/sine4.dat and
-the bias current from $SIGNOFF_IBIAS_UA. Any missing or garbled input is an error (exit 1).
-"""
-
 import os
 import sys
 

@@ -1,18 +1,4 @@
 GAVIT sine4: power-up, then four conversions of a near-Nyquist sine at 1 MS/s
-* Rows func_tt and func_corners (locked): each of four conversions within 2 LSB of the source at its
-* sampling instant; ready_margin (locked): last ready edge to the next sampling edge, worst of the
-* four; current_tt (locked): average current from supply, references and delay bias over the four
-* whole periods. Fast setting, 500 ohm source with 0.5 pF at each pin.
-*
-* What one run does: the supply and references ramp from 0 in 200 ns; power-on reset is released at
-* 300 ns with clks still idle low; clks then runs at 1 MS/s from 500 ns (high 250 ns), so the first
-* clks rise arms the logic and four conversions follow. The -0.5 dBFS sine at 490 kHz is placed so
-* that the first sample falls near 45 degrees (samples near +-0.7 of full scale, design review R1).
-* The sampling instant of each conversion is the top switch's opening (phi_top falling) less the
-* aperture delay t_ap, which benches/sine4.py solves in the same run from the charge sampled on the
-* array (the bottom plates' differential voltage at the opening) against the source itself, and
-* averages over the four; each code is judged against the ideal code of the source at that instant.
-* The deck writes the few waveforms needed to sine4.dat; benches/sine4.py prints the figures.
 
 .include ../spice/gavit.spice
 .include ../spice/gavit_logic.spice

@@ -1,33 +1,8 @@
-// gavit_sar: successive-approximation register and sequencer of GAVIT.
-//
-// Clocked by `ready` alone: the ready detector (cells/gavit_ready.sch) raises it once per
-// comparator decision, a delay after the comparator's NAND fires, so that `dec` (the buffered
-// outp of the comparator) has settled before the edge and stays so until the window ends and
-// the comparator resets (design review R3). There is no bit clock.
-//
-// Handshake with the ready detector, one period:
-//   clks high   sampling; the sequencer and up/dn are held in reset, eoc = 0, done = 0.
-//   clks falls  the ready detector opens the first window, then the comparator decides the MSB.
-//   ready rise  j-th decision (j = 1..10) is stored. Decision j < 10 sets the direction of
-//               capacitor b(9-j): dec = 1 raises up[9-j], dec = 0 raises dn[9-j].
-//               The 10th stores the LSB, latches dout and raises eoc; the ready detector
-//               takes eoc only when that window ends and then keeps clkc low.
-//   ready fall  at the end of the 10th window the comparator resets, ready falls and done
-//               rises, so that every dout bit has had a whole window to settle before done moves.
-//   clks rises  done falls; the next conversion begins.
-// A decision that never comes (metastable comparator) is ended by the next clks rise: eoc never
-// rises, done stays low for that period and dout keeps its last code.
-//
-// Resets, both asynchronous:
-//   rst_n low   power-on reset of everything: dout, done, the sequencer and `armed`.
-//   clks high   per-conversion reset of the sequencer and up/dn (and of done).
-// After rst_n rises the sequencer stays in reset until the next rising edge of clks sets `armed`:
-// the array has then been sampled, so no code is reported for an input that was never sampled,
-// and the sequencer leaves reset only at a clks fall, never beside a ready edge.
+// Successive-approximation register and sequencer of GAVIT, clocked by ready.
 `timescale 1ns / 1ps
 module gavit_sar (
     input  logic       ready,   // clock: one rising edge per comparator decision
-    input  logic       dec,     // decision: 1 when vinp - vinn is above the DAC level
+    input  logic       dec,     // decision: 1 when vinp - vinn is above the DAC level, settled before ready rises
     input  logic       clks,    // sampling clock, high = sample (asynchronous reset of the sequencer)
     input  logic       rst_n,   // power-on reset, active low
     output logic [8:0] up,      // capacitor k moves up   (p side: half b to vrefp; n side: half a to vrefn)
@@ -37,7 +12,8 @@ module gavit_sar (
     output logic       done     // high while dout holds the code of the last sampled conversion
 );
 
-  // armed: cleared by power-on reset, set by the first clks rise after it.
+  // armed: cleared by power-on reset, set by the first clks rise after it, so that no code is
+  // reported for an input that was never sampled.
   logic armed;
   always_ff @(posedge clks or negedge rst_n)
     if (!rst_n) armed <= 1'b0;

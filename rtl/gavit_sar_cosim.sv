@@ -1,7 +1,7 @@
-// gavit_sar_cosim: for simulation only. Wraps gavit_sar behind one input vector and one output
-// vector for ngspice's d_cosim (Verilator through ngspice's vlnggen script reorders ports, so the
-// wrapped module has exactly one of each). Bit order is fixed here and in spice/gavit_logic.spice.
+// One-vector wrapper of gavit_sar for ngspice's d_cosim, for simulation only.
 `timescale 1ns / 1ps
+// vlnggen reorders a module's ports, so the wrapper has one input and one output vector, whose bit
+// order spice/gavit_logic.spice follows.
 module gavit_sar_cosim (
     input  logic [3:0]  in_vec,   // {rst_n, clks, dec, ready}
     output logic [29:0] out_vec   // {done, dout[9:0], eoc, dn[8:0], up[8:0]}

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Runs each block's shortest bench once at the crossings of the specification's ranges and writes
-doc/crossings.md (make crossings; outside CI).
-
-The crossing configuration is built from signoff/gavit.toml: its library, its block benches and the
-project rows that they print, at four corners that the locked tt/slow/fast corners do not reach.
-"""
-
 import datetime
 import os
 import subprocess

@@ -1,13 +1,3 @@
-"""Writes doc/datasheet.md from the last whole sign-off run (build/signoff/gavit).
-
-Usage: python3 scripts/datasheet.py [RUN_FOLDER] > doc/datasheet.md   (make datasheet)
-
-It reads the run's report.json (verdict), spec/values.csv (every judged value with where it was
-measured and from which netlist) and spec/table.md (signoff's own table of rows), and the figures
-that the benches print beside the judged ones (name = number lines in each run's logs). It
-computes nothing of its own but the range of values at each corner. Any missing input is an error.
-"""
-
 import csv
 import datetime
 import json

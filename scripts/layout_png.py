@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Writes a PNG of a GDS, drawn by KLayout with its default layer colours.
-
-Usage: $PYTHON_EXE scripts/layout_png.py CELL.gds OUT.png [WIDTH_PX]
-"""
+"""Usage: $PYTHON_EXE scripts/layout_png.py CELL.gds OUT.png [WIDTH_PX]"""
 import os
 import sys
 

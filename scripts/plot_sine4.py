@@ -1,10 +1,3 @@
-"""Plots one sine4 run: the source's differential voltage, the array's sampled (bottom-plate)
-voltage, and each conversion's code placed at its sampling instant (make plots).
-
-Usage: python3 scripts/plot_sine4.py RUN_FOLDER OUT.png   (RUN_FOLDER holds sine4.dat)
-Needs matplotlib (pip install matplotlib); the plot is generated, committed beside this script.
-"""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-* gavit: the GAVIT converter, the level above the leaves (hand-written)
-
 .subckt gavit vdd vss vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
 

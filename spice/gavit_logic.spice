@@ -1,35 +1,17 @@
-* gavit_logic: the SAR register and sequencer of GAVIT at its analog boundary (hand-written).
-*
-* .subckt gavit_logic vdd vss ready dec clks rst_n
-* +  up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 eoc
-* +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-*
-* The core is rtl/gavit_sar.sv, built by Verilator (make cosim: build/cosim/gavit_sar.so) and run
-* inside ngspice through d_cosim behind the one-vector wrapper rtl/gavit_sar_cosim.sv, whose bit
-* order the two vectors below follow. The core's own delay and current are not in the transient:
-* its share of the supply current is stated separately, from the flow's power report.
-* Kit cells stand at the boundary, so that every analog block sees a real load or driver:
-*   - a sky130_fd_sc_hd__dfrtp_1 loads ready on its clock pin and dec on its data pin, as the core's
-*     input flops do once synthesised (its Q drives nothing);
-*   - sky130_fd_sc_hd__buf_2 drives each up/dn line and eoc into the DAC's and ready detector's inputs;
-*   - sky130_fd_sc_hd__buf_1 drives each dout bit and done off the block.
-* Bridge delays are set explicitly (XSPICE defaults to 1 ns): the input bridges switch at mid-supply
-* with 10 ps, the core adds logic_delay before its outputs (the routed core's clock-to-output
-* estimate), and the output bridges give 100 ps edges into the kit buffers.
-
 .subckt gavit_logic vdd vss ready dec clks rst_n
 +  up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 eoc
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
+* clock-to-output estimate of the routed core
 .param logic_delay=0.8n
 
 * boundary load of the core's input flops: ready on a clock pin, dec on a data pin
 xload_ff ready dec rst_n vss vss vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
-* analog to digital at mid-supply
+* analog to digital at mid-supply, every bridge delay set because XSPICE's default is 1 ns
 ain [ready dec clks rst_n] [d_ready d_dec d_clks d_rst_n] gavit_logic_in
 .model gavit_logic_in adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 
-* the SAR core
+* the SAR core, rtl/gavit_sar.sv behind rtl/gavit_sar_cosim.sv (make cosim)
 * d_cosim's Verilator shim takes the first node of each list as the vector's most significant bit.
 acore [d_rst_n d_clks d_dec d_ready]
 + [d_done d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_eoc

@@ -1,5 +1,3 @@
-"""Runs the project's Python tests (tests/test_*.py) and closes with 'N passed, N failed'."""
-
 import os
 import sys
 import unittest

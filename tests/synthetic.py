@@ -1,5 +1,3 @@
-"""Synthetic waveforms for the tests of the benches' measurement code."""
-
 VDD = 1.8
 
 

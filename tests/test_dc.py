@@ -1,5 +1,3 @@
-"""Tests of benches/dc.py, the DC benches' measurement, on waveforms with known answers."""
-
 import os
 import sys
 import tempfile

@@ -1,5 +1,3 @@
-"""Tests of benches/edges.py on waveforms with known answers."""
-
 import os
 import sys
 import tempfile

@@ -1,5 +1,3 @@
-"""The committed schematic that a script types out is what its generator gives today."""
-
 import os
 import subprocess
 import sys

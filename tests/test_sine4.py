@@ -1,5 +1,3 @@
-"""Tests of benches/sine4.py, the sine4 bench's measurement, on waveforms with known answers."""
-
 import math
 import os
 import sys

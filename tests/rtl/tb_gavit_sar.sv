@@ -1,16 +1,3 @@
-// Self-checking test of gavit_sar (Icarus), the project's own: the sequences of the logic's
-// handshake that the transistor benches read only late or not at all. Prints one line per failed
-// check and, last, "N passed, N failed".
-//   1. power-on reset with clks idle low and the ready loop running: no conversion is counted and
-//      done stays low until a clks rise has armed the converter (a code is never reported for an
-//      input that was never sampled).
-//   2. a conversion of known decisions: up/dn of capacitor b(9-j) follow decision j, at most one
-//      of each pair is high, dout holds the decisions, eoc rises at the 10th ready edge.
-//   3. dout changes at the 10th rising edge of ready while done is still low; done rises only at
-//      the falling edge that follows (the chip may capture dout on done's rise).
-//   4. done falls at the next clks rise and dout keeps its code.
-//   5. a stalled conversion (nine readies, then clks rises): done stays low, dout keeps the last code.
-//   6. clks high resets up/dn and eoc at once.
 `timescale 1ns / 1ps
 module tb_gavit_sar;
   logic ready = 1'b0, dec = 1'b0, clks = 1'b0, rst_n = 1'bx;
@@ -42,7 +29,7 @@ module tb_gavit_sar;
 
   logic [9:0] code;
   initial begin
-    // 1. power-on reset (rst_n falls from unknown), ready loop running with clks idle low
+    // power-on reset from unknown, ready loop running with clks idle low
     #1 rst_n = 1'b0;
     repeat (5) decide(1'b1);
     check(dout === 10'd0 && done === 1'b0 && eoc === 1'b0, "outputs cleared by rst_n");
@@ -50,7 +37,7 @@ module tb_gavit_sar;
     repeat (12) decide(1'b1);
     check(done === 1'b0 && eoc === 1'b0 && up === 9'd0, "no conversion before the first clks rise after reset");
 
-    // 2. a conversion of known decisions
+    // conversion of known decisions
     code = 10'b1011001110;
     sample();
     for (int j = 1; j <= 9; j++) begin
@@ -70,14 +57,14 @@ module tb_gavit_sar;
     decide(1'b0);
     check(dout === code && done === 1'b1, "an edge after eoc changes nothing");
 
-    // 4. next clks rise
+    // next clks rise
     #5 clks = 1'b1;
     #1 check(done === 1'b0 && dout === code, "done falls at the clks rise, dout keeps its code");
-    // 6. clks high holds up/dn and eoc reset
+    // clks high holds up/dn and eoc reset
     check(up === 9'd0 && dn === 9'd0 && eoc === 1'b0, "clks high resets up, dn and eoc");
     #19 clks = 1'b0;
 
-    // 5. a stalled conversion: nine readies, then the next sampling edge
+    // stalled conversion, nine readies and then the next sampling edge
     repeat (9) decide(1'b0);
     sample();
     check(done === 1'b0 && dout === code, "stalled conversion: done low, dout keeps the last code");

@@ -65,6 +65,46 @@ may end without a code and devices see more than their rule, and the next in-ran
 right. A conversion whose decision stalls is ended by the next clks rise: done stays low for that
 period and dout keeps its last code.
 
+## Logic
+
+gavit_sar (rtl/gavit_sar.sv) has no bit clock. It is clocked by `ready`, which the ready detector
+raises once per comparator decision a delay after the comparator's NAND fires, so `dec` (the
+comparator's buffered outp) has settled before the edge and holds until the window ends and the
+comparator resets (design review R3).
+
+| event | what the logic does |
+|---|---|
+| clks high | sampling, with the sequencer and up/dn held in reset and eoc and done low |
+| clks falls | the ready detector opens the first window, then the comparator decides the MSB |
+| ready rises, decision j = 1 to 9 | the decision is stored and sets the direction of capacitor b(9-j) (dec = 1 raises up[9-j], dec = 0 raises dn[9-j]) |
+| ready rises, decision 10 | the LSB is stored, dout takes the code and eoc rises. The ready detector takes eoc when that window ends and then holds clkc low |
+| ready falls after decision 10 | done rises, a whole window after dout changed |
+| clks rises | done falls and the next conversion begins |
+
+A decision that never comes (a metastable comparator) is ended by the next clks rise. eoc never
+rises, done stays low for that period and dout keeps its last code.
+
+Both resets are asynchronous. rst_n low (power-on) clears dout, done, the sequencer and the `armed`
+flop. clks high resets the sequencer, up/dn and done before every conversion. After rst_n rises the
+sequencer stays in reset until a clks rise has set `armed`, so no code is reported for an input
+that was never sampled, and the sequencer leaves reset at a clks fall, never beside a ready edge.
+
+In the transistor benches the core runs inside ngspice through d_cosim (Verilator, `make cosim`)
+behind the one-vector wrapper rtl/gavit_sar_cosim.sv. spice/gavit_logic.spice places kit cells at
+its boundary: a sky130_fd_sc_hd__dfrtp_1 loads ready on its clock pin and dec on its data pin,
+buf_2 cells drive up, dn and eoc, and buf_1 cells drive dout and done. The core's own current is
+not in the transient, and its delay is an estimate of the routed core's clock to output.
+
+`make test` runs tests/rtl/tb_gavit_sar.sv in Icarus, which checks these sequences:
+- after power-on reset with the ready loop running and clks idle, no conversion is counted and done
+  stays low until a clks rise
+- a conversion of known decisions sets each capacitor's up or dn (never both), and eoc and dout
+  change at the tenth ready edge with done still low
+- done rises at the falling edge of ready after the tenth decision, and falls at the next clks rise
+  with dout kept
+- clks high resets up, dn and eoc
+- a stalled conversion leaves done low and dout unchanged, and the next conversion is whole
+
 ## Results
 
 The comparator and the ready detector are simulated from their extracted layouts (Magic,
@@ -179,7 +219,7 @@ is listed in signoff/pending; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 Other targets: `make netlist`, `make cosim`, `make sim BENCH=dc16 CORNER=tt`, `make test` (the
 measurement code's tests and the logic's handshake test), `make rtl-reset`, `make layout`, `make crossings`,
-`make datasheet`, `make plots`, `make pending`.
+`make datasheet`, `make plots` (needs matplotlib), `make pending`.
 
 ## Benches
 
@@ -188,15 +228,19 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 
 | bench | what one run does | rows | s per run |
 |---|---|---|---|
-| dc16, dc4_fast, dc4_slow | one DC conversion from rest (every half a on vrefp and half b on vrefn before sampling; benches/dc_conversion.inc, measured by benches/dc.py) | dc16_tt, dc_transitions, done_gap, dc4_fast, dc4_slow | 67-103 |
-| sine4 | supply ramp, reset released with clks idle, four conversions of a near-Nyquist sine, t_ap solved in the run (benches/sine4.py) | func_tt, func_corners, ready_margin, current_tt | 356-371 |
-| edges | a clipped, over-range, stalled or speed-changed conversion, the next sampling phase, then an in-range conversion; device voltages of the plate lines, top plates and input pair (benches/edges.py) | edge_* | 214-453 |
-| comp_offset | comparator with its ADC loads; offset by bisection with `alter`, mismatch checked unchanged | offset_sigma, comp_inv_term, comp_offset_sigma* | 7-10 |
-| comp, comp_noise | decision, reset, dip, current; noise estimate on a mid-integration fixture | comp_* | 1-11 |
-| ready | the detector loaded by the comparator: windows in both settings, start, rearm, NAND to ready, t_lead, t_conv, current | ready_* | 92-127 |
-| boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 28-181 |
-| dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 40-74 |
-| rtl | reset test of the logic in Icarus | rtl_reset | <1 |
+| dc16 | One DC conversion from rest at the fast setting through 500 ohm (benches/dc_conversion.inc). Until sampling, every half a rests on vrefp and every half b on vrefn. benches/dc.py reads dout 2 ns after done rises and compares it with the ideal code of the source at the sampling edge, and gives the period start to the last ready (t_conv) and the last dout change to done's rise | dc16_tt, dc_transitions, done_gap | 67-103 |
+| dc4_fast | The same conversion at the four inputs of the fast setting | dc4_fast | 66-87 |
+| dc4_slow | The same conversion at the slow setting through 5 kohm, run to 2.1 us | dc4_slow | 69-100 |
+| sine4 | Supply and references ramp up in 200 ns, reset is released with clks idle, then four conversions at 1 MS/s of a -0.5 dBFS 490 kHz sine whose first sample falls near 45 degrees. benches/sine4.py solves t_ap from the charge sampled on the array against the source (mean of the four) and judges each code at the top switch's opening less t_ap. It also gives the worst last ready to next clks rise and the mean current of supply, references and bias over the four periods | func_tt, func_corners, ready_margin, current_tt | 356-371 |
+| edges | A clipped, over-range, stalled or speed-changed conversion, the next sampling phase, then an in-range conversion. benches/edges.py gives both codes and the device voltages of the plate lines, top plates and input pair | edge_* | 214-453 |
+| comp | gavit_comp in its ADC loads (ready NAND, flop D pin, 2.7 pF through 2 kohm at each input) makes four decisions 100 ns apart at alternating +-0.5 LSB. Worst decision and reset times, current at 10 decisions per us, the losing output's dip against the NAND's threshold, wrong decisions | comp_t_dec, comp_dip_margin, comp_dec_errors, comp_reset | 10-11 |
+| comp_noise | A transient gives the integration time, then .noise on a second comparator held at mid-integration gives the input-referred density, weighted by sinc^2(pi f t_int). The run fails when the estimate is outside 0.5 to 3 times 2kT gamma / (gm t_int) of the pair, or when the pair carries no current | comp_noise, comp_pair_current | 1 |
+| comp_offset | One mismatch sample. The offset is found by bisection with `alter` (16 short transients), the bracket's ends are decided again to show the draw unchanged, and the inter-stage inverters' term is referred through the first stage's gain | offset_sigma, comp_inv_term, comp_offset_sigma* | 7-10 |
+| ready | The detector loaded by the comparator, in both settings: windows, start, rearm, NAND to ready, t_lead, t_conv, current | ready_* | 92-127 |
+| boot | Both switches loaded by gavit_dac and the comparator. vinp ramps from 0.1 to 1.6 V through 500 ohm in the first sample, which gives the on-resistance of the input segments and the top switch and t_ap at 0.3, 0.9 and 1.5 V, then goes to vin_v (1.5 or 1.98 V) against vinn at 0 V. Gate rise, boost ratio and the worst 1.8 V device voltage of both switches and the b8 lines over the run | boot_* | 28-52 |
+| dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 152-181 |
+| dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 40-74 |
+| rtl | Reset test of the logic in Icarus (benches/rtl_reset.sv). rst_n is driven low while the other inputs are unknown or toggling, then released with clks low, and every output bit that is not 0 or 1 is counted | rtl_reset | <1 |
 
 `make crossings` (outside CI) runs boot, dac, comp, ready and dac_ready once at four crossings of
 the supply, temperature, process and passive ranges, and writes doc/crossings.md.
