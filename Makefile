@@ -1,4 +1,3 @@
-# GAVIT: 10-bit differential asynchronous SAR ADC on SKY130.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -48,11 +47,13 @@ cosim: build/cosim/gavit_sar.so
 sim: netlist cosim layout
 	signoff sim signoff/gavit.toml $(BENCH) --corner $(CORNER)
 
-# The main job: one conversion of the whole converter at typical (transistors, fast setting,
-# 500 ohm source) of the input VID_MV; prints the code and the ideal code.
+# The main job: one conversion at typical of the input VID_MV, at 1 MS/s through 500 ohm (SPEED=1)
+# or at 250 kS/s through 5 kohm (SPEED=0); prints code and ideal_code.
 VID_MV ?= 500
+SPEED ?= 1
+CONVERT_BENCH := $(if $(filter 0,$(SPEED)),dc4_slow,dc16)
 convert: netlist cosim layout
-	signoff sim signoff/gavit.toml dc16 --corner tt --at vid_mv=$(VID_MV)
+	signoff sim signoff/gavit.toml $(CONVERT_BENCH) --corner tt --at vid_mv=$(VID_MV)
 
 # Reset test of the logic in Icarus (row rtl_reset): prints reset_unknowns = N.
 rtl-reset:
@@ -81,16 +82,23 @@ crossings: netlist cosim layout
 
 sweep: crossings
 
+RUN ?= build/signoff/gavit
 # doc/datasheet.md from the last whole sign-off run (make check or signoff run first).
 datasheet:
-	python3 scripts/datasheet.py build/signoff/gavit > doc/datasheet.md.new
+	python3 scripts/datasheet.py $(RUN) > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md
 
-# doc/plots/ from the last whole sign-off run (needs matplotlib) and from the drawn layouts
-# (KLayout's Python).
+# doc/plots/ from the last whole sign-off run and from the drawn layouts (KLayout's Python). matplotlib
+# goes into a virtual environment of its own in build/.
 PYTHON_EXE ?= python3
-plots:
-	python3 scripts/plot_sine4.py build/signoff/gavit/spec/sine4/tt doc/plots/sine4_tt.png
+PLOT_PYTHON := build/plotenv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv --system-site-packages build/plotenv
+	build/plotenv/bin/pip install --quiet matplotlib
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plot_sine4.py $(RUN)/spec/sine4/tt doc/plots/sine4_tt.png
+	$(PLOT_PYTHON) scripts/plot_model.py $(RUN)/spec/model/slow_sample_1 \
+	  doc/plots/model_linearity_slow.png doc/plots/model_spectrum_slow.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/gavit_comp.gds doc/plots/gavit_comp_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/gavit_ready.gds doc/plots/gavit_ready_layout.png
 

@@ -42,7 +42,9 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 * that follows a full-scale code is the edge bench's case.
 .save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++  i(vdd) i(vrp) i(vrc) i(vrn)
 .tran 0.1n {tstop} 0 1n
+.csparam period_s={speed > 0.5 ? 1u : 4u} tstop_s={tstop} ibias_a={ibias_ua*1u}
 
 .control
 set num_threads=1
@@ -53,4 +55,21 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata dc.dat v(vdd) vsrc v(clks) ready v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+
+* current over one whole period of the setting, from rest: the charge of the run, then the idle
+* current from 20 ns after done to the end for the rest of the period, and the bias pin's current
+let i_all = -(i(vdd) + i(vrp) + i(vrc) + i(vrn))
+let vh = v(vdd)[0]/2
+meas tran t_done when v(done)=$&vh rise=1
+let t_idle = t_done + 20n
+if t_idle ge tstop_s - 20n
+  echo "error: done rises too late for the idle current"
+  quit 1
+end
+meas tran q_run integ i_all from=0 to=$&tstop_s
+meas tran i_idle avg i_all from=$&t_idle to=$&tstop_s
+let current_ua = 1e6*((q_run + i_idle*(period_s - tstop_s))/period_s + ibias_a)
+let idle_ua = 1e6*(i_idle + ibias_a)
+echo "current_ua = $&current_ua"
+echo "idle_ua = $&idle_ua"
 .endc

@@ -3,108 +3,215 @@ import datetime
 import json
 import os
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
 from collections import defaultdict
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "slow", "fast")
-# Figures printed by the benches that no row judges, worth a datasheet line: (bench, name, unit, words)
+LOGS = ("post.log", "run.log", "command.log")
+
+# Figures printed by the benches that no row judges, worth a line: (bench, name, unit, words)
 EXTRA = [
-    ("sine4", "t_ap_ns", "ns", "aperture (tracking) delay, source to sampled charge, 500 ohm source"),
     ("sine4", "t_ap_spread_ns", "ns", "aperture delay spread over the four samples"),
-    ("sine4", "current_ua", "uA", "current from supply, references and bias at 1 MS/s"),
-    ("dc4_slow", "t_conv_ns", "ns", "slow setting: period start to the last ready edge"),
-    ("dc4_fast", "t_conv_ns", "ns", "fast setting: period start to the last ready edge"),
     ("comp", "i_avg_ua", "uA", "comparator current at 10 decisions per us"),
-    ("ready", "win_fast_ns", "ns", "fast-setting window at the corner's bias"),
-    ("ready", "win_slow_ns", "ns", "slow-setting window at the corner's bias"),
-    ("dac", "k_att", "", "top-plate attenuation k"),
+    ("dac", "k_att", "", "top-plate attenuation k (sampling through the switches)"),
+    ("dac_weights", "k_top", "", "top-plate factor k of the array alone (model parameter)"),
+    ("comp_noise", "noise_uv_rms", "uV rms", "comparator input-referred noise, an estimate from .noise"),
 ]
 
 
-def fail(message):
-    print(f"datasheet.py: {message}", file=sys.stderr)
-    sys.exit(1)
+class DatasheetError(Exception):
+    pass
 
 
-def corner_of(where):
-    word = where.split()[0].rstrip(",")
+def corner_of(run):
+    word = run.split("_")[0]
     return word if word in CORNERS else None
 
 
-def span(values):
-    """One cell: the value, or the range of the values measured at one corner."""
+def span(values, digits=4):
     if not values:
-        return ""
-    return f"{min(values):.4g} .. {max(values):.4g}" if len(values) > 1 else f"{values[0]:.4g}"
+        return "not run"
+    low, high = min(values), max(values)
+    return f"{low:.{digits}g}" if low == high else f"{low:.{digits}g} .. {high:.{digits}g}"
 
 
-def printed(folder, bench, name):
-    """{corner: [values]} of 'name = number' lines in the run folders of a bench."""
-    found = defaultdict(list)
-    base = os.path.join(folder, "spec", bench)
-    if not os.path.isdir(base):
+class Run:
+    def __init__(self, folder):
+        self.folder = folder
+        try:
+            self.report = json.load(open(os.path.join(folder, "report.json")))
+            self.rows = list(csv.DictReader(open(os.path.join(folder, "spec", "values.csv"))))
+            self.table = open(os.path.join(folder, "spec", "table.md")).read()
+        except (OSError, ValueError) as error:
+            raise DatasheetError(f"the run in {folder} is incomplete: {error}")
+        self.judged = defaultdict(lambda: defaultdict(list))
+        for row in self.rows:
+            corner = corner_of(row["where"].split()[0].rstrip(","))
+            if corner:
+                self.judged[row["row"]][corner].append(float(row["value"]))
+
+    def row(self, name):
+        if name not in self.judged:
+            raise DatasheetError(f"row {name} has no value in the run")
+        return self.judged[name]
+
+    def printed(self, bench, name):
+        """{corner: [values]} of 'name = number' lines in the run folders of a bench."""
+        found = defaultdict(list)
+        base = os.path.join(self.folder, "spec", bench)
+        if not os.path.isdir(base):
+            return found
+        pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+        for run in sorted(os.listdir(base)):
+            corner = corner_of(run)
+            for log in LOGS:
+                path = os.path.join(base, run, log)
+                if corner and os.path.exists(path):
+                    for value in pattern.findall(open(path, errors="replace").read()):
+                        try:
+                            found[corner].append(float(value))
+                        except ValueError:
+                            raise DatasheetError(f"{path}: {name} = {value} is not a number")
         return found
-    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
-    for run in sorted(os.listdir(base)):
-        corner = corner_of(run.replace("_", " "))
-        for log in ("post.log", "run.log"):
-            path = os.path.join(base, run, log)
-            if corner and os.path.exists(path):
-                for value in pattern.findall(open(path, errors="replace").read()):
-                    try:
-                        found[corner].append(float(value))
-                    except ValueError:
-                        fail(f"{path}: {name} = {value} is not a number")
-    return found
+
+
+def by_corner(values, digits=4):
+    return " / ".join(span(values.get(corner), digits) for corner in CORNERS)
+
+
+def every(values):
+    return [value for corner in CORNERS for value in values.get(corner, [])]
+
+
+def settings_table(run):
+    fast_conv, slow_conv = run.printed("dc4_fast", "t_conv_ns"), run.printed("dc4_slow", "t_conv_ns")
+    fast_dc, slow_dc = run.row("dc4_fast"), run.row("dc4_slow")
+    slow_margin = {corner: [4000 - value for value in values] for corner, values in slow_conv.items()}
+    current_fast = run.row("current_tt")
+    current_slow = run.printed("dc4_slow", "current_ua")
+    idle = run.printed("dc4_slow", "idle_ua")
+    logic = run.printed("dc_routed", "i_logic_ua")
+    lines = [
+        "| parameter (tt / slow / fast) | 1 MS/s, 500 ohm source | 250 kS/s, 5 kohm source | unit | from |",
+        "|---|---|---|---|---|",
+        "| conversion period | 1000 | 4000 | ns | speed pin |",
+        "| sampling phase (clks high, input tracking) | 250 | 250 | ns | clks |",
+        f"| conversion time, period start to the last ready | {by_corner(fast_conv)} | {by_corner(slow_conv)} | ns |"
+        " dc4_fast, dc4_slow (transistors, extracted core) |",
+        f"| last ready to the next sampling edge, worst | {by_corner(run.row('ready_margin'))} |"
+        f" {by_corner(slow_margin)} | ns | sine4 (1 MS/s); 4000 ns less dc4_slow's conversion time |",
+        f"| window a decision (ready detector at the corner's bias) | {by_corner(run.printed('ready', 'win_fast_ns'))} |"
+        f" {by_corner(run.printed('ready', 'win_slow_ns'))} | ns | ready (extracted) |",
+        f"| aperture delay, source to sampled charge | {by_corner(run.printed('sine4', 't_ap_ns'))} | not measured |"
+        " ns | sine4 (transistors, extracted core) |",
+        f"| DC code error, 4 inputs a corner | {by_corner(fast_dc)} | {by_corner(slow_dc)} | LSB |"
+        " dc4_fast, dc4_slow (transistors, extracted core) |",
+        f"| current from supply, references and bias, tt | {span(current_fast.get('tt'))} |"
+        f" {span(current_slow.get('tt'))} | uA | sine4 over whole periods (1 MS/s); dc4_slow, one period from rest"
+        " with its idle current for the rest of the 4 us |",
+        f"| idle current (converter waiting for clks), tt | | {span(idle.get('tt'))} | uA | dc4_slow |",
+        f"| the logic's own current (routed netlist as kit cells), tt | {span(logic.get('tt'))} | | uA |"
+        " dc_routed (d_cosim in every other run; not in the rows above) |",
+    ]
+    return lines
+
+
+def model_section(run):
+    dnl, inl = run.row("model_dnl"), run.row("model_inl")
+    missing, sndr = run.row("model_missing"), run.row("model_sndr")
+    agree = run.row("model_agree")
+    sndr_slow = sndr.get("slow", [])
+    lines = [
+        "| figure (model, slow corner, 30 mismatch samples) | worst | median | limit | unit |",
+        "|---|---|---|---|---|",
+        f"| DNL, worst of each sample | {max(dnl['slow']):.3f} | {statistics.median(dnl['slow']):.3f} | 0.5 | LSB |",
+        f"| INL (endpoint fit), worst of each sample | {max(inl['slow']):.3f} | {statistics.median(inl['slow']):.3f} | 1 | LSB |",
+        f"| missing codes | {max(missing['slow']):.0f} | {statistics.median(missing['slow']):.0f} | 0 | codes |",
+        f"| SNDR, -0.5 dBFS at 499.76 kHz, 1 MS/s (noise an estimate) | {min(sndr_slow):.2f} |"
+        f" {statistics.median(sndr_slow):.2f} | 57 (stretch 60) | dB |",
+        "",
+        f"Model against transistors (agree bench, the same corner's block parameters, no mismatch and no noise):"
+        f" |model code - transistor code| is {by_corner(agree)} LSB at tt / slow / fast over four static inputs.",
+    ]
+    return lines
+
+
+def logic_section(run):
+    figures = [("rtl", "failures", "self-checking bench around the model, failures"),
+               ("rtl", "reset_unknowns", "reset test in Icarus, unknown outputs"),
+               ("flow", "route_violations", "routed logic, DRC and antenna violations"),
+               ("flow", "setup_slack_ns", "worst setup slack, slow and fast with 5 % derate (ns)"),
+               ("flow", "hold_slack_ns", "worst hold slack, slow and fast with 5 % derate (ns)"),
+               ("dc_routed", "code_err_lsb", "DC conversion at tt with the routed netlist as kit cells, code error (LSB)")]
+    lines = ["| figure | value |", "|---|---|"]
+    for bench, name, words in figures:
+        lines.append(f"| {words} | {span(every(run.printed(bench, name)))} |")
+    return lines
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else "build/signoff/gavit"
-    try:
-        report = json.load(open(os.path.join(folder, "report.json")))
-        rows = list(csv.DictReader(open(os.path.join(folder, "spec", "values.csv"))))
-        table = open(os.path.join(folder, "spec", "table.md")).read()
-    except (OSError, ValueError) as error:
-        fail(f"the run in {folder} is incomplete: {error}")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "gavit")
+    run = Run(folder)
+    config = tomllib.load(open(os.path.join(ROOT, "signoff", "gavit.toml"), "rb"))
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
     stamp = os.path.getmtime(os.path.join(folder, "report.json"))
     when = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    netlists = sorted({row["netlist"] for row in rows})
-    config = tomllib.load(open("signoff/gavit.toml", "rb"))
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    views = (f"{' and '.join(drawn)} from {'their' if len(drawn) > 1 else 'its'} extracted layout (capacitance), the other"
-             " blocks from their xschem netlists" if drawn else "every block from its xschem netlist")
 
-    per = defaultdict(lambda: defaultdict(list))
-    units = {}
-    for row in rows:
-        corner = corner_of(row["where"])
-        if corner:
-            per[row["row"]][corner].append(float(row["value"]))
-            units[row["row"]] = row["unit"]
-
-    out = ["# GAVIT datasheet: figures of the last whole sign-off run", "",
-           f"Generated by `make datasheet` (scripts/datasheet.py) from `signoff run signoff/gavit.toml`, run at {when}"
-           f" on commit {commit or 'unknown'}; its verdict: {report.get('verdict', 'unknown')}.",
-           f"Netlists of the judged values: {', '.join(netlists)}. The transistor runs simulate {views};"
-           " signoff marks a run 'schematic' while any block in it is simulated from its schematic;"
-           " 'configured' marks a command bench's own figure.", "",
-           "## Rows by corner (the value, or the range of values, at each corner)", "",
-           "| row | unit | tt | slow | fast |", "|---|---|---|---|---|"]
-    for name, corners in per.items():
-        cells = [span(corners.get(corner)) for corner in CORNERS]
-        out.append(f"| {name} | {units[name]} | " + " | ".join(cells) + " |")
-    out += ["", "## Other figures that the benches print (the same netlists)", "",
-            "| bench.figure | unit | meaning | tt | slow | fast |", "|---|---|---|---|---|---|"]
+    out = [
+        "# GAVIT datasheet",
+        "",
+        "<!-- Generated by scripts/datasheet.py (make datasheet) from a whole sign-off run; not hand-written. -->",
+        "",
+        f"GAVIT is a 10-bit differential asynchronous SAR ADC on SKY130 with a full scale of +-1.2 V"
+        f" (1 LSB = 2.34 mV). Every figure below comes from one run of `signoff run signoff/gavit.toml`"
+        f" ({when}, commit {commit or 'unknown'} of the datasheet's generator, verdict"
+        f" {run.report.get('verdict', 'unknown')}). Transistor figures simulate {' and '.join(drawn)} from"
+        f" their extracted layouts (capacitance) and the other blocks from their schematics (signoff calls"
+        f" such runs 'schematic'). Model figures come from model/gavit_model.sv with its parameters from"
+        f" block decks at the same corner and sample. The comparator's noise is an estimate from .noise.",
+        "",
+        "## The two settings",
+        "",
+        *settings_table(run),
+        "",
+        "## Linearity and SNDR (model)",
+        "",
+        *model_section(run),
+        "",
+        "![DNL and INL, model, slow corner, sample 1](plots/model_linearity_slow.png)",
+        "",
+        "![Spectrum, model, slow corner, sample 1](plots/model_spectrum_slow.png)",
+        "",
+        "The main function on transistors (sine4 at tt): four conversions of the same sine from power-up.",
+        "",
+        "![sine4 at tt](plots/sine4_tt.png)",
+        "",
+        "## Logic",
+        "",
+        *logic_section(run),
+        "",
+        "## Other figures that the benches print (tt / slow / fast)",
+        "",
+        "| bench.figure | unit | meaning | tt / slow / fast |",
+        "|---|---|---|---|",
+    ]
     for bench, name, unit, words in EXTRA:
-        values = printed(folder, bench, name)
-        cells = [span(values.get(corner)) for corner in CORNERS]
-        out.append(f"| {bench}.{name} | {unit} | {words} | " + " | ".join(cells) + " |")
-    out += ["", "## signoff's table of rows", "", table.strip(), ""]
+        out.append(f"| {bench}.{name} | {unit} | {words} | {by_corner(run.printed(bench, name))} |")
+    out += ["", "## Layouts", "",
+            "![gavit_comp](plots/gavit_comp_layout.png) ![gavit_ready](plots/gavit_ready_layout.png)", "",
+            "## Every row of the run (signoff's own table)", "", run.table.strip(), ""]
     print("\n".join(out))
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    try:
+        main(sys.argv)
+    except (DatasheetError, KeyError, ValueError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        sys.exit(1)
