@@ -60,6 +60,23 @@ rtl-reset:
 	iverilog -g2012 -o build/rtl/rtl_reset benches/rtl_reset.sv rtl/gavit_sar.sv
 	vvp -n build/rtl/rtl_reset
 
+# REAL-NUMBER MODEL AND LOGIC BENCH
+# rtl-build compiles on every call, so a planted fault's patched logic is always the one simulated.
+.PHONY: model rtl rtl-build
+MODEL_SV := model/gavit_model.sv rtl/gavit_sar.sv
+build/model/gavit_model_run: model/gavit_model_run.sv $(MODEL_SV)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SV) model/gavit_model_run.sv
+
+model: build/model/gavit_model_run
+
+rtl-build:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/rtl_bench $(MODEL_SV) benches/rtl_bench.sv
+
+rtl: rtl-reset rtl-build
+	vvp -n build/rtl/rtl_bench +params=tests/cases/model_ideal.params
+
 # The project's own tests: measurement code (Python) and the logic's handshake (Icarus).
 test:
 	@mkdir -p build/rtl

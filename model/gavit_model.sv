@@ -1,0 +1,285 @@
+// Real-number model of GAVIT around its own SAR logic.
+`timescale 1ns / 1ps
+
+// TEXT PARSING
+package gavit_model_pkg;
+
+  function automatic bit is_space(input byte c);
+    return c == 8'h20 || c == 8'h09 || c == 8'h0d || c == 8'h0a;
+  endfunction
+
+  function automatic bit is_digit(input byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  // Icarus gives functions input ports only, so the splitter is a task.
+  // It counts every word in n and keeps the first three.
+  task automatic split(input string line, output int n, output string w0, output string w1,
+                       output string w2);
+    int i, j;
+    n = 0;
+    i = 0;
+    w0 = "";
+    w1 = "";
+    w2 = "";
+    while (i < line.len()) begin
+      if (is_space(line[i])) begin
+        i++;
+        continue;
+      end
+      j = i;
+      while (j < line.len() && !is_space(line[j])) j++;
+      case (n)
+        0: w0 = line.substr(i, j - 1);
+        1: w1 = line.substr(i, j - 1);
+        2: w2 = line.substr(i, j - 1);
+        default: ;
+      endcase
+      n++;
+      i = j;
+    end
+  endtask
+
+  // [+-] digits [. digits] [e [+-] digits], with at least one mantissa digit
+  function automatic bit is_number(input string s);
+    int i, digits;
+    i = 0;
+    digits = 0;
+    if (s.len() == 0) return 0;
+    if (s[i] == "+" || s[i] == "-") i++;
+    while (i < s.len() && is_digit(s[i])) begin
+      i++;
+      digits++;
+    end
+    if (i < s.len() && s[i] == ".") begin
+      i++;
+      while (i < s.len() && is_digit(s[i])) begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (i < s.len() && (s[i] == "e" || s[i] == "E")) begin
+      i++;
+      if (i < s.len() && (s[i] == "+" || s[i] == "-")) i++;
+      digits = 0;
+      while (i < s.len() && is_digit(s[i])) begin
+        i++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return i == s.len();
+  endfunction
+
+  // unsigned, at most 9 digits
+  function automatic bit is_count(input string s);
+    if (s.len() == 0 || s.len() > 9) return 0;
+    for (int i = 0; i < s.len(); i++) if (!is_digit(s[i])) return 0;
+    return 1;
+  endfunction
+
+endpackage
+
+module gavit_model #(
+    parameter string PARAMS_FILE = ""  // empty: the file named by +params=FILE
+) (
+    input  real        vinp,           // V
+    input  real        vinn,           // V
+    input  logic       clks,           // high samples, the fall is the sampling instant
+    input  logic       speed,          // 1 fast window, 0 slow window
+    input  logic       rst_n,
+    input  logic       stall,          // holds the comparator undecided
+    output logic [9:0] dout,
+    output logic       done
+);
+  import gavit_model_pkg::*;
+
+  localparam real LSB = 2.4 / 1024.0;          // V
+  localparam real K_B = 1.380649e-23;          // J/K
+  localparam real PI = 3.14159265358979323846;
+
+  // TIMING (tt, extracted comparator and ready detector)
+  localparam real T_WIN_FAST = 15.6;           // ns, README fast-setting window at 2.0 uA
+  localparam real T_WIN_SLOW = 75.0;           // ns, README slow-setting window
+  localparam real T_DEC = 2.31;                // ns, README comparator decision at 0.5 LSB
+  localparam real T_NAND_READY = 1.055;        // ns, datasheet ready_nand_ready
+  localparam real T_REARM = 0.742;             // ns, datasheet ready_rearm
+
+  // PARAMETERS
+  real k;                                      // Ctot / (Ctot + Ctop_parasitic)
+  real c_side_pf;                              // sampled capacitance of one side
+  real temp_c;
+  real w_up[9];                                // LSB, nominal 2^i
+  real w_dn[9];                                // LSB, nominal 2^i
+  real offset_mv;                              // at the comparator's own pins
+  real noise_uv_rms;                           // at the comparator's own pins, .noise estimate
+  real residual_frac;                          // unsettled share of the last DAC step
+  integer seed;
+  bit loaded = 1'b0;
+
+  localparam int NPAR = 25;
+  function automatic string par_name(input int i);
+    if (i == 0) return "k";
+    if (i == 1) return "c_side_pf";
+    if (i == 2) return "temp_c";
+    if (i >= 3 && i <= 11) return $sformatf("w_up_%0d", 11 - i);
+    if (i >= 12 && i <= 20) return $sformatf("w_dn_%0d", 20 - i);
+    if (i == 21) return "offset_mv";
+    if (i == 22) return "noise_uv_rms";
+    if (i == 23) return "residual_frac";
+    return "seed";
+  endfunction
+
+  // Every name once, nothing else, and only numbers: any other file stops the run.
+  task automatic read_params(input string file);
+    int fd, n, line_number, index;
+    string line, name, value, extra;
+    real given[NPAR];
+    bit seen[NPAR];
+    for (int i = 0; i < NPAR; i++) seen[i] = 1'b0;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "gavit_model: cannot open the parameter file '%s'", file);
+    line_number = 0;
+    while (!$feof(fd)) begin
+      if ($fgets(line, fd) == 0) break;
+      line_number++;
+      split(line, n, name, value, extra);
+      if (n == 0 || name[0] == "#") continue;
+      if (n != 2)
+        $fatal(1, "gavit_model: %s line %0d: expected 'name value', read '%s'", file, line_number, line);
+      index = -1;
+      for (int i = 0; i < NPAR; i++) if (name == par_name(i)) index = i;
+      if (index < 0) $fatal(1, "gavit_model: %s line %0d: unknown name '%s'", file, line_number, name);
+      if (seen[index]) $fatal(1, "gavit_model: %s line %0d: '%s' given twice", file, line_number, name);
+      if (name == "seed" ? !is_count(value) : !is_number(value))
+        $fatal(1, "gavit_model: %s line %0d: garbled value '%s' for %s", file, line_number, value, name);
+      given[index] = value.atoreal();
+      seen[index] = 1'b1;
+    end
+    $fclose(fd);
+    for (int i = 0; i < NPAR; i++)
+      if (!seen[i]) $fatal(1, "gavit_model: %s: no value for '%s'", file, par_name(i));
+
+    k = given[0];
+    c_side_pf = given[1];
+    temp_c = given[2];
+    for (int i = 0; i < 9; i++) begin
+      w_up[i] = given[11 - i];
+      w_dn[i] = given[20 - i];
+    end
+    offset_mv = given[21];
+    noise_uv_rms = given[22];
+    residual_frac = given[23];
+    seed = $rtoi(given[24]);
+
+    if (k <= 0.0) $fatal(1, "gavit_model: %s: k must be above 0", file);
+    if (c_side_pf <= 0.0) $fatal(1, "gavit_model: %s: c_side_pf must be above 0", file);
+    if (temp_c <= -273.15) $fatal(1, "gavit_model: %s: temp_c is not above absolute zero", file);
+    if (noise_uv_rms < 0.0) $fatal(1, "gavit_model: %s: noise_uv_rms must not be negative", file);
+  endtask
+
+  // NOISE DRAWS (splitmix64, Box-Muller)
+  logic [63:0] state;
+  function real uniform();                     // in (0, 1)
+    logic [63:0] z;
+    state = state + 64'h9E3779B97F4A7C15;
+    z = state;
+    z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+    z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+    z = z ^ (z >> 31);
+    // $itor would read the top word as signed, so the 53 bits are cast whole.
+    return (real'(z >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  real spare;
+  bit have_spare = 1'b0;
+  function real gauss();                       // N(0, 1)
+    real radius, angle;
+    if (have_spare) begin
+      have_spare = 1'b0;
+      return spare;
+    end
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    angle = 2.0 * PI * uniform();
+    spare = radius * $sin(angle);
+    have_spare = 1'b1;
+    return radius * $cos(angle);
+  endfunction
+
+  initial begin
+    string file;
+    file = PARAMS_FILE;
+    if (file == "" && !$value$plusargs("params=%s", file))
+      $fatal(1, "gavit_model: no parameter file (PARAMS_FILE or +params=FILE)");
+    read_params(file);
+    state = 64'(seed);
+    loaded = 1'b1;
+  end
+
+  // LOGIC
+  logic ready = 1'b0;
+  logic dec = 1'b0;                            // not outp, low while the comparator is reset
+  wire [8:0] up, dn;
+  wire eoc;
+  gavit_sar sar (.ready, .dec, .clks, .rst_n, .up, .dn, .eoc, .dout, .done);
+
+  // S = sum_i (up_i * w_up_i - dn_i * w_dn_i), in LSB
+  function real dac_sum();
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < 9; i++)
+      sum += (up[i] === 1'b1 ? w_up[i] : 0.0) - (dn[i] === 1'b1 ? w_dn[i] : 0.0);
+    return sum;
+  endfunction
+
+  // SAMPLING, COMPARATOR AND READY DETECTOR
+  real vid_s;                                  // V
+  real s_now;                                  // LSB
+  real s_previous;                             // LSB, at the previous decision
+  real v_dac;                                  // V
+  real v_cmp;                                  // V, topn - topp
+
+  always @(negedge clks) if (loaded) begin : conversion
+    // vid_s = (vinp - vinn) + n_ktc,  n_ktc ~ N(0, sqrt(2 k_B T / C_side))
+    vid_s = (vinp - vinn) + $sqrt(2.0 * K_B * (temp_c + 273.15) / (c_side_pf * 1e-12)) * gauss();
+    s_previous = 0.0;
+
+    // first window
+    if (speed) #(T_WIN_FAST);
+    else #(T_WIN_SLOW);
+
+    forever begin
+      // A metastable decision never raises ready; the next clks rise ends the conversion.
+      wait (stall !== 1'b1);
+      #(T_DEC);
+
+      s_now = dac_sum();
+      // v_dac = lsb * (S - residual_frac * (S - S_previous))
+      v_dac = LSB * (s_now - residual_frac * (s_now - s_previous));
+      // v_cmp = k * (vid_s - v_dac)
+      v_cmp = k * (vid_s - v_dac);
+      // dec = (v_cmp - v_os + n_cmp > 0),  v_os = offset_mv * 1e-3,  n_cmp ~ N(0, noise_uv_rms * 1e-6)
+      dec = (v_cmp - offset_mv * 1e-3 + noise_uv_rms * 1e-6 * gauss()) > 0.0;
+      s_previous = s_now;
+
+      // window from the NAND's rise to clkc's fall
+      #(T_NAND_READY) ready = 1'b1;
+      if (speed) #(T_WIN_FAST - T_NAND_READY);
+      else #(T_WIN_SLOW - T_NAND_READY);
+
+      // comparator reset
+      ready = 1'b0;
+      dec = 1'b0;
+      if (eoc === 1'b1) disable conversion;
+      #(T_REARM);
+    end
+  end
+
+  always @(posedge clks) begin
+    disable conversion;
+    ready = 1'b0;
+    dec = 1'b0;
+  end
+
+endmodule
