@@ -10,8 +10,9 @@ The sampling clock `clks` is high for the first 250 ns of each period.
 Status: the whole converter works at transistor level at the typical, slow and fast corners with
 the comparator and the ready detector drawn in Magic and simulated from their extracted layouts
 (capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The
-real-number model and the logic's flow are not built yet. What is not met or not built stands in
-[signoff/pending](signoff/pending).
+real-number model runs in Icarus around the logic, and the logic's bench around it passes; the
+model's parameters from the block runs and the logic's flow are not built yet. What is not met or
+not built stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -178,8 +179,42 @@ is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that eve
 is listed in signoff/pending; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 Other targets: `make netlist`, `make cosim`, `make sim BENCH=dc16 CORNER=tt`, `make test` (the
-measurement code's tests and the logic's handshake test), `make rtl-reset`, `make layout`, `make crossings`,
-`make datasheet`, `make plots`, `make pending`.
+measurement code's and the model's tests and the logic's handshake test), `make rtl-reset`, `make
+rtl` (the reset test and the logic's bench), `make model` (the model's run driver), `make layout`,
+`make crossings`, `make datasheet`, `make plots`, `make pending`.
+
+## Real-number model
+
+model/gavit_model.sv models the analog blocks by their equations in input volts and instantiates
+the real logic (rtl/gavit_sar.sv), which does the binary search by driving up and dn from the
+model's dec and ready. With lsb = 2.4 V/1024:
+
+| block | equation |
+|---|---|
+| sampling, at the clks fall | vid_s = (vinp - vinn) + n_ktc, n_ktc ~ N(0, sqrt(2 k_B T / C_side)) |
+| DAC | v_dac = lsb (S - residual_frac (S - S_prev)), S = sum over i = 8..0 of (up_i w_up_i - dn_i w_dn_i), S_prev the sum at the previous decision |
+| top plates at the comparator (inp = topn, inn = topp) | v_cmp = k (vid_s - v_dac) |
+| comparator, each decision | dec = (v_cmp - v_os + n_cmp > 0), v_os = offset_mv 1e-3, n_cmp ~ N(0, noise_uv_rms 1e-6), seeded |
+
+The ready detector is timed by the figures measured at tt on the extracted cells (window 15.6 ns
+fast and 75.0 ns slow, decision 2.31 ns, NAND to ready 1.055 ns, rearm 0.742 ns). These set the
+event order only and no row depends on them. The `stall` input holds the comparator undecided, so
+ready never rises and the next clks rise ends the conversion.
+
+The parameters come from a text file with one `name value` a line (blank lines and lines starting
+with # are skipped): k, c_side_pf, temp_c, w_up_8 .. w_up_0, w_dn_8 .. w_dn_0, offset_mv,
+noise_uv_rms, residual_frac and seed. A missing file, a missing, unknown or repeated name or a
+garbled value stops the run with an error. tests/cases/model_ideal.params holds the ideal set.
+
+The run driver converts one input a period (1 us at speed 1, 4 us at speed 0) and writes one code
+a line, or 1024 where done did not rise:
+
+```
+make model
+vvp -n build/model/gavit_model_run +params=FILE +inputs=FILE +codes=FILE [+speed=1|0]
+```
+
+A ramp of 70,000 inputs (64 conversions a code) takes 16-21 s of CPU in either setting (Icarus 13, one thread).
 
 ## Benches
 
@@ -196,21 +231,34 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 | ready | the detector loaded by the comparator: windows in both settings, start, rearm, NAND to ready, t_lead, t_conv, current | ready_* | 92-127 |
 | boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 28-181 |
 | dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 40-74 |
-| rtl | reset test of the logic in Icarus | rtl_reset | <1 |
+| rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 2 |
+
+The logic's bench converts 1,852 periods and checks each code against floor((vid + 1.2 V)/LSB),
+clipped to 0..1023. The inputs cover mid-scale, both ends, 0.5 LSB either side of bit transitions,
+the centre of every code, clipped over-range, 200 seeded random inputs and a few in the slow
+setting. It stalls the first, sixth and tenth decisions (done must stay low and dout keep its code,
+and the next conversion must be right). It releases rst_n once with clks low during a conversion
+and once with clks high, and then no code may be reported for that period. Monitors hold the port
+table at every moment: no output of the logic is unknown once rst_n has been low, dout never
+changes while done is high, done rises with clks low at least 10 ns after the last dout change and
+ready edge, and done falls only at the clks rise or with rst_n. Each failed check prints a line,
+and the bench ends with `failures = N`.
 
 `make crossings` (outside CI) runs boot, dac, comp, ready and dac_ready once at four crossings of
 the supply, temperature, process and passive ranges, and writes doc/crossings.md.
 
-Two planted faults, each a patch in tests/faults/ that signoff applies to a copy:
+Three planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 tests/faults/ready_window.patch (the delay cell's mirror drawn 1:2 in schematic and layout alike)
-is caught by ready_win_fast, and tests/faults/comp_layout_via.patch (a missing via in the
-comparator's layout script) by LVS in signoff/gavit_comp.toml.
+is caught by ready_win_fast, tests/faults/comp_layout_via.patch (a missing via in the
+comparator's layout script) by LVS in signoff/gavit_comp.toml, and tests/faults/done_edge.patch
+(done set on ready's rising edge together with dout) by rtl_bench, with 5,535 failures.
 
 ## Project layout
 
 cells/ (xschem leaves and the DAC's generator), layout/ (Magic scripts of the drawn cells), spice/
-(top level and logic wrapper), rtl/, benches/ (decks and their measurement scripts), tests/ (tests
-of the measurement code, the logic's test, faults/), signoff/ (one configuration per drawn cell and
+(top level and logic wrapper), rtl/, model/ (the real-number model and its run driver), benches/
+(decks, their measurement scripts, the logic's bench), tests/ (tests of the measurement code and
+the model, the logic's test, cases/, faults/), signoff/ (one configuration per drawn cell and
 one for the converter, the locked limits copies, pending), scripts/ (datasheet, crossings, plots),
 doc/ (datasheet, crossings, design_review.rst, failures.rst, attempts/, plots/), Makefile, .ci/run.
 
