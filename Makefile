@@ -44,7 +44,7 @@ build/cosim/gavit_sar.so: $(RTL)
 
 cosim: build/cosim/gavit_sar.so
 
-sim: netlist cosim layout
+sim: netlist cosim layout model
 	signoff sim signoff/gavit.toml $(BENCH) --corner $(CORNER)
 
 # The main job: one conversion at typical of the input VID_MV, at 1 MS/s through 500 ohm (SPEED=1)
@@ -90,7 +90,7 @@ test:
 # each configuration (the two drawn cells, then the converter). Each verdict is printed; a FAIL or
 # ERROR stops the run.
 CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml signoff/gavit.toml
-check: netlist cosim layout test
+check: netlist cosim layout model test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Long runs outside CI, recorded in doc/: the block benches at the crossings of the ranges.

@@ -11,7 +11,7 @@ def figures():
     params_path = os.path.join(environment("SIGNOFF_DIR"), "model.params")
     write_params(params, params_path)
 
-    ramp = measure.ramp_inputs(hits=64)
+    ramp = measure.ramp_inputs(hits=68)
     dnl, inl, missing = measure.linearity(run_model(params_path, ramp, "ramp"), min_hits=64)[:3]
 
     sine, cycles, _ = measure.sine_inputs(n=4096, fs=1e6, amplitude_dbfs=-0.5)

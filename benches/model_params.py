@@ -111,9 +111,9 @@ def block_params(noise=True):
         params["noise_uv_rms"] = need(run_deck("benches/comp_noise.sp", "comp_noise"),
                                       "noise_uv_rms", "comp_noise")
     else:
-        # No comparator noise, and no kT/C: the sampled noise scales with T, taken at 0 K.
+        # no comparator noise, and no kT/C: a sampled capacitance of 1e30 pF leaves below 1e-25 V
         params["noise_uv_rms"] = 0.0
-        params["temp_c"] = -273.15
+        params["c_side_pf"] = 1e30
     return params
 
 
