@@ -246,6 +246,22 @@ with # are skipped): k, c_side_pf, temp_c, w_up_8 .. w_up_0, w_dn_8 .. w_dn_0, o
 noise_uv_rms, residual_frac and seed. A missing file, a missing, unknown or repeated name or a
 garbled value stops the run with an error. tests/cases/model_ideal.params holds the ideal set.
 
+In sign-off the model bench (benches/model.py) writes the file from block decks that it runs at its
+own corner and mismatch sample, through the kit header and netlists that signoff gives it:
+
+| parameter | from |
+|---|---|
+| w_up_i, w_dn_i | dac_weights: the array alone in hold, each bit set against the bits below it, so that the top plates stay within about one LSB of vcm as they do at a decision. Every unit draws its own mismatch |
+| k | dac_weights: the sum of every step against the 1022 movable units of each side's 1024 |
+| c_side_pf | dac_weights: k^2 times the top plate's capacitance from a 1 MHz .ac |
+| residual_frac | dac_weights: the b8 step's residue 10 ns after its edge at the DAC pin, the shortest window that ready_win_fast allows. It bounds the residue at the real window, which dac_ready measures (below 0.001 LSB) |
+| offset_mv | comp_offset: bisection on the extracted comparator |
+| noise_uv_rms | comp_noise: an estimate from .noise, so every SNDR of the model is an estimate as well |
+| temp_c, seed | the corner and the sample |
+
+A block deck that fails or prints no value for a parameter fails the run. The agree bench sets
+noise_uv_rms to 0 and c_side_pf to 1e30 pF (no kT/C), as the ideal set does.
+
 The run driver converts one input a period (1 us at speed 1, 4 us at speed 0) and writes one code
 a line, or 1024 where done did not rise:
 
@@ -276,6 +292,9 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 | dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 152-181 |
 | dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 40-74 |
 | rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 2 |
+| model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset and comp_noise, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale (DNL, INL with the endpoint fit and missing codes by the code density method) and on a coherent 4096-point sine of -0.5 dBFS at 499.76 kHz at 1 MS/s (SNDR, no window). benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 40-55 |
+| agree | Command bench (benches/agree.py). One transistor conversion of its input with dc4_fast's deck, then dac_weights and comp_offset with nominal devices and the model with those parameters and no noise. It prints both codes and their difference | model_agree | 80 |
+| dac_weights | Run by model and agree, not on its own. The DAC array with the comparator as its load, clks held low, from top plates at vcm. Each of 18 states, 15 ns long, raises up_j with dn of every lower bit or dn_j with up of every lower bit, then a plain b8 step gives the residue | (model's parameters) | 12 |
 
 The logic's bench converts 1,852 periods and checks each code against floor((vid + 1.2 V)/LSB),
 clipped to 0..1023. The inputs cover mid-scale, both ends, 0.5 LSB either side of bit transitions,
