@@ -72,6 +72,12 @@ def run_deck(deck, name, params=None):
     text = open(log_path).read()
     if status != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
         raise BenchError(f"{deck} failed (exit {status}); see {log_path}")
+    return figures_of(text)
+
+
+def figures_of(text):
+    """The 'name = number' lines of a log; a value that is not a number is left out, so that
+    need() fails on it."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
