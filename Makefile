@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCH ?= dc16
 CORNER ?= tt
 
-.PHONY: all netlist cosim layout sim convert rtl-reset test check crossings sweep datasheet plots pending clean
+.PHONY: all netlist cosim layout flow sim convert rtl-reset test check crossings sweep datasheet plots pending clean
 all: netlist cosim
 
 # xschem comments out its top cell's .subckt line; the sed restores it so that
@@ -45,6 +45,24 @@ build/cosim/gavit_sar.so: $(RTL)
 
 cosim: build/cosim/gavit_sar.so
 
+# The SAR logic through the kit's stock OpenROAD flow (flow/run.sh with flow/config.mk, ORFS in
+# $FLOW_HOME, platform sky130hd); everything lands in build/flow, the log in build/flow/flow.log. The
+# flow runs again from scratch whenever the RTL or a flow file is newer than its last run (about
+# 1 CPU-minute). Then the routed netlist as a SPICE subcircuit of kit cells for the dc_routed bench.
+NUM_CORES ?= 2
+FLOW_BASE := build/flow/results/sky130hd/gavit_sar/base
+FLOW_INPUTS := rtl/gavit_sar.sv flow/run.sh flow/config.mk flow/gavit_sar.sdc flow/post_cts.tcl \
+  flow/final_report.tcl
+build/flow/flow.done: $(FLOW_INPUTS)
+	rm -rf build/flow && mkdir -p build/flow
+	NUM_CORES=$(NUM_CORES) flow/run.sh > build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log >&2; exit 1; }
+	test -f $(FLOW_BASE)/6_final_pg.v || { echo "flow: no $(FLOW_BASE)/6_final_pg.v" >&2; exit 1; }
+	touch $@
+build/flow/gavit_sar_routed.spice: build/flow/flow.done flow/gen_routed_spice.py
+	python3 flow/gen_routed_spice.py $(FLOW_BASE)/6_final_pg.v $@
+
+flow: build/flow/gavit_sar_routed.spice
+
 sim: netlist cosim layout
 	signoff sim signoff/gavit.toml $(BENCH) --corner $(CORNER)
 
@@ -68,11 +86,11 @@ test:
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_gavit_sar.log
 	python3 tests/run_tests.py
 
-# The README's test command: build from source, the project's tests, then the whole sign-off run of
-# each configuration (the two drawn cells, then the converter). Each verdict is printed; a FAIL or
+# The README's test command: build from source (the logic's flow too), the project's tests, then the
+# whole sign-off run of each configuration (the two drawn cells, then the converter). Each verdict is printed; a FAIL or
 # ERROR stops the run.
 CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml signoff/gavit.toml
-check: netlist cosim layout test
+check: netlist cosim layout flow test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Long runs outside CI, recorded in doc/: the block benches at the crossings of the ranges.

@@ -41,8 +41,9 @@ First review (R1-R9)
      - breaks function in silicon
      - ready = the NAND delayed >= 0.5 ns at the fast corner; dec is held for the whole window; the
        logic's constraints declare dec valid from t_lead before the edge.
-     - ready bench prints t_nand_ready_ns and t_lead_ns at every corner; the routed-netlist run and
-       the flow's slack rows are not yet run (logic flow pending).
+     - ready bench prints t_nand_ready_ns and t_lead_ns at every corner; flow_setup times dec
+       against ready with t_lead at 0.3 ns (the routed logic needs a delay cell at ready's root,
+       flow/post_cts.tcl); dc_routed converts with the routed netlist as kit cells.
    * - R4
      - No plain switch passes vcm = 0.9 V at ss, 1.62 V, -40 C; a vcm return switch in the DAC is off.
      - breaks function at the slow corner

@@ -1,0 +1,19 @@
+# READY DELAY
+# dec settles only t_lead (0.3 ns, row ready_lead) before ready rises at the pins, while its path
+# through the port buffer and the enable mux to a flop's setup takes about 1.3 ns at the slow corner.
+# The tree alone (0.7 ns) left dec's setup 0.4 ns short. A delay cell between the ready pin and the
+# tree's root moves every ready flop later by the same amount, and the ready-to-up/dn budget (1.1 ns
+# of slack before the delay) pays for it.
+set ready_root [get_pins -of_objects [get_nets ready] -filter "direction == input"]
+if {[llength $ready_root] != 1} {
+  error "post_cts.tcl: ready drives [llength $ready_root] pins, not the tree's root alone"
+}
+insert_buffer -net ready -buffer_cell $::env(GAVIT_READY_DELAY) -buffer_name ready_delay \
+  -net_name ready_delayed
+
+# REPAIR WITH THE TREE BUILT
+set ::clock_tree_built 1
+source $::env(GAVIT_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -9,9 +9,10 @@ The sampling clock `clks` is high for the first 250 ns of each period.
 
 Status: the whole converter works at transistor level at the typical, slow and fast corners with
 the comparator and the ready detector drawn in Magic and simulated from their extracted layouts
-(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The
-real-number model and the logic's flow are not built yet. What is not met or not built stands in
-[signoff/pending](signoff/pending).
+(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The logic
+goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs with its routed
+netlist as kit cells. The real-number model is not built yet. What is not met or not built stands
+in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -146,8 +147,8 @@ GAVIT has no feedback amplifier and no self-biased block (the delay cell's curre
 the chip's ibias, and the sine4 run starts from a supply ramp), so no stability run applies; the
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
-Not yet shown: the model's DNL, INL, missing codes and SNDR, the model's agreement with the
-transistors, and the logic's routed flow.
+Not yet shown: the model's DNL, INL, missing codes and SNDR, and the model's agreement with the
+transistors.
 
 Simulation cost (R8 of doc/design_review.rst): the DC decks take 86 CPU-s per simulated us at
 typical (dc16 at vid -715 mV, one run of 0.7 us: 60.1 s of CPU measured with `time` on an idle
@@ -161,7 +162,8 @@ signoff/pending lists (cpu_budget).
 ## The two commands
 
 On a fresh machine of this project's kind (the kit under $PDK_ROOT, ngspice, xschem, Magic, netgen,
-KLayout, Verilator, Icarus and `signoff` installed), from the project's root:
+KLayout, Verilator, Icarus, Yosys, OpenROAD with its flow under $FLOW_HOME and `signoff` installed),
+from the project's root:
 
 ```
 make convert VID_MV=500     # the main job: one conversion at typical; prints code and ideal_code
@@ -179,7 +181,8 @@ is listed in signoff/pending; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 Other targets: `make netlist`, `make cosim`, `make sim BENCH=dc16 CORNER=tt`, `make test` (the
 measurement code's tests and the logic's handshake test), `make rtl-reset`, `make layout`, `make crossings`,
-`make datasheet`, `make plots`, `make pending`.
+`make flow` (the logic's flow and its routed netlist as SPICE, in build/flow), `make datasheet`,
+`make plots`, `make pending`.
 
 ## Benches
 
@@ -197,6 +200,8 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 | boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 28-181 |
 | dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 40-74 |
 | rtl | reset test of the logic in Icarus | rtl_reset | <1 |
+| flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate | flow_violations, flow_setup, flow_hold | 1, or 48 with the flow (signoff sim alone) |
+| dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 171 (signoff sim alone) |
 
 `make crossings` (outside CI) runs boot, dac, comp, ready and dac_ready once at four crossings of
 the supply, temperature, process and passive ranges, and writes doc/crossings.md.
