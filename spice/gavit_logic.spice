@@ -14,13 +14,15 @@
 *   - sky130_fd_sc_hd__buf_2 drives each up/dn line and eoc into the DAC's and ready detector's inputs;
 *   - sky130_fd_sc_hd__buf_1 drives each dout bit and done off the block.
 * Bridge delays are set explicitly (XSPICE defaults to 1 ns): the input bridges switch at mid-supply
-* with 10 ps, the core adds logic_delay before its outputs (the routed core's clock-to-output
-* estimate), and the output bridges give 100 ps edges into the kit buffers.
+* with 10 ps, the core adds logic_delay before its outputs, and the output bridges give 100 ps edges
+* into the kit buffers. logic_delay is the routed logic's clock-to-output, ready to the latest up/dn
+* at the slow corner, 2.6033 ns from the flow's STA (line 'ready_to_updn slow' of
+* build/flow/reports/sky130hd/gavit_sar/base/6_gavit.rpt, make flow at commit d4042bd), rounded up.
 
 .subckt gavit_logic vdd vss ready dec clks rst_n
 +  up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 eoc
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-.param logic_delay=0.8n
+.param logic_delay=2.7n
 
 * boundary load of the core's input flops: ready on a clock pin, dec on a data pin
 xload_ff ready dec rst_n vss vss vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
