@@ -4,7 +4,8 @@ GAVIT dc_routed: one DC conversion, fast setting, 500 ohm source, the logic as i
 .include ../spice/gavit.spice
 * written by make flow (flow/gen_routed_spice.py)
 .include ../build/flow/gavit_sar_routed.spice
-* the options and the circuit below are dc_conversion.inc's, where their reasons are given
+* the options and the circuit below are dc_conversion.inc's, where their reasons are given, except
+* the step limit
 .option klu reltol=1e-3 method=gear
 
 .param lsb_v=2.34375e-3
@@ -50,7 +51,10 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 
 .save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready) i(vlogic)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.tran 0.1n {tstop} 0 1n
+* Steps of at most 0.2 ns, not dc_conversion.inc's 1 ns. With 1 ns steps every routed flop took its D
+* about 13 ns after a ready edge with no input moving (a numerical flip of the held master latches),
+* which ended the conversion one decision early.
+.tran 0.1n {tstop} 0 0.2n
 
 .control
 set num_threads=1

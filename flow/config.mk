@@ -24,6 +24,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 # The flow's own port buffer was clkdlybuf4s15_1, a delay cell.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# The tree switches ten times a conversion. With the default clkbuf_16 the routed logic drew 18.1 uA
+# in the dc_routed run at tt, and 12.6 uA with clkbuf_4.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 
 # HOOKS
 # The port budgets count from the built clock tree, so the CTS step's timing repair runs in

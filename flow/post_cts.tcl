@@ -1,9 +1,9 @@
 # READY DELAY
 # dec settles only t_lead (0.3 ns, row ready_lead) before ready rises at the pins, while its path
 # through the port buffer and the enable mux to a flop's setup takes about 1.3 ns at the slow corner.
-# The tree alone (0.7 ns) left dec's setup 0.4 ns short. A delay cell between the ready pin and the
-# tree's root moves every ready flop later by the same amount, and the ready-to-up/dn budget (1.1 ns
-# of slack before the delay) pays for it.
+# With the tree alone dec's setup was 0.35 ns short there. A delay cell between the ready pin and the
+# tree's root moves every ready flop later by the same amount. The ready-to-up/dn budget (3 ns) pays
+# for it, since that delay grows from 2.0 to 2.6 ns at the slow corner.
 set ready_root [get_pins -of_objects [get_nets ready] -filter "direction == input"]
 if {[llength $ready_root] != 1} {
   error "post_cts.tcl: ready drives [llength $ready_root] pins, not the tree's root alone"

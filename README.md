@@ -200,8 +200,8 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 | boot, dac | switch resistances, t_ap, device stress; bit weights, settling, phase timing | boot_*, dac_* | 28-181 |
 | dac_ready | b8 step settled at the next clkc rise, ibias 1.6 / 2.0 / 2.4 uA | dac_ready_settle | 40-74 |
 | rtl | reset test of the logic in Icarus | rtl_reset | <1 |
-| flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate | flow_violations, flow_setup, flow_hold | 1, or 48 with the flow (signoff sim alone) |
-| dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 171 (signoff sim alone) |
+| flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate | flow_violations, flow_setup, flow_hold | 1, or 52 with the flow (signoff sim alone) |
+| dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 214 (signoff sim alone) |
 
 `make crossings` (outside CI) runs boot, dac, comp, ready and dac_ready once at four crossings of
 the supply, temperature, process and passive ranges, and writes doc/crossings.md.
