@@ -16,8 +16,8 @@
 * Bridge delays are set explicitly (XSPICE defaults to 1 ns): the input bridges switch at mid-supply
 * with 10 ps, the core adds logic_delay before its outputs, and the output bridges give 100 ps edges
 * into the kit buffers. logic_delay is the routed logic's clock-to-output, ready to the latest up/dn
-* at the slow corner, 2.6033 ns from the flow's STA (line 'ready_to_updn slow' of
-* build/flow/reports/sky130hd/gavit_sar/base/6_gavit.rpt, make flow at commit d4042bd), rounded up.
+* at the slow corner, 2.6308 ns from the flow's STA (line 'ready_to_updn slow' of
+* build/flow/reports/sky130hd/gavit_sar/base/6_gavit.rpt, make flow at commit ea89b20), rounded up.
 
 .subckt gavit_logic vdd vss ready dec clks rst_n
 +  up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 eoc
