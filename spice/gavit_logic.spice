@@ -1,8 +1,10 @@
 .subckt gavit_logic vdd vss ready dec clks rst_n
 +  up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 eoc
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-* clock-to-output estimate of the routed core
-.param logic_delay=0.8n
+* The routed logic's clock-to-output, ready to the latest up/dn at the slow corner (2.6308 ns in the
+* flow's STA, build/flow/reports/sky130hd/gavit_sar/base/6_gavit.rpt, make flow at commit ea89b20),
+* rounded up.
+.param logic_delay=2.7n
 
 * boundary load of the core's input flops: ready on a clock pin, dec on a data pin
 xload_ff ready dec rst_n vss vss vdd vdd q_load sky130_fd_sc_hd__dfrtp_1

@@ -9,10 +9,10 @@ The sampling clock `clks` is high for the first 250 ns of each period.
 
 Status: the whole converter works at transistor level at the typical, slow and fast corners with
 the comparator and the ready detector drawn in Magic and simulated from their extracted layouts
-(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The
-real-number model runs in Icarus around the logic, and the logic's bench around it passes; the
-model's parameters from the block runs and the logic's flow are not built yet. What is not met or
-not built stands in [signoff/pending](signoff/pending).
+(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The logic
+goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs with its routed
+netlist as kit cells. The real-number model takes its parameters from block runs at each corner and
+mismatch sample. What is not met or not built stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -187,8 +187,8 @@ GAVIT has no feedback amplifier and no self-biased block (the delay cell's curre
 the chip's ibias, and the sine4 run starts from a supply ramp), so no stability run applies; the
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
-Not yet shown: the model's DNL, INL, missing codes and SNDR, the model's agreement with the
-transistors, and the logic's routed flow.
+Not yet shown: the model's DNL, INL, missing codes and SNDR, and the model's agreement with the
+transistors.
 
 Simulation cost (R8 of doc/design_review.rst): the DC decks take 86 CPU-s per simulated us at
 typical (dc16 at vid -715 mV, one run of 0.7 us: 60.1 s of CPU measured with `time` on an idle
@@ -202,7 +202,8 @@ signoff/pending lists (cpu_budget).
 ## The two commands
 
 On a fresh machine of this project's kind (the kit under $PDK_ROOT, ngspice, xschem, Magic, netgen,
-KLayout, Verilator, Icarus and `signoff` installed), from the project's root:
+KLayout, Verilator, Icarus, Yosys, OpenROAD with its flow under $FLOW_HOME and `signoff` installed),
+from the project's root:
 
 ```
 make convert VID_MV=500     # the main job: one conversion at typical; prints code and ideal_code
@@ -221,7 +222,7 @@ is listed in signoff/pending; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 Other targets: `make netlist`, `make cosim`, `make sim BENCH=dc16 CORNER=tt`, `make test` (the
 measurement code's and the model's tests and the logic's handshake test), `make rtl-reset`, `make
 rtl` (the reset test and the logic's bench), `make model` (the model's run driver), `make layout`,
-`make crossings`, `make datasheet`, `make plots` (installs matplotlib in build/plotenv), `make pending`.
+`make flow` (the logic's flow and its routed netlist as SPICE, in build/flow), `make crossings`, `make datasheet`, `make plots` (installs matplotlib in build/plotenv), `make pending`.
 
 ## Real-number model
 
@@ -295,6 +296,8 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 | model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset and comp_noise, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale (DNL, INL with the endpoint fit and missing codes by the code density method) and on a coherent 4096-point sine of -0.5 dBFS at 499.76 kHz at 1 MS/s (SNDR, no window). benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 40-55 |
 | agree | Command bench (benches/agree.py). One transistor conversion of its input with dc4_fast's deck, then dac_weights and comp_offset with nominal devices and the model with those parameters and no noise. It prints both codes and their difference | model_agree | 80 |
 | dac_weights | Run by model and agree, not on its own. The DAC array with the comparator as its load, clks held low, from top plates at vcm. Each of 18 states, 15 ns long, raises up_j with dn of every lower bit or dn_j with up of every lower bit, then a plain b8 step gives the residue | (model's parameters) | 12 |
+| flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate | flow_violations, flow_setup, flow_hold | 1, or 52 with the flow (signoff sim alone) |
+| dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 214 (signoff sim alone) |
 
 The logic's bench converts 1,852 periods and checks each code against floor((vid + 1.2 V)/LSB),
 clipped to 0..1023. The inputs cover mid-scale, both ends, 0.5 LSB either side of bit transitions,
