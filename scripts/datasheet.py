@@ -87,6 +87,12 @@ def every(values):
     return [value for corner in CORNERS for value in values.get(corner, [])]
 
 
+def total(current, logic, share=1.0):
+    if not current.get("tt") or not logic.get("tt"):
+        return "not run"
+    return f"{max(current['tt']) + share * max(logic['tt']):.4g}"
+
+
 def settings_table(run):
     fast_conv, slow_conv = run.printed("dc4_fast", "t_conv_ns"), run.printed("dc4_slow", "t_conv_ns")
     fast_dc, slow_dc = run.row("dc4_fast"), run.row("dc4_slow")
@@ -115,7 +121,9 @@ def settings_table(run):
         " with its idle current for the rest of the 4 us |",
         f"| idle current (converter waiting for clks), tt | | {span(idle.get('tt'))} | uA | dc4_slow |",
         f"| the logic's own current (routed netlist as kit cells), tt | {span(logic.get('tt'))} | | uA |"
-        " dc_routed (d_cosim in every other run; not in the rows above) |",
+        " dc_routed, one 0.7 us run (the other runs co-simulate the logic, which draws nothing) |",
+        f"| current with the logic's share, tt | {total(current_fast, logic)} | {total(current_slow, logic, 0.25)} |"
+        " uA | the two rows above; at 250 kS/s the logic's charge comes a quarter as often |",
     ]
     return lines
 
