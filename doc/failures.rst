@@ -278,3 +278,24 @@ Whole converter: phase change, edge cases and device stress
   while the tail node dips below vss, 2.23 V from drain to source of the input pair at fast and
   2.0 V at tt with a full-scale input. The edges rows that hold the whole run (edge_cm_*_stress)
   see it; gavit_comp is not changed here.
+- **DAC weights read from full-size steps were off by up to 0.09 LSB** (first version of the
+  dac_weights deck, slow, nominal devices): each bit was moved alone, so the top plates swung up to
+  0.3 V a side, and the comparator's gate capacitance on them changes with voltage. b8 read
+  256.094 LSB and the smaller bits short by the same total, an error the converter never sees
+  because its top plates sit near vcm at every decision. Fix: each state now sets a bit against
+  every lower bit in the other direction, so the plates stay within about one LSB of vcm, and the
+  weights follow by a running sum (256.0 +- 0.005 LSB with nominal devices).
+- **dec missed setup in the routed logic** (make flow, slow corner, first run): with dec settled
+  only t_lead = 0.3 ns before ready, its path through the port buffer and the enable multiplexer
+  (about 1.3 ns) missed setup by 0.35 ns. Fix: flow/post_cts.tcl puts a delay cell
+  (clkdlybuf4s25_1) at the root of ready's tree. ready to up/dn grows from 2.0 to 2.63 ns at slow,
+  inside the 3 ns budget, and logic_delay in spice/gavit_logic.spice follows it (2.7 ns).
+- **The routed flops took data with no input moving** (dc_routed, tt, first run with the
+  conversion decks' settings): at reltol 1e-3 and steps up to 1 ns every routed flop changed state
+  about 13 ns after a ready edge, and the conversion ended one decision early (its code still
+  right by chance). Fix: dc_routed limits the step to 0.2 ns (about 1.4 times the CPU). The decks
+  with the co-simulated logic hold no transistor flop on a signal path.
+- **The flow balanced clks as a clock through the reset gates** (make flow, first run): declared
+  on the clks port, the clock ran into the sequencer's asynchronous resets and the tree builder
+  put 25 delay buffers on them. Fix: the clock is declared on the armed flop's clock pin alone,
+  and the reset paths are timed against ready or false-pathed, each with its reason in the SDC.
