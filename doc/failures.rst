@@ -293,8 +293,9 @@ Whole converter: phase change, edge cases and device stress
 - **The routed flops took data with no input moving** (dc_routed, tt, first run with the
   conversion decks' settings): at reltol 1e-3 and steps up to 1 ns every routed flop changed state
   about 13 ns after a ready edge, and the conversion ended one decision early (its code still
-  right by chance). Fix: dc_routed limits the step to 0.2 ns (about 1.4 times the CPU). The decks
-  with the co-simulated logic hold no transistor flop on a signal path.
+  right by chance). Fix: dc_routed limits the step to 0.2 ns (about 1.4 times the CPU). The other
+  whole-converter decks co-simulate the logic and hold no transistor flop on a signal path, and
+  dac_ready's one flop runs at reltol 1e-4.
 - **The flow balanced clks as a clock through the reset gates** (make flow, first run): declared
   on the clks port, the clock ran into the sequencer's asynchronous resets and the tree builder
   put 25 delay buffers on them. Fix: the clock is declared on the armed flop's clock pin alone,
