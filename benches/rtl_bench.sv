@@ -109,7 +109,29 @@ module rtl_bench;
     check(dout === kept, $sformatf("%s: dout %0d, kept code %0d expected", what, dout, kept));
   endtask
 
-  int code_before;
+  // A stall at the given decision ends with the next clks rise; it is released 10 ns into the next
+  // period, whose conversion must be right.
+  task automatic stall_at(input int decision, input real vid, input real next_vid);
+    int kept;
+    string name;
+    name = $sformatf("stall at decision %0d", decision);
+    kept = dout;
+    fork
+      run_period(vid);
+      begin
+        @(negedge clks) repeat (decision - 1) @(posedge dut.ready);
+        stall = 1'b1;
+      end
+    join
+    expect_none(kept, name);
+    fork
+      expect_code(next_vid, {"conversion after a ", name});
+      begin
+        #10 stall = 1'b0;
+      end
+    join
+  endtask
+
   real vid;
   integer random_state = 20261225;
 
@@ -172,53 +194,9 @@ module rtl_bench;
     expect_code(0.3 + 0.3 * LSB, "fast setting after slow");
 
     // STALLED DECISIONS
-    // Each stall is released 10 ns into the next period, after the clks rise has ended it.
-    code_before = dout;
-    fork
-      run_period(-0.9);
-      begin
-        @(negedge clks) stall = 1'b1;
-      end
-    join
-    expect_none(code_before, "stall at the first decision");
-    fork
-      expect_code(0.9 + 0.3 * LSB, "conversion after a stall at the first decision");
-      begin
-        #10 stall = 1'b0;
-      end
-    join
-
-    code_before = dout;
-    fork
-      run_period(-0.4);
-      begin
-        @(negedge clks) repeat (5) @(posedge dut.ready);
-        stall = 1'b1;
-      end
-    join
-    expect_none(code_before, "stall at the sixth decision");
-    fork
-      expect_code(0.4 + 0.5 * LSB, "conversion after a stall at the sixth decision");
-      begin
-        #10 stall = 1'b0;
-      end
-    join
-
-    code_before = dout;
-    fork
-      run_period(1.0);
-      begin
-        @(negedge clks) repeat (9) @(posedge dut.ready);
-        stall = 1'b1;
-      end
-    join
-    expect_none(code_before, "stall at the tenth decision");
-    fork
-      expect_code(-1.0, "conversion after a stall at the tenth decision");
-      begin
-        #10 stall = 1'b0;
-      end
-    join
+    stall_at(1, -0.9, 0.9 + 0.3 * LSB);
+    stall_at(6, -0.4, 0.4 + 0.5 * LSB);
+    stall_at(10, 1.0, -1.0);
 
     // RST_N RELEASED WITH CLKS LOW
     // Reset during the third window, released while the decisions still run.
