@@ -59,10 +59,10 @@ class Run:
             raise DatasheetError(f"row {name} has no value in the run")
         return self.judged[name]
 
-    def printed(self, bench, name):
+    def printed(self, bench, name, folder=None):
         """{corner: [values]} of 'name = number' lines in the run folders of a bench."""
         found = defaultdict(list)
-        base = os.path.join(self.folder, "spec", bench)
+        base = os.path.join(folder or self.folder, "spec", bench)
         if not os.path.isdir(base):
             return found
         pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
@@ -101,6 +101,9 @@ def settings_table(run):
     current_slow = run.printed("dc4_slow", "current_ua")
     idle = run.printed("dc4_slow", "idle_ua")
     logic = run.printed("dc_routed", "i_logic_ua")
+    ready = os.path.join(os.path.dirname(run.folder), "gavit_ready")
+    if not os.path.isdir(os.path.join(ready, "spec", "ready")):
+        raise DatasheetError(f"no run of signoff/gavit_ready.toml beside {run.folder}")
     lines = [
         "| parameter (tt / slow / fast) | 1 MS/s, 500 ohm source | 250 kS/s, 5 kohm source | unit | from |",
         "|---|---|---|---|---|",
@@ -110,8 +113,8 @@ def settings_table(run):
         " dc4_fast, dc4_slow (transistors, extracted core) |",
         f"| last ready to the next sampling edge, worst | {by_corner(run.row('ready_margin'))} |"
         f" {by_corner(slow_margin)} | ns | sine4 (1 MS/s); 4000 ns less dc4_slow's conversion time |",
-        f"| window a decision (ready detector at the corner's bias) | {by_corner(run.printed('ready', 'win_fast_ns'))} |"
-        f" {by_corner(run.printed('ready', 'win_slow_ns'))} | ns | ready (extracted) |",
+        f"| window a decision (ready detector at the corner's bias) | {by_corner(run.printed('ready', 'win_fast_ns', ready))} |"
+        f" {by_corner(run.printed('ready', 'win_slow_ns', ready))} | ns | ready in the run of signoff/gavit_ready.toml |",
         f"| aperture delay, source to sampled charge | {by_corner(run.printed('sine4', 't_ap_ns'))} | not measured |"
         " ns | sine4 (transistors, extracted core) |",
         f"| DC code error, 4 inputs a corner | {by_corner(fast_dc)} | {by_corner(slow_dc)} | LSB |"
