@@ -43,7 +43,8 @@ First review (R1-R9)
        logic's constraints declare dec valid from t_lead before the edge.
      - ready bench prints t_nand_ready_ns and t_lead_ns at every corner; flow_setup times dec
        against ready with t_lead at 0.3 ns (the routed logic needs a delay cell at ready's root,
-       flow/post_cts.tcl); dc_routed converts with the routed netlist as kit cells.
+       flow/post_cts.tcl); dc_routed converts with the routed netlist as kit cells at
+       every corner (dc_routed_code).
    * - R4
      - No plain switch passes vcm = 0.9 V at ss, 1.62 V, -40 C; a vcm return switch in the DAC is off.
      - breaks function at the slow corner
