@@ -144,7 +144,7 @@ def run_model(params_path, inputs, label, speed=1):
         out.write("".join(f"{vid!r}\n" for vid in inputs))
     log_path = os.path.join(folder, f"{label}.log")
     with open(log_path, "w") as log:
-        status = subprocess.run(["vvp", "-n", MODEL_RUN, f"+params={params_path}",
+        status = subprocess.run([MODEL_RUN, f"+params={params_path}",
                                  f"+inputs={inputs_path}", f"+codes={codes_path}",
                                  f"+speed={speed}"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode

@@ -240,7 +240,18 @@ module gavit_model #(
   real v_dac;                                  // V
   real v_cmp;                                  // V, topn - topp
 
-  always @(negedge clks) if (loaded) begin : conversion
+  // The conversion of one period runs until eoc, or until the next clks rise ends it.
+  int unsigned periods = 0;
+  always @(posedge clks) begin
+    periods++;
+    ready = 1'b0;
+    dec = 1'b0;
+  end
+
+  always @(negedge clks) if (loaded) begin
+    int unsigned this_period;
+    this_period = periods;
+
     // vid_s = (vinp - vinn) + n_ktc,  n_ktc ~ N(0, sqrt(2 k_B T / C_side))
     vid_s = (vinp - vinn) + $sqrt(2.0 * K_B * (temp_c + 273.15) / (c_side_pf * 1e-12)) * gauss();
     s_previous = 0.0;
@@ -249,10 +260,12 @@ module gavit_model #(
     if (speed) #(T_WIN_FAST);
     else #(T_WIN_SLOW);
 
-    forever begin
+    while (periods == this_period) begin
       // A metastable decision never raises ready; the next clks rise ends the conversion.
-      wait (stall !== 1'b1);
+      wait (stall !== 1'b1 || periods != this_period);
+      if (periods != this_period) break;
       #(T_DEC);
+      if (periods != this_period) break;
 
       s_now = dac_sum();
       // v_dac = lsb * (S - residual_frac * (S - S_previous))
@@ -264,22 +277,19 @@ module gavit_model #(
       s_previous = s_now;
 
       // window from the NAND's rise to clkc's fall
-      #(T_NAND_READY) ready = 1'b1;
+      #(T_NAND_READY);
+      if (periods != this_period) break;
+      ready = 1'b1;
       if (speed) #(T_WIN_FAST - T_NAND_READY);
       else #(T_WIN_SLOW - T_NAND_READY);
+      if (periods != this_period) break;
 
       // comparator reset
       ready = 1'b0;
       dec = 1'b0;
-      if (eoc === 1'b1) disable conversion;
+      if (eoc === 1'b1) break;
       #(T_REARM);
     end
-  end
-
-  always @(posedge clks) begin
-    disable conversion;
-    ready = 1'b0;
-    dec = 1'b0;
   end
 
 endmodule

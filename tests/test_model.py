@@ -81,8 +81,7 @@ class ModelRun(unittest.TestCase):
         args = [RUN, f"+params={params_file}", f"+inputs={inputs_file}", f"+codes={codes_file}"]
         if speed is not None:
             args.append(f"+speed={speed}")
-        proc = subprocess.run(["vvp", "-n"] + args, cwd=self.tmp.name, capture_output=True,
-                              text=True, timeout=300)
+        proc = subprocess.run(args, cwd=self.tmp.name, capture_output=True, text=True)
         codes = None
         if proc.returncode == 0 and os.path.exists(codes_file):
             with open(codes_file) as f:

@@ -268,10 +268,13 @@ a line, or 1024 where done did not rise:
 
 ```
 make model
-vvp -n build/model/gavit_model_run +params=FILE +inputs=FILE +codes=FILE [+speed=1|0]
+build/model/gavit_model_run +params=FILE +inputs=FILE +codes=FILE [+speed=1|0]
 ```
 
-A ramp of 70,000 inputs (64 conversions a code) takes 16-21 s of CPU in either setting (Icarus 13, one thread).
+`make model` builds the driver with Verilator. The model bench's ramp of 70,720 inputs took 0.46 s
+of CPU, against 16.9 s for the same file in Icarus, with every code the same (slow corner, sample 1
+of the clean-clone CI run at commit 85fc919, parameters with noise and mismatch). The logic's bench
+(rtl_bench) runs the same model in Icarus, whose four states its checks need.
 
 ## Benches
 
