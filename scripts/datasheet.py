@@ -18,7 +18,7 @@ EXTRA = [
     ("sine4", "t_ap_spread_ns", "ns", "aperture delay spread over the four samples"),
     ("comp", "i_avg_ua", "uA", "comparator current at 10 decisions per us"),
     ("dac", "k_att", "", "top-plate attenuation k (sampling through the switches)"),
-    ("dac_weights", "k_top", "", "top-plate factor k of the array alone (model parameter)"),
+    ("model", "k", "", "top-plate factor k of the array alone (dac_weights, the model's parameter)"),
     ("comp_noise", "noise_uv_rms", "uV rms", "comparator input-referred noise, an estimate from .noise"),
 ]
 
@@ -157,10 +157,12 @@ def logic_section(run):
                ("flow", "route_violations", "routed logic, DRC and antenna violations"),
                ("flow", "setup_slack_ns", "worst setup slack, slow and fast with 5 % derate (ns)"),
                ("flow", "hold_slack_ns", "worst hold slack, slow and fast with 5 % derate (ns)"),
-               ("dc_routed", "code_err_lsb", "DC conversion at tt with the routed netlist as kit cells, code error (LSB)")]
-    lines = ["| figure | value |", "|---|---|"]
+               ("dc_routed", "code_err_lsb", "DC conversion with the routed netlist as kit cells, code error (LSB)")]
+    lines = ["| figure | value (tt / slow / fast where the bench runs at each corner) |", "|---|---|"]
     for bench, name, words in figures:
-        lines.append(f"| {words} | {span(every(run.printed(bench, name)))} |")
+        values = run.printed(bench, name)
+        text = by_corner(values) if bench == "dc_routed" else span(every(values))
+        lines.append(f"| {words} | {text} |")
     return lines
 
 
@@ -169,7 +171,7 @@ def main(argv):
     run = Run(folder)
     config = tomllib.load(open(os.path.join(ROOT, "signoff", "gavit.toml"), "rb"))
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
                             text=True).stdout.strip()
     stamp = os.path.getmtime(os.path.join(folder, "report.json"))
     when = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -181,7 +183,7 @@ def main(argv):
         "",
         f"GAVIT is a 10-bit differential asynchronous SAR ADC on SKY130 with a full scale of +-1.2 V"
         f" (1 LSB = 2.34 mV). Every figure below comes from one run of `signoff run signoff/gavit.toml`"
-        f" ({when}, commit {commit or 'unknown'} of the datasheet's generator, verdict"
+        f" ({when}, at commit {commit or 'unknown'} of the checkout that ran it, verdict"
         f" {run.report.get('verdict', 'unknown')}). Transistor figures simulate {' and '.join(drawn)} from"
         f" their extracted layouts (capacitance) and the other blocks from their schematics (signoff calls"
         f" such runs 'schematic'). Model figures come from model/gavit_model.sv with its parameters from"
