@@ -29,7 +29,8 @@ def spectrum_plot(folder, out):
     _, cycles, _ = measure.sine_inputs(n=len(codes))
     result = measure.sndr(codes, cycles)
     n = len(codes)
-    power = [abs(x) ** 2 for x in measure.fft([float(code) for code in codes])[: n // 2 + 1]]
+    mean = sum(codes) / n
+    power = [abs(x) ** 2 for x in measure.fft([code - mean for code in codes])[: n // 2 + 1]]
     full = (2 ** 10 / 2) ** 2 * n * n / 4
     dbfs = [10 * math.log10(max(p, 1e-30) / full) for p in power]
     fig, axis = plt.subplots(figsize=(6.4, 3.0), dpi=100)

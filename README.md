@@ -109,35 +109,54 @@ not in the transient, and its delay is an estimate of the routed core's clock to
 ## Results
 
 The comparator and the ready detector are simulated from their extracted layouts (Magic,
-capacitance) in every run below; the bootstrapped switch and the DAC from their schematics, and the
-logic is co-simulated. Figures are from run B, `signoff run signoff/gavit.toml` at commit b4d29fa
-(2026-12-25, verdict OPEN), recorded in [doc/datasheet.md](doc/datasheet.md) with every row at every
-corner, unless the row names another run. Min and max are over the three corners.
+capacitance) in every transistor run below, the bootstrapped switch and the DAC from their
+schematics, and the logic is co-simulated except in dc_routed. Figures are from run D, the
+`signoff run signoff/gavit.toml` inside `make check` of the clean-clone CI at commit 85fc919
+(2026-12-25, verdict OPEN), unless the row names another run. [doc/datasheet.md](doc/datasheet.md)
+holds every row at every corner and the two settings side by side. Min and max are over the three
+corners. Model figures are from the real-number model with its parameters from the block decks of
+the same run.
 
 | parameter | min | typ (tt) | max | unit | limit | bench |
 |---|---|---|---|---|---|---|
 | DC code error, 16 inputs, fast setting | | 0-1 | | LSB | <= 1 | dc16 at tt |
 | DC code error, 4 inputs, each setting through its source | | 0 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
 | DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
+| DC code error with the routed logic as kit cells, vid 235 mV | | 1 | | LSB | <= 1 (project) | dc_routed at tt |
 | b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0002 | 0.0006 | LSB | <= 0.1 (project) | dac_ready at every corner |
 | near-Nyquist sine, 4 conversions from power-up | | 0 | 0 | LSB | <= 2 | sine4 at every corner |
-| last ready to next sampling edge, 1 MS/s | 468.2 | 555.6 | 593.1 | ns | >= 50 | sine4 at every corner |
-| current (supply, references, bias), 1 MS/s | | 25.9 | | uA | <= 200 | sine4 at tt |
+| last ready to next sampling edge, 1 MS/s | 468.2 | 555.7 | 593.1 | ns | >= 50 | sine4 at every corner |
+| current (supply, references, bias), 1 MS/s | | 25.8 | | uA | <= 200 | sine4 at tt, logic co-simulated |
+| the logic's own current, routed netlist as kit cells | | 12.6 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
+| current (supply, references, bias), 250 kS/s, one period from rest | | 7.9 | | uA | | dc4_slow at tt, logic co-simulated |
+| model DNL, 30 samples, slow | 0.10 | | 0.21 | LSB | <= 0.5 | model |
+| model INL (endpoint fit), 30 samples, slow | 0.10 | | 0.20 | LSB | <= 1 | model |
+| model missing codes, 30 samples, slow | | | 0 | codes | 0 | model |
+| model SNDR, -0.5 dBFS at 499.76 kHz, 30 samples, slow (noise an estimate) | 61.02 | | 61.25 | dB | >= 57 (stretch 60) | model |
+| model code against transistor code, 4 inputs | | 0 | 1 | LSB | <= 1 | agree at every corner |
+| logic's bench around the model | | 0 | | failures | 0 | rtl |
+| routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | | 0, 0.059 ns, 0.246 ns | | | 0, >= 0, >= 0 | flow |
 | comparator offset sigma, 30 samples | 1.07 | 1.10 | 1.17 | mV | <= 4 (stretch 2.5) | comp_offset (slow and fast: gavit_comp.toml run C) |
 | comparator noise, input-referred (estimate from .noise) | 148 | 187 | 238 | uV rms | budget 400 | comp_noise |
 | comparator decision at 0.5 LSB | 2.23 | 2.31 | 2.69 | ns | budget 3 | comp |
 | aperture delay t_ap (500 ohm source) | 1.51 | 1.85 | 2.30 | ns | datasheet figure | sine4 |
 | fast-setting window, ibias 1.6-2.4 uA | 12.5 | 13.4-18.9 | 22.7 | ns | 10-25 | ready |
 | fast-setting conversion, period start to last ready | 406 | 443 | 533 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
-| slow-setting conversion, period start to last ready | 874 | 1035 | 1408 | ns | budget 2000 | dc4_slow |
+| slow-setting conversion, period start to last ready | 874 | 1035 | 1409 | ns | budget 2000 | dc4_slow |
 | last dout change to done's rise | 12.8 | 16.1 | 23.5 | ns | >= 10 (project) | dc16 at every corner |
 | sampling switch on-resistance, 0.3-1.5 V | 31.3 | 31.3 | 33.3 | ohm | budget 200 | boot |
 | worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.89 | 2.01 | 2.08 | V | <= 1.98: **missed at tt and fast**, pending | boot (schematic) |
-| phase change after a full-scale code: worst device voltage | 1.66 | 1.71 | 1.86 | V | <= 1.98 (project) | edges at every corner |
+| phase change after a full-scale code: worst device voltage | 1.66 | 1.69 | 1.83 | V | <= 1.98 (project) | edges at every corner |
+
+The model's linearity and spectrum (slow corner, sample 1 of run D, `make plots`):
+
+![DNL and INL, model](doc/plots/model_linearity_slow.png)
+
+![Spectrum, model](doc/plots/model_spectrum_slow.png)
 
 ![sine4 at tt](doc/plots/sine4_tt.png)
 
-The sine4 run at tt of run B (generated by `make plots`, scripts/plot_sine4.py): the source, the
+The sine4 run at tt of run D (generated by `make plots`, scripts/plot_sine4.py): the source, the
 array's sampled bottom-plate voltage, and each code placed at its sampling instant, the top
 switch's opening less the aperture delay solved in the run.
 
@@ -187,17 +206,18 @@ GAVIT has no feedback amplifier and no self-biased block (the delay cell's curre
 the chip's ibias, and the sine4 run starts from a supply ramp), so no stability run applies; the
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
-Not yet shown: the model's DNL, INL, missing codes and SNDR, and the model's agreement with the
-transistors.
-
 Simulation cost (R8 of doc/design_review.rst): the DC decks take 86 CPU-s per simulated us at
 typical (dc16 at vid -715 mV, one run of 0.7 us: 60.1 s of CPU measured with `time` on an idle
 machine, ngspice single-threaded, KLU, Gear, reltol 1e-3), inside the architecture's budget of 90.
 The edges bench keeps reltol 1e-4, because 1e-3 reads the phase change's device voltage 20 mV low.
-In .ci/run on a clean clone, `make check` took 1,784 s on 8 cores at commit 6ab254e and 1,845 s
-(30.8 min) at commit ee4b17c, with 212.2 CPU-minutes of user time and 1.7 of system time (printed
-by .ci/run). Both the 30-minute and the 200 CPU-minute aims are missed or just met, which
-signoff/pending lists (cpu_budget).
+In .ci/run on a clean clone, `make check` took 1,845 s (30.8 min) and 214 CPU-minutes at commit
+ee4b17c, before the model, agree, flow and dc_routed benches, and 2,413 s (40.2 min) with 262.2
+CPU-minutes of user time and 2.8 of system time at commit 85fc919 (run D, printed by .ci/run). The
+largest shares of run D, as the sum of each bench's run times: dc16 2,585 s (34 runs), edges 2,558
+s (10), model 2,168 s (31), agree 1,446 s (12), sine4 1,251 s (3), dc4_slow 1,241 s (12) and
+dc4_fast 1,024 s (12). Since then the model's driver runs in Verilator (about 25 s less a model run)
+and three ready runs moved out of gavit.toml, while dc_routed runs at two more corners. Both the
+30-minute and the 200 CPU-minute aims are missed, which signoff/pending lists (cpu_budget).
 
 ## The two commands
 
