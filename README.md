@@ -226,13 +226,14 @@ KLayout, Verilator, Icarus, Yosys, OpenROAD with its flow under $FLOW_HOME and `
 from the project's root:
 
 ```
-make convert VID_MV=500     # the main job: one conversion at typical; prints code and ideal_code
+make convert VID_MV=500     # the main job: one conversion at typical, 1 MS/s through 500 ohm;
+                            # prints code and ideal_code (SPEED=0: 250 kS/s through 5 kohm)
 make check                  # the test command: build, the project's tests, the whole sign-off run
 ```
 
 `make convert` netlists the leaves, builds the SAR core for d_cosim, draws the comparator and the
-ready detector in Magic and runs the dc16 bench at the typical corner for one input, with both cells
-extracted (about a minute and a half of CPU). `make check` is what CI runs (.ci/run); its time is
+ready detector in Magic and runs the dc16 bench (SPEED=1) or the dc4_slow bench (SPEED=0) at the
+typical corner for one input, with both cells extracted (one to two minutes of CPU). `make check` is what CI runs (.ci/run); its time is
 under Simulation cost above.
 
 **Tool needed: `signoff`**, the project's tested sign-off command (`signoff help`). Its last line
