@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the DAC's schematic: python3 cells/gen_dac.py > cells/gavit_dac.sch"""
-
 MOS_AREAS = (
     "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
     "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"

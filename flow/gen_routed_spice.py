@@ -1,8 +1,3 @@
-"""Types out the flow's final netlist as the SPICE subcircuit gavit_sar_routed of kit cells.
-
-Usage: python3 flow/gen_routed_spice.py NETLIST.v OUT.spice
-"""
-
 import os
 import re
 import sys
@@ -210,7 +205,7 @@ def generate(verilog, cells, outputs, source="NETLIST.v"):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print("usage: python3 flow/gen_routed_spice.py NETLIST.v OUT.spice", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:

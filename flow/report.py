@@ -1,5 +1,3 @@
-"""Figures of the routed logic from the flow's final reports. Usage: python3 flow/report.py [WORK_HOME]"""
-
 import json
 import math
 import os

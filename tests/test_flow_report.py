@@ -1,6 +1,3 @@
-"""Tests of flow/report.py, the flow bench's reading of the stock flow's final reports, on report
-texts with known answers."""
-
 import json
 import os
 import subprocess

@@ -1,5 +1,3 @@
-"""Tests of flow/gen_routed_spice.py on a small netlist in the form the flow writes."""
-
 import os
 import sys
 import unittest

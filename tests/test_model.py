@@ -1,5 +1,3 @@
-"""Tests of the real-number model through its run driver: file reading and known answers."""
-
 import math
 import os
 import random
