@@ -3,8 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dc  # noqa: E402
-from conversion import read_table  # noqa: E402
-from model_params import BenchError, block_params, environment, main, run_deck, run_model, write_params  # noqa: E402
+from conversion import read_table, report  # noqa: E402
+from model_params import ERRORS, BenchError, block_params, environment, run_deck, run_model, write_params  # noqa: E402
 
 
 def figures():
@@ -29,4 +29,4 @@ def figures():
 
 
 if __name__ == "__main__":
-    main(figures)
+    report(lambda argv: figures(), sys.argv, "agree.py", ERRORS)

@@ -90,11 +90,11 @@ def data_file(argv, name):
     raise MeasureError("no data file given and SIGNOFF_DIR is not set")
 
 
-def report(main, argv, tool):
-    """Runs main(argv), whose figures it prints as 'name = number'; a MeasureError exits 1."""
+def report(main, argv, tool, errors=(MeasureError,)):
+    """Runs main(argv), whose figures it prints as 'name = number'; any of errors exits 1."""
     try:
         for name, value in main(argv).items():
             print(f"{name} = {value:.6g}")
-    except MeasureError as error:
+    except errors as error:
         print(f"{tool}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from model_params import block_params, environment, main, run_model, write_params  # noqa: E402
+from conversion import report  # noqa: E402
+from model_params import ERRORS, block_params, environment, run_model, write_params  # noqa: E402
 
 
 def figures():
@@ -30,4 +31,4 @@ def figures():
 
 
 if __name__ == "__main__":
-    main(figures)
+    report(lambda argv: figures(), sys.argv, "model.py", ERRORS)

@@ -21,6 +21,10 @@ class BenchError(Exception):
     pass
 
 
+# what stops a command bench: a block deck or the model failed, or a figure could not be measured
+ERRORS = (BenchError, MeasureError, ValueError, OSError)
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -155,12 +159,3 @@ def run_model(params_path, inputs, label, speed=1):
         raise BenchError(f"the model gave {len(codes)} codes for {len(inputs)} inputs")
     return codes
 
-
-def main(figures):
-    """Prints the figures that figures() returns, or the error; exits non-zero on any error."""
-    try:
-        for name, value in figures().items():
-            print(f"{name} = {value:.6g}")
-    except (BenchError, MeasureError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
