@@ -8,7 +8,7 @@ GAVIT edges: a full-scale or out-of-range conversion, the next sampling phase, t
 
 * CONDITIONS
 .param vinp1_v=1.98 vinn1_v=0 vid2_mv=-1.171875
-.param stall=0 speed_change=0
+.param stall=0 speed_change=0 speed_at_ns=280
 .param rs=500
 * pins of the first conversion, clipped to the supply (an input driven to vdd stops at vdd)
 .param vp1={min(max(vinp1_v, 0), vdd)} vn1={min(max(vinn1_v, 0), vdd)}
@@ -24,7 +24,7 @@ GAVIT edges: a full-scale or out-of-range conversion, the next sampling phase, t
 .param tr3={stall > 0.5 ? tr2 + 350n : 1}
 .param tlast={(stall > 0.5 ? tr3 : tr2) + 250.2n}
 .param tstop={tlast + 400n}
-.param tspeed={tr1 + 280n}
+.param tspeed={tr1+speed_at_ns*1n}
 .param tbias={tr2 + 290n}
 
 vdd vdd 0 {vdd}
@@ -57,7 +57,7 @@ vclk clk_s 0 pwl(0 0 {tr1} 0 {tr1+0.2n} {vdd} {tr1+250n} {vdd} {tr1+250.2n} 0
 xclkbuf clk_s 0 0 vdd vdd clks sky130_fd_sc_hd__clkbuf_4
 
 * power-on reset released before the first sampling edge; speed pin, low for 100 ns of the first
-* conversion in the speed case (about the third to the sixth decision)
+* conversion in the speed case, from speed_at_ns after the first clks rise
 vrst rst_n 0 pwl(0 0 20p 0 40p {vdd})
 vspd speed 0 pwl(0 {vdd} {tspeed} {vdd} {tspeed+0.2n} {vdd*(1-speed_change)}
 +  {tspeed+100n} {vdd*(1-speed_change)} {tspeed+100.2n} {vdd})

@@ -8,7 +8,7 @@ T {gavit_ready: ready detector, current-starved delay cell and clkc generator (s
 T {nand = NAND(outp, outn), skewed low; ready = nand through four inverters.
 start = NOR(clks, NOR(nand, F)); the latch F is set by clks and cleared by dl2, a buffered dl.
 Delay cell: x is held at vdd while start = 0; while start = 1 the mirrored ibias discharges x, and dl
-rises once x passes the threshold inverter. speed = 0 joins five more units to x.
+rises once x passes the threshold inverter. speed = 0, latched while clks is high, joins five more units to x.
 clkc = !dl & !F & !stop. stop takes eoc when dl2 rises, so after the tenth decision clkc falls only
 at the end of the tenth window; clks clears it.
 NAND and clkc sequence after "A Study of SAR ADC and Implementation of 10-bit Asynchronous Design",
@@ -295,7 +295,7 @@ C {lab_pin.sym} 3680 100 0 0 {name=l131 lab=spdb}
 C {lab_pin.sym} 3720 100 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 100 0 0 {name=MTP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3920 70 0 1 {name=l133 lab=x}
-C {lab_pin.sym} 3880 100 0 0 {name=l134 lab=speed}
+C {lab_pin.sym} 3880 100 0 0 {name=l134 lab=sl}
 C {lab_pin.sym} 3920 100 0 1 {name=l135 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 100 0 0 {name=MPK W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 70 0 1 {name=l136 lab=vdd}
@@ -319,9 +319,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 300 0 0 {name=CY[4:0] model=cap_mim_m3_1 
 C {lab_pin.sym} 4000 330 0 1 {name=l143 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 260 0 0 {name=MPSP W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 400 0 0 {name=MNSP W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-N 4280 260 4280 330 {lab=speed}
-N 4280 330 4280 400 {lab=speed}
-C {lab_pin.sym} 4280 330 0 0 {name=l144 lab=speed}
+N 4280 260 4280 330 {lab=sn}
+N 4280 330 4280 400 {lab=sn}
+C {lab_pin.sym} 4280 330 0 0 {name=l144 lab=sn}
 N 4320 290 4320 330 {lab=spdb}
 N 4320 330 4320 370 {lab=spdb}
 C {lab_pin.sym} 4320 330 0 1 {name=l145 lab=spdb}
@@ -337,7 +337,7 @@ MTN, MTP W=1 L=0.15 nf=1: speed gate, a full-swing transmission gate from x to t
 MPK W=0.42 L=0.15 nf=1: parks the slow-setting units at vdd when speed = 1
 MRY W=4 L=0.15 nf=1: resets the slow-setting units to vdd within 1 ns, not through the speed gate
 CY[4:0] W=L=2.8: five slow-setting units of 17 fF (slow-setting window 75 ns at tt, extracted layout)
-MPSP, MNSP W=0.42 L=0.15 nf=1: speed inverter, minimum} 3300 480 0 0 0.2 0.2 {}
+MPSP, MNSP W=0.42 L=0.15 nf=1: inverter of the latched speed, minimum} 3300 480 0 0 0.2 0.2 {}
 
 T {THRESHOLD INVERTER} 3300 780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 900 0 0 {name=MPT W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -491,3 +491,50 @@ at the end of the tenth window, so the comparator holds the last decision (and d
 MPE4, MPE5 W=0.84, MNE4, MNE5 W=0.42, L=0.15 nf=1: stop = NOR(clks, stopb), cleared by clks
 MPC1-MPC3 W=0.42, MNC1-MNC3 W=1.5, L=0.15 nf=1: c1 = NAND3(dlb, Fb, stopb); dlb, the last to arrive, at the top of the stack
 MPK1 W=3, MNK1 W=1, L=0.15 nf=1: clkc driver into about 30 fF of comparator clock; its rise ends the rearm} 4800 980 0 0 0.2 0.2 {}
+T {SPEED LATCH} 3300 1280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1400 0 0 {name=MPLC W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 1400 0 0 {name=l300 lab=clks}
+C {lab_pin.sym} 3320 1430 0 1 {name=l301 lab=clksb}
+C {lab_pin.sym} 3320 1370 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 3320 1400 0 1 {name=l303 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1540 0 0 {name=MNLC W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 1540 0 0 {name=l304 lab=clks}
+C {lab_pin.sym} 3320 1510 0 1 {name=l305 lab=clksb}
+C {lab_pin.sym} 3320 1570 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 3320 1540 0 1 {name=l307 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3550 1540 0 0 {name=MNLT W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3530 1540 0 0 {name=l308 lab=clks}
+C {lab_pin.sym} 3570 1510 0 1 {name=l309 lab=sn}
+C {lab_pin.sym} 3570 1570 0 1 {name=l310 lab=speed}
+C {lab_pin.sym} 3570 1540 0 1 {name=l311 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3550 1400 0 0 {name=MPLT W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3530 1400 0 0 {name=l312 lab=clksb}
+C {lab_pin.sym} 3570 1430 0 1 {name=l313 lab=sn}
+C {lab_pin.sym} 3570 1370 0 1 {name=l314 lab=speed}
+C {lab_pin.sym} 3570 1400 0 1 {name=l315 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 1400 0 0 {name=MPLF W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3780 1400 0 0 {name=l316 lab=spdb}
+C {lab_pin.sym} 3820 1430 0 1 {name=l317 lab=sl}
+C {lab_pin.sym} 3820 1370 0 1 {name=l318 lab=vdd}
+C {lab_pin.sym} 3820 1400 0 1 {name=l319 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 1540 0 0 {name=MNLF W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3780 1540 0 0 {name=l320 lab=spdb}
+C {lab_pin.sym} 3820 1510 0 1 {name=l321 lab=sl}
+C {lab_pin.sym} 3820 1570 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 3820 1540 0 1 {name=l323 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4050 1540 0 0 {name=MNLH W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4030 1540 0 0 {name=l324 lab=clksb}
+C {lab_pin.sym} 4070 1510 0 1 {name=l325 lab=sn}
+C {lab_pin.sym} 4070 1570 0 1 {name=l326 lab=sl}
+C {lab_pin.sym} 4070 1540 0 1 {name=l327 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4050 1400 0 0 {name=MPLH W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4030 1400 0 0 {name=l328 lab=clks}
+C {lab_pin.sym} 4070 1430 0 1 {name=l329 lab=sn}
+C {lab_pin.sym} 4070 1370 0 1 {name=l330 lab=sl}
+C {lab_pin.sym} 4070 1400 0 1 {name=l331 lab=vdd}
+T {speed reaches the delay cell only through this latch, transparent while clks is high, so a speed
+edge during a conversion never switches the speed gate beside a window (design review G2)
+MPLC, MNLC W=0.42 L=0.15 nf=1: clksb for the transmission gates, minimum
+MNLT, MPLT W=0.42 L=0.15 nf=1: input gate, speed to sn while clks = 1; no fight with the feedback gate
+MPLF, MNLF W=0.42 L=0.15 nf=1: sl = !spdb, the latched speed for MTP and the feedback
+MNLH, MPLH W=0.42 L=0.15 nf=1: feedback gate, sl to sn while clks = 0} 3300 1660 0 0 0.2 0.2 {}

@@ -22,12 +22,12 @@ foreach {net index} {
     ibias 0 m 0 start 0 c1a 0 dl2 0 stop 0
     spdb 1 ena 1 n1 1 c1b 1 na 1 sb 1
     vdd 2 dl 2 F 2
-    xf 3 Fb 3
+    sn 3 xf 3 Fb 3
     y 4 stopb 4
-    speed 5 clks 5
-    enb 6 nand 6
-    r1 7 r3 7 fa 7 sa 7
-    dlb 8 outp 8 r2 8 ready 8 fba 8 sc 8
+    clks 5
+    clksb 6 enb 6 nand 6
+    speed 7 r1 7 r3 7 fa 7 sa 7
+    sl 8 dlb 8 outp 8 r2 8 ready 8 fba 8 sc 8
     sta 9 n1a 9 clkc 9 outn 9 eoc 9
     en 10 c1 10
 } {
@@ -153,8 +153,15 @@ proc pair {n p} {
     set x [expr {max($x, $x_n)}]
 }
 
-# SPEED INVERTER
-pair {0.42 0.15 speed spdb vss} {0.42 0.15 speed spdb vdd}
+# SPEED LATCH
+# Transparent while clks is high; the feedback gate's two devices take opposite clocks, so they
+# stand apart rather than as a pair.
+pair {0.42 0.15 clks clksb vss} {0.42 0.15 clks clksb vdd}
+pair {0.42 0.15 clks sn speed} {0.42 0.15 clksb sn speed}
+pair {0.42 0.15 sn spdb vss} {0.42 0.15 sn spdb vdd}
+pair {0.42 0.15 spdb sl vss} {0.42 0.15 spdb sl vdd}
+device n 0.42 0.15 clksb sn sl
+device p 0.42 0.15 clks sn sl
 
 # BIAS MIRROR AND STEERING
 # MB0 and MB1 side by side in the same orientation; m stays short from MB1 to the steering pair.
@@ -171,7 +178,7 @@ device p 0.42 0.15 spdb y vdd
 device p 4 0.15 start y vdd
 device n 1 0.15 spdb x y
 pocket_begin
-device q 1 0.15 speed y x
+device q 1 0.15 sl y x
 device q 2 0.15 start x vdd
 device q 0.42 0.5 x dl vdd
 pocket_end
