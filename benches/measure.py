@@ -128,17 +128,27 @@ def linearity(codes, bits=10, min_hits=64):
 
 # DYNAMIC RANGE
 
-def sine_inputs(n=4096, fs=1e6, amplitude_dbfs=-0.5, near=0.5):
-    """(vid list in V, cycles, fin) of a coherent sine: the largest odd cycles below near * n
-    that is coprime with n, so every sample falls on its own phase."""
-    cycles = math.ceil(near * n) - 1
-    while cycles > 0 and (cycles % 2 == 0 or math.gcd(cycles, n) != 1):
-        cycles -= 1
-    if cycles <= 0:
-        raise ValueError(f"no odd cycle count below {near} * {n} is coprime with {n}")
+def sine_inputs(n=4096, fs=1e6, amplitude_dbfs=-0.5, near=0.5, cycles=None):
+    """(vid list in V, cycles, fin) of a coherent sine: the given cycles, or else the largest odd
+    cycles below near * n that is coprime with n, so every sample falls on its own phase."""
+    if cycles is None:
+        cycles = math.ceil(near * n) - 1
+        while cycles > 0 and (cycles % 2 == 0 or math.gcd(cycles, n) != 1):
+            cycles -= 1
+        if cycles <= 0:
+            raise ValueError(f"no odd cycle count below {near} * {n} is coprime with {n}")
+    elif not 0 < cycles < n / 2 or math.gcd(cycles, n) != 1:
+        raise ValueError(f"{cycles} cycles in {n} samples: not coprime with the length below n/2")
     amplitude = FULL_SCALE_V * 10 ** (amplitude_dbfs / 20)
     vid = [amplitude * math.sin(2 * math.pi * cycles * i / n) for i in range(n)]
     return vid, cycles, cycles * fs / n
+
+
+def sine_slopes(n, fs, cycles, amplitude_dbfs=-0.5):
+    """dvid/dt (V/s) of the sine of sine_inputs at each of its samples."""
+    amplitude = FULL_SCALE_V * 10 ** (amplitude_dbfs / 20)
+    omega = 2 * math.pi * cycles * fs / n
+    return [amplitude * omega * math.cos(2 * math.pi * cycles * i / n) for i in range(n)]
 
 
 def sndr(codes, cycles, bits=10):
@@ -164,6 +174,84 @@ def sndr(codes, cycles, bits=10):
         raise ValueError("the record has no noise or distortion: SNDR is unbounded")
     sndr_db = 10 * math.log10(power[cycles] / sum(spurs))
     return Spectrum(sndr_db, 10 * math.log10(power[cycles] / largest), (sndr_db - 1.76) / 6.02)
+
+
+# SAMPLING
+
+def aperture_delays(time, vsrc, vq, amplitude, t_from, level=0.8, span=50e-9):
+    """[(vid, t_ap)] of a tracking run: for each point from t_from on where the source is within
+    level * amplitude of zero, the delay t_ap (s) by which the sampled charge vq lags the source,
+    vsrc(t - t_ap) = vq(t), the latest such time within span before t. Near the peaks the slope is
+    small and the delay ill-defined, so they are left out."""
+    if not len(time) == len(vsrc) == len(vq) or len(time) < 2:
+        raise ValueError("time, vsrc and vq must be of one length, at least 2")
+    if amplitude <= 0 or not 0 < level < 1:
+        raise ValueError(f"amplitude {amplitude} and level {level}: need amplitude > 0 and 0 < level < 1")
+    points = []
+    for i, t in enumerate(time):
+        if t < t_from or abs(vsrc[i]) > level * amplitude:
+            continue
+        target, found = vq[i], None
+        for j in range(i, 0, -1):
+            if time[j] < t - span:
+                break
+            a, b = vsrc[j - 1] - target, vsrc[j] - target
+            if b == 0:
+                found = time[j]
+                break
+            if (a < 0) != (b < 0):
+                found = time[j - 1] + (time[j] - time[j - 1]) * a / (a - b)
+                break
+        if found is None:
+            raise ValueError(f"the source never equals the sampled {target:.5f} V within {span * 1e9:g} ns "
+                             f"before {t:.6g} s")
+        points.append((target, t - found))
+    if len(points) < 10:
+        raise ValueError(f"{len(points)} points of the tracking run lie in the fitted window, fewer than 10")
+    return points
+
+
+def fit_polynomial(points, order=2):
+    """(coefficients c_0 .. c_order, rms residual) of the least-squares fit y = sum c_k x^k over
+    points [(x, y)], by the normal equations."""
+    size = order + 1
+    if len(points) <= size:
+        raise ValueError(f"{len(points)} points for a fit of order {order}")
+    matrix = [[sum(x ** (r + c) for x, _ in points) for c in range(size)] for r in range(size)]
+    vector = [sum(y * x ** r for x, y in points) for r in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(matrix[r][col]))
+        if abs(matrix[pivot][col]) < 1e-300:
+            raise ValueError("the points do not determine the fit (too few distinct x)")
+        matrix[col], matrix[pivot] = matrix[pivot], matrix[col]
+        vector[col], vector[pivot] = vector[pivot], vector[col]
+        for r in range(size):
+            if r != col:
+                share = matrix[r][col] / matrix[col][col]
+                matrix[r] = [a - share * b for a, b in zip(matrix[r], matrix[col])]
+                vector[r] -= share * vector[col]
+    coefficients = [vector[k] / matrix[k][k] for k in range(size)]
+    residual = [y - sum(c * x ** k for k, c in enumerate(coefficients)) for x, y in points]
+    return coefficients, math.sqrt(sum(e * e for e in residual) / len(residual))
+
+
+def aperture_sdr_db(t_ap1, t_ap2, amplitude, fin):
+    """Signal to distortion (dB) of a sine of amplitude (V) at fin (Hz) sampled as
+    vid - t_ap(vid) dvid/dt with t_ap = t_ap0 + t_ap1 vid + t_ap2 vid^2 (s, s/V, s/V^2).
+    t_ap0 only shifts the phase. With vid = A sin(wt), t_ap1 vid dvid/dt gives a second harmonic of
+    t_ap1 A^2 w / 2 and t_ap2 vid^2 dvid/dt a third of t_ap2 A^3 w / 4 (its share at the fundamental
+    is a gain and phase change). Infinite when both are zero."""
+    omega = 2 * math.pi * fin
+    second = abs(t_ap1) * amplitude ** 2 * omega / 2
+    third = abs(t_ap2) * amplitude ** 3 * omega / 4
+    if second == 0 and third == 0:
+        return math.inf
+    return 10 * math.log10(amplitude ** 2 / (second ** 2 + third ** 2))
+
+
+def combined_db(*ratios_db):
+    """The ratio (dB) of one signal against the sum of uncorrelated errors each given as its own ratio."""
+    return -10 * math.log10(sum(10 ** (-r / 10) for r in ratios_db))
 
 
 def fft(values):

@@ -6,14 +6,15 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from conversion import MeasureError  # noqa: E402
+from conversion import MeasureError, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_RUN = os.path.join(ROOT, "build", "model", "gavit_model_run")
 BITS = range(8, -1, -1)
 PARAM_NAMES = (["k", "c_side_pf", "temp_c"]
                + [f"w_up_{i}" for i in BITS] + [f"w_dn_{i}" for i in BITS]
-               + ["offset_mv", "noise_uv_rms", "residual_frac", "seed"])
+               + ["offset_mv", "noise_uv_rms", "residual_frac", "t_ap0_ns", "t_ap1_ns_per_v",
+                  "t_ap2_ns_per_v2", "seed"])
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -100,8 +101,23 @@ def need(figures, name, deck):
     return value
 
 
+def sampling_fit():
+    """The tracking delay t_ap(vid) = t_ap0 + t_ap1 vid + t_ap2 vid^2 (ns, ns/V, ns/V^2) of the
+    sampling deck, with its rms residual (ns) and its number of points."""
+    deck = "benches/sampling.sp"
+    printed = run_deck(deck, "sampling")
+    table = read_table(os.path.join(environment("SIGNOFF_DIR"), "sampling.dat"), ["time", "vsrc", "vq"])
+    points = measure.aperture_delays(table["time"], table["vsrc"], table["vq"], need(printed, "amp_v", deck),
+                                     need(printed, "t_fit0_ns", deck) * 1e-9)
+    coefficients, residual = measure.fit_polynomial([(vid, t_ap * 1e9) for vid, t_ap in points], order=2)
+    return {"t_ap0_ns": coefficients[0], "t_ap1_ns_per_v": coefficients[1], "t_ap2_ns_per_v2": coefficients[2],
+            "t_ap_fit_rms_ns": residual, "t_ap_fit_points": len(points)}
+
+
 def block_params(noise=True):
-    """The model's parameters from the block decks at this corner and sample."""
+    """The model's parameters from the block decks at this corner and sample. noise=False gives the
+    model of one DC input: no comparator noise, no kT/C, and no tracking term, which a still source
+    does not feel, so the sampling deck is not run."""
     dac = run_deck("benches/dac_weights.sp", "dac_weights")
     comp = run_deck("benches/comp_offset.sp", "comp_offset")
     k = need(dac, "k_top", "dac_weights")
@@ -120,11 +136,17 @@ def block_params(noise=True):
     if noise:
         params["noise_uv_rms"] = need(run_deck("benches/comp_noise.sp", "comp_noise"),
                                       "noise_uv_rms", "comp_noise")
+        params.update(sampling_fit())
     else:
-        # no comparator noise, and no kT/C: a sampled capacitance of 1e30 pF leaves below 1e-25 V
-        params["noise_uv_rms"] = 0.0
-        params["c_side_pf"] = 1e30
+        params = static_params(params)
+        params.update({"t_ap0_ns": 0.0, "t_ap1_ns_per_v": 0.0, "t_ap2_ns_per_v2": 0.0})
     return params
+
+
+def static_params(params):
+    """The same parameters without noise, for the static transfer: no comparator noise, and no kT/C
+    (a sampled capacitance of 1e30 pF leaves below 1e-25 V)."""
+    return dict(params, noise_uv_rms=0.0, c_side_pf=1e30)
 
 
 def write_params(params, path):
@@ -137,15 +159,21 @@ def write_params(params, path):
             out.write(f"{name} {int(value) if name == 'seed' else repr(float(value))}\n")
 
 
-def run_model(params_path, inputs, label, speed=1):
-    """Converts each input (vid in volts) with the model and returns the codes."""
+def run_model(params_path, inputs, label, speed=1, slopes=None):
+    """Converts each input (vid in volts, with its slope in V/s at the sampling instant where slopes
+    are given) with the model and returns the codes."""
     if not os.path.exists(MODEL_RUN):
         raise BenchError(f"{MODEL_RUN} is missing: build it with make model")
     folder = environment("SIGNOFF_DIR")
     inputs_path = os.path.join(folder, f"{label}.inputs")
     codes_path = os.path.join(folder, f"{label}.codes")
     with open(inputs_path, "w") as out:
-        out.write("".join(f"{vid!r}\n" for vid in inputs))
+        if slopes is None:
+            out.write("".join(f"{vid!r}\n" for vid in inputs))
+        else:
+            if len(slopes) != len(inputs):
+                raise BenchError(f"{len(slopes)} slopes for {len(inputs)} inputs")
+            out.write("".join(f"{vid!r} {slope!r}\n" for vid, slope in zip(inputs, slopes)))
     log_path = os.path.join(folder, f"{label}.log")
     with open(log_path, "w") as log:
         status = subprocess.run([MODEL_RUN, f"+params={params_path}",

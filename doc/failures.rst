@@ -300,3 +300,32 @@ Whole converter: phase change, edge cases and device stress
   on the clks port, the clock ran into the sequencer's asynchronous resets and the tree builder
   put 25 delay buffers on them. Fix: the clock is declared on the armed flop's clock pin alone,
   and the reset paths are timed against ready or false-pathed, each with its reason in the SDC.
+
+Model and the logic's flow report
+---------------------------------
+
+- **The flow rows passed a logic whose dec was never timed** (design review G3, flow run with
+  dec misspelt in the SDC): OpenSTA warned STA-0366 and dropped dec's input delays, so dec's setup
+  and hold against ready vanished and flow_setup read 0.371 ns where the real worst is 0.059 ns.
+  flow/report.py read the worst slacks alone, and would have read OpenSTA's 1e30 (no path) as a
+  slack. Fix: flow/final_report.tcl prints dec's setup and hold, the reset's recovery and removal
+  and ready to up/dn by name and every check_setup finding; flow/report.py counts each untimed
+  check, finding and SDC object not found in any log as untimed_checks (row flow_constraints),
+  and then gives no worst slack. The planted fault sdc_dec_port gives untimed_checks = 10 and
+  leaves flow_setup and flow_hold without a value.
+- **model_missing could not see a missing code** (design review G4, model bench with both MSB
+  weights at 255): the ramp ran with comparator noise and kT/C, which spread hits into the missing
+  code, so DNL read -0.971 and no code was missing. Fix: the ramp runs on the static transfer (no
+  noise, as the agree bench), and noise acts on the sines only. With the p side's b8 half a four
+  units short (planted fault dac_msb_half) the nominal run at tt gives w_dn_8 = 254.49 LSB and 2
+  missing codes. One unit short gives w_dn_8 = 255.62 LSB, DNL 0.515 LSB and no missing code,
+  since one half of one side moves the differential weight by half a unit.
+- **The model's SNDR did not depend on the input frequency** (design review G5): the sampler took
+  vinp - vinn at the clks fall, so the near-Nyquist SNDR tested nothing of the source impedance or
+  the switch. Fix: benches/sampling.sp tracks a 499.76 kHz sine through 500 ohm with both switches
+  and the array, and the model samples vid - t_ap(vid) dvid/dt with t_ap fitted on it.
+- **The model's source slope was read 0.5 ns late** (model driver in Verilator, first cut of the
+  sampling term, ideal parameters with t_ap0 = 2 ns): the copy of vid delayed by a nonblocking
+  assignment with an intra-assignment delay held the value of 0.5 ns before the clks fall, not of
+  2 ns before it, and a 1 V/us slope left every code as it was. Fix: the model keeps the source's
+  recent changes with their times and looks the value up.

@@ -105,6 +105,7 @@ module gavit_model #(
   localparam real T_DEC = 2.31;                // ns, README comparator decision at 0.5 LSB
   localparam real T_NAND_READY = 1.055;        // ns, datasheet ready_nand_ready
   localparam real T_REARM = 0.742;             // ns, datasheet ready_rearm
+  localparam real T_SLOPE = 2.0;               // ns, the source's slope is taken over this interval
 
   // PARAMETERS
   real k;                                      // Ctot / (Ctot + Ctop_parasitic)
@@ -115,10 +116,13 @@ module gavit_model #(
   real offset_mv;                              // at the comparator's own pins
   real noise_uv_rms;                           // at the comparator's own pins, .noise estimate
   real residual_frac;                          // unsettled share of the last DAC step
+  real t_ap0_ns;                               // tracking delay of the sampled charge at vid = 0
+  real t_ap1_ns_per_v;                         // its change with vid
+  real t_ap2_ns_per_v2;                        // and with vid^2
   integer seed;
   bit loaded = 1'b0;
 
-  localparam int NPAR = 25;
+  localparam int NPAR = 28;
   function automatic string par_name(input int i);
     if (i == 0) return "k";
     if (i == 1) return "c_side_pf";
@@ -128,6 +132,9 @@ module gavit_model #(
     if (i == 21) return "offset_mv";
     if (i == 22) return "noise_uv_rms";
     if (i == 23) return "residual_frac";
+    if (i == 24) return "t_ap0_ns";
+    if (i == 25) return "t_ap1_ns_per_v";
+    if (i == 26) return "t_ap2_ns_per_v2";
     return "seed";
   endfunction
 
@@ -171,7 +178,10 @@ module gavit_model #(
     offset_mv = given[21];
     noise_uv_rms = given[22];
     residual_frac = given[23];
-    seed = $rtoi(given[24]);
+    t_ap0_ns = given[24];
+    t_ap1_ns_per_v = given[25];
+    t_ap2_ns_per_v2 = given[26];
+    seed = $rtoi(given[27]);
 
     if (k <= 0.0) $fatal(1, "gavit_model: %s: k must be above 0", file);
     if (c_side_pf <= 0.0) $fatal(1, "gavit_model: %s: c_side_pf must be above 0", file);
@@ -233,7 +243,33 @@ module gavit_model #(
     return sum;
   endfunction
 
+  // SOURCE SLOPE
+  // A moving source is driven as its values on a grid that holds the sampling instant and the
+  // instant T_SLOPE before it. The source's changes of the last 10 ns are kept, with the latest
+  // change older than that, so that its value T_SLOPE before the clks fall can be looked up.
+  real history_vid[$];                         // V
+  realtime history_time[$];                    // ns
+  always @(vinp or vinn) begin
+    history_vid.push_back(vinp - vinn);
+    history_time.push_back($realtime);
+    while (history_time.size() > 1 && history_time[1] <= $realtime - 10.0) begin
+      void'(history_vid.pop_front());
+      void'(history_time.pop_front());
+    end
+  end
+
+  // vinp - vinn as it was at time t (the oldest change kept when none is that old)
+  function real vid_at(input realtime t);
+    real v;
+    v = history_vid.size() > 0 ? history_vid[0] : vinp - vinn;
+    foreach (history_time[i]) if (history_time[i] <= t + 1e-6) v = history_vid[i];
+    return v;
+  endfunction
+
   // SAMPLING, COMPARATOR AND READY DETECTOR
+  real vid;                                    // V, at the clks fall
+  real slope;                                  // V/ns
+  real t_ap;                                   // ns
   real vid_s;                                  // V
   real s_now;                                  // LSB
   real s_previous;                             // LSB, at the previous decision
@@ -252,8 +288,13 @@ module gavit_model #(
     int unsigned this_period;
     this_period = periods;
 
-    // vid_s = (vinp - vinn) + n_ktc,  n_ktc ~ N(0, sqrt(2 k_B T / C_side))
-    vid_s = (vinp - vinn) + $sqrt(2.0 * K_B * (temp_c + 273.15) / (c_side_pf * 1e-12)) * gauss();
+    // vid = vinp - vinn,  dvid/dt = (vid - vid(t - T_SLOPE)) / T_SLOPE
+    vid = vinp - vinn;
+    slope = (vid - vid_at($realtime - T_SLOPE)) / T_SLOPE;
+    // t_ap = t_ap0 + t_ap1 vid + t_ap2 vid^2
+    t_ap = t_ap0_ns + t_ap1_ns_per_v * vid + t_ap2_ns_per_v2 * vid * vid;
+    // vid_s = vid - t_ap dvid/dt + n_ktc,  n_ktc ~ N(0, sqrt(2 k_B T / C_side))
+    vid_s = vid - t_ap * slope + $sqrt(2.0 * K_B * (temp_c + 273.15) / (c_side_pf * 1e-12)) * gauss();
     s_previous = 0.0;
 
     // first window

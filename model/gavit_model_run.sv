@@ -6,6 +6,8 @@ module gavit_model_run;
   localparam real T_CLKS_HIGH = 250.0;         // ns
   localparam real V_CM = 0.9;                  // V
   localparam int NO_CODE = 1024;               // done did not rise in the period
+  localparam real T_STEP = 0.5;                // ns, grid of a moving source before the clks fall
+  localparam int RAMP_STEPS = 8;               // its last RAMP_STEPS * T_STEP of tracking
 
   real vinp = V_CM, vinn = V_CM;
   logic clks = 1'b0, speed = 1'b1, rst_n = 1'bx, stall = 1'b0;
@@ -14,6 +16,12 @@ module gavit_model_run;
   gavit_model dut (.vinp, .vinn, .clks, .speed, .rst_n, .stall, .dout, .done);
 
   real vid[$];
+  real slope[$];                               // V/ns at the clks fall
+
+  task automatic drive(input real v);
+    vinp = V_CM + v / 2.0;
+    vinn = V_CM - v / 2.0;
+  endtask
 
   initial begin
     string inputs_file, codes_file, speed_text, line, w0, w1, w2;
@@ -39,10 +47,12 @@ module gavit_model_run;
       line_number++;
       split(line, n, w0, w1, w2);
       if (n == 0 || w0[0] == "#") continue;
-      if (n != 1 || !is_number(w0))
-        $fatal(1, "gavit_model_run: %s line %0d: expected one number, read '%s'", inputs_file,
-               line_number, line);
+      // vid in V, and optionally its slope dvid/dt at the sampling instant in V/s
+      if (n > 2 || !is_number(w0) || (n == 2 && !is_number(w1)))
+        $fatal(1, "gavit_model_run: %s line %0d: expected vid and an optional slope, read '%s'",
+               inputs_file, line_number, line);
       vid.push_back(w0.atoreal());
+      slope.push_back(n == 2 ? w1.atoreal() * 1e-9 : 0.0);
     end
     $fclose(fd);
     if (vid.size() == 0) $fatal(1, "gavit_model_run: %s holds no input", inputs_file);
@@ -56,11 +66,15 @@ module gavit_model_run;
     #50;
 
     // ONE PERIOD AN INPUT
+    // A moving source follows vid + slope (t - t_s) over the last steps before the clks fall at t_s.
     foreach (vid[i]) begin
-      vinp = V_CM + vid[i] / 2.0;
-      vinn = V_CM - vid[i] / 2.0;
+      drive(vid[i] - slope[i] * RAMP_STEPS * T_STEP);
       clks = 1'b1;
-      #(T_CLKS_HIGH) clks = 1'b0;
+      #(T_CLKS_HIGH - RAMP_STEPS * T_STEP);
+      for (int j = RAMP_STEPS - 1; j >= 0; j--) begin
+        #(T_STEP) drive(vid[i] - slope[i] * j * T_STEP);
+      end
+      clks = 1'b0;
       #(period - T_CLKS_HIGH);
       // done still holds this period's state until the next clks rise
       $fdisplay(fd, "%0d", done === 1'b1 ? dout : NO_CODE);

@@ -147,6 +147,48 @@ def model_section(run):
         "",
         f"Model against transistors (agree bench, the same corner's block parameters, no mismatch and no noise):"
         f" |model code - transistor code| is {by_corner(agree)} LSB at tt / slow / fast over four static inputs.",
+        "",
+        "DNL, INL and missing codes are read on the static transfer (no comparator noise, no kT/C), so that noise"
+        " cannot spread hits into a missing code. Noise and the sampling term act on the sines only.",
+        "",
+        *sampling_section(run),
+    ]
+    return lines
+
+
+def sampling_section(run):
+    """The model's sampling term as the sampling deck measured it, and what the model leaves out."""
+    figures = [("t_ap0_ns", "ns", "tracking delay of the sampled charge at vid = 0, t_ap0"),
+               ("t_ap1_ns_per_v", "ns/V", "its change with vid, t_ap1"),
+               ("t_ap2_ns_per_v2", "ns/V^2", "its change with vid^2, t_ap2"),
+               ("t_ap_fit_rms_ns", "ns", "rms residual of the fit"),
+               ("sampling_sdr_db", "dB", "signal to distortion of the fitted term alone at 499.76 kHz"),
+               ("sndr_low_db", "dB", "model SNDR, -0.5 dBFS at 9.52 kHz"),
+               ("sndr_db", "dB", "model SNDR, -0.5 dBFS at 499.76 kHz"),
+               ("sndr_predicted_db", "dB", "the SNDR at 9.52 kHz combined with the fitted term's distortion")]
+    lines = [
+        "The model samples vid_s = vid - t_ap(vid) dvid/dt, with t_ap(vid) = t_ap0 + t_ap1 vid + t_ap2 vid^2"
+        " fitted at each corner and sample on a run of both switches and the array (benches/sampling.sp,"
+        " schematic) tracking a -0.5 dBFS 499.76 kHz sine through 500 ohm, where |vid| is within 0.8 of the"
+        " amplitude. t_ap0 is only a phase shift.",
+        "",
+        "| figure (model bench) | unit | meaning | tt / slow / fast |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| model.{name} | {unit} | {words} | {by_corner(run.printed('model', name))} |"
+              for name, unit, words in figures]
+    lines += [
+        "",
+        "What the model still leaves out:",
+        "",
+        "- the input's common mode: it takes vinp - vinn, and the sampling deck runs at 0.9 V;",
+        "- charge injection and clock feedthrough of the top switch's opening, and the settling of the"
+        " sampling phase from the previous code (the sampling deck tracks from rest);",
+        "- the sampling term at 250 kS/s through 5 kohm, which is fitted for 500 ohm only;",
+        "- the comparator's decision time against its input (every decision takes the same time at tt)"
+        " and noise other than the .noise estimate at the comparator and kT/C of the array;",
+        "- the unsettled residue of steps other than b8, each given b8's fraction, and reference or supply"
+        " noise.",
     ]
     return lines
 

@@ -202,6 +202,114 @@ class SndrTest(unittest.TestCase):
             measure.sndr([ideal(v) for v in vid], cycles)
 
 
+class SamplingTest(unittest.TestCase):
+    FIN = 499.76e3
+
+    def tracking_run(self, t_ap, dt=0.5e-9, t_end=700e-9, t_zero=395.3e-9, amplitude=AMPLITUDE):
+        """A rising sine and its sampled charge, the source delayed by t_ap(vid) (s)."""
+        omega = 2 * math.pi * self.FIN
+        time = [i * dt for i in range(int(t_end / dt) + 1)]
+        vsrc = [amplitude * math.sin(omega * (t - t_zero)) for t in time]
+        vq = []
+        for t in time:
+            delay = t_ap(amplitude * math.sin(omega * (t - t_zero)))
+            for _ in range(5):
+                v = amplitude * math.sin(omega * (t - delay - t_zero))
+                delay = t_ap(v)
+            vq.append(amplitude * math.sin(omega * (t - delay - t_zero)))
+        return time, vsrc, vq
+
+    def test_known_delay_and_its_curve(self):
+        # t_ap = 2.0 ns + 0.03 ns/V vid + 0.05 ns/V^2 vid^2 comes back from the run
+        t_ap = lambda v: (2.0 + 0.03 * v + 0.05 * v * v) * 1e-9
+        time, vsrc, vq = self.tracking_run(t_ap)
+        points = measure.aperture_delays(time, vsrc, vq, AMPLITUDE, 100e-9)
+        self.assertTrue(all(abs(v) <= 0.8 * AMPLITUDE + 0.01 for v, _ in points))
+        self.assertGreater(len(points), 1000)
+        (c0, c1, c2), rms = measure.fit_polynomial([(v, t * 1e9) for v, t in points])
+        self.assertAlmostEqual(c0, 2.0, delta=0.002)
+        self.assertAlmostEqual(c1, 0.03, delta=0.002)
+        self.assertAlmostEqual(c2, 0.05, delta=0.004)
+        self.assertLess(rms, 0.002)
+
+    def test_charge_ahead_of_the_source_fails(self):
+        # the sampled charge can only lag: a swapped sign finds no earlier source value
+        time, vsrc, vq = self.tracking_run(lambda v: -1.5e-9)
+        with self.assertRaises(ValueError):
+            measure.aperture_delays(time, vsrc, vq, AMPLITUDE, 100e-9)
+
+    def test_falling_source(self):
+        time, vsrc, vq = self.tracking_run(lambda v: 3e-9)
+        points = measure.aperture_delays(time, [-v for v in vsrc], [-v for v in vq], AMPLITUDE, 100e-9)
+        self.assertAlmostEqual(sum(t for _, t in points) / len(points), 3e-9, delta=2e-12)
+
+    def test_peaks_left_out(self):
+        time, vsrc, vq = self.tracking_run(lambda v: 2e-9)
+        wide = measure.aperture_delays(time, vsrc, vq, AMPLITUDE, 0, level=0.9)
+        narrow = measure.aperture_delays(time, vsrc, vq, AMPLITUDE, 0, level=0.5)
+        self.assertLess(max(abs(v) for v, _ in narrow), 0.5 * AMPLITUDE + 0.01)
+        self.assertGreater(len(wide), len(narrow))
+
+    def test_charge_that_never_meets_the_source_fails(self):
+        time, vsrc, vq = self.tracking_run(lambda v: 2e-9)
+        with self.assertRaises(ValueError):
+            measure.aperture_delays(time, vsrc, [v + 0.5 for v in vq], AMPLITUDE, 100e-9)
+        with self.assertRaises(ValueError):
+            measure.aperture_delays(time, vsrc, vq[:-1], AMPLITUDE, 100e-9)
+        with self.assertRaises(ValueError):
+            measure.aperture_delays(time, vsrc, vq, AMPLITUDE, 800e-9)
+
+    def test_fit_known_answer_and_too_few_points(self):
+        points = [(x, 1.0 - 2.0 * x + 0.5 * x * x) for x in (-1, -0.5, 0, 0.5, 1, 1.5)]
+        (c0, c1, c2), rms = measure.fit_polynomial(points)
+        self.assertAlmostEqual(c0, 1.0)
+        self.assertAlmostEqual(c1, -2.0)
+        self.assertAlmostEqual(c2, 0.5)
+        self.assertAlmostEqual(rms, 0.0)
+        with self.assertRaises(ValueError):
+            measure.fit_polynomial(points[:3])
+        with self.assertRaises(ValueError):
+            measure.fit_polynomial([(0.5, 1.0)] * 5)
+
+    def test_sdr_of_the_tracking_term(self):
+        # a second harmonic of t1 A^2 w / 2 and a third of t2 A^3 w / 4, against A
+        a, fin, w = 1.0, 500e3, 2 * math.pi * 500e3
+        self.assertAlmostEqual(measure.aperture_sdr_db(1e-12, 0, a, fin), 20 * math.log10(2 / (1e-12 * w)))
+        self.assertAlmostEqual(measure.aperture_sdr_db(0, 1e-12, a, fin), 20 * math.log10(4 / (1e-12 * w)))
+        self.assertAlmostEqual(measure.aperture_sdr_db(-1e-12, 0, a, fin), measure.aperture_sdr_db(1e-12, 0, a, fin))
+        self.assertAlmostEqual(measure.aperture_sdr_db(1e-12, 0, a, fin / 2),
+                               measure.aperture_sdr_db(1e-12, 0, a, fin) + 20 * math.log10(2))
+        self.assertEqual(measure.aperture_sdr_db(0, 0, a, fin), math.inf)
+
+    def test_sdr_against_a_sampled_record(self):
+        # the closed form against the spectrum of vid - t_ap(vid) dvid/dt, unquantised
+        n, cycles, fs = 4096, 2047, 1e6
+        t1, t2 = 0.2e-9, 0.4e-9
+        vid, _, fin = measure.sine_inputs(n=n, fs=fs, cycles=cycles)
+        slopes = measure.sine_slopes(n, fs, cycles)
+        sampled = [v - (t1 * v + t2 * v * v) * s for v, s in zip(vid, slopes)]
+        power = [abs(x) ** 2 for x in measure.fft(sampled)[: n // 2]]
+        sdr = 10 * math.log10(power[cycles] / sum(power[1:cycles] + power[cycles + 1:]))
+        self.assertAlmostEqual(measure.aperture_sdr_db(t1, t2, AMPLITUDE, fin), sdr, delta=0.05)
+
+    def test_combined(self):
+        self.assertAlmostEqual(measure.combined_db(60, 60), 60 - 10 * math.log10(2))
+        self.assertAlmostEqual(measure.combined_db(61, math.inf), 61)
+        self.assertAlmostEqual(measure.combined_db(50, 70), measure.combined_db(70, 50))
+
+    def test_sine_slopes_and_cycles(self):
+        vid, cycles, fin = measure.sine_inputs(n=4096, fs=1e6, cycles=39)
+        self.assertEqual(cycles, 39)
+        self.assertAlmostEqual(fin, 9521.484375)
+        slopes = measure.sine_slopes(4096, 1e6, 39)
+        self.assertAlmostEqual(slopes[0], AMPLITUDE * 2 * math.pi * fin)
+        # the slope is the derivative, not its negative: the samples rise after sample 0
+        self.assertGreater(vid[1], vid[0])
+        self.assertAlmostEqual((vid[1] - vid[0]) * 1e6, (slopes[0] + slopes[1]) / 2, delta=100)
+        with self.assertRaises(ValueError):
+            measure.sine_inputs(n=4096, cycles=40)
+
+
 class FilesTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()

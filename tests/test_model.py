@@ -64,7 +64,7 @@ class ModelRun(unittest.TestCase):
         return os.path.join(self.tmp.name, name)
 
     def run_model(self, params=None, inputs=None, params_file=None, inputs_file=None,
-                  speed=None, codes_file=None):
+                  speed=None, codes_file=None, slopes=None):
         """Runs the driver; returns (exit code, output, codes or None)."""
         if params_file is None:
             params_file = self.path("p.params")
@@ -73,7 +73,10 @@ class ModelRun(unittest.TestCase):
         if inputs_file is None:
             inputs_file = self.path("inputs.txt")
             with open(inputs_file, "w") as f:
-                f.write("".join(f"{v!r}\n" for v in inputs))
+                if slopes is None:
+                    f.write("".join(f"{v!r}\n" for v in inputs))
+                else:
+                    f.write("".join(f"{v!r} {s!r}\n" for v, s in zip(inputs, slopes)))
         if codes_file is None:
             codes_file = self.path("codes.txt")
         args = [RUN, f"+params={params_file}", f"+inputs={inputs_file}", f"+codes={codes_file}"]
@@ -135,6 +138,28 @@ class ModelRun(unittest.TestCase):
         # and they differ from the ideal codes, so that the parameters did act
         self.assertGreater(sum(c != ideal_code(v) for c, v in zip(codes, inputs)), 50)
 
+    def test_tracking_term(self):
+        # vid_s = vid - t_ap(vid) dvid/dt, t_ap = 2 ns + 0.5 ns/V vid + 1 ns/V^2 vid^2: a slope of
+        # +-1 V/us moves the code by about 1 LSB, the sign with it, and no slope leaves it
+        p = ideal_params()
+        p.update({"t_ap0_ns": "2", "t_ap1_ns_per_v": "0.5", "t_ap2_ns_per_v2": "1"})
+        rng = random.Random(3)
+        inputs = [rng.uniform(-1.1, 1.1) for _ in range(200)]
+        slopes = [rng.choice((-1, 1)) * rng.uniform(0.3e6, 3e6) for _ in inputs]
+        rc, out, codes = self.run_model(params=p, inputs=inputs, slopes=slopes)
+        self.assertEqual(rc, 0, out)
+        t_ap = lambda v: (2 + 0.5 * v + v * v) * 1e-9
+        want = [ideal_code(v - t_ap(v) * s) for v, s in zip(inputs, slopes)]
+        self.assertEqual(codes, want)
+        self.assertGreater(sum(c != ideal_code(v) for c, v in zip(codes, inputs)), 100)
+        # the swapped sign gives other codes
+        self.assertGreater(sum(c != ideal_code(v + t_ap(v) * s) for c, v, s in zip(codes, inputs, slopes)), 100)
+        # a still source, or an ideal sampler, gives the ideal codes
+        rc, out, codes = self.run_model(params=p, inputs=inputs, slopes=[0.0] * len(inputs))
+        self.assertEqual(codes, [ideal_code(v) for v in inputs])
+        rc, out, codes = self.run_model(params_file=IDEAL, inputs=inputs, slopes=slopes)
+        self.assertEqual(codes, [ideal_code(v) for v in inputs])
+
     def share_above_mid(self, p, vid, n=2000):
         rc, out, codes = self.run_model(params=p, inputs=[vid] * n)
         self.assertEqual(rc, 0, out)
@@ -190,7 +215,8 @@ class ModelRun(unittest.TestCase):
 
     def test_garbled_values(self):
         for name, value in (("offset_mv", "1.2.3"), ("k", "abc"), ("noise_uv_rms", "150uV"),
-                             ("residual_frac", "1e"), ("seed", "1.5"), ("temp_c", "-")):
+                             ("residual_frac", "1e"), ("seed", "1.5"), ("temp_c", "-"),
+                             ("t_ap0_ns", "2ns"), ("t_ap2_ns_per_v2", "0x1")):
             p = ideal_params()
             p[name] = value
             self.assert_fails(self.run_model(params=p, inputs=[0.1]), f"garbled value '{value}'")
@@ -213,7 +239,7 @@ class ModelRun(unittest.TestCase):
                           "cannot open the inputs file")
 
     def test_garbled_inputs(self):
-        for text in ("0.1\nabc\n", "0.1 0.2\n", "0.1\n1,5\n", "# only a comment\n"):
+        for text in ("0.1\nabc\n", "0.1 0.2 0.3\n", "0.1 abc\n", "0.1\n1,5\n", "# only a comment\n"):
             path = self.path("bad.txt")
             with open(path, "w") as f:
                 f.write(text)

@@ -61,6 +61,26 @@ class ParameterFile(unittest.TestCase):
                 model_params.write_params(params, os.path.join(folder, "model.params"))
 
 
+class Static(unittest.TestCase):
+    def test_noise_off_and_the_rest_kept(self):
+        params = full_params(noise_uv_rms=180.0, c_side_pf=2.5, t_ap0_ns=2.3, t_ap2_ns_per_v2=0.01)
+        static = model_params.static_params(params)
+        self.assertEqual(static["noise_uv_rms"], 0.0)
+        self.assertEqual(static["c_side_pf"], 1e30)
+        for name in model_params.PARAM_NAMES:
+            if name not in ("noise_uv_rms", "c_side_pf"):
+                self.assertEqual(static[name], params[name], name)
+        # the given set is left as it was
+        self.assertEqual(params["noise_uv_rms"], 180.0)
+
+    def test_sampling_terms_are_parameters(self):
+        params = full_params()
+        del params["t_ap1_ns_per_v"]
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(BenchError):
+                model_params.write_params(params, os.path.join(folder, "model.params"))
+
+
 class Inline(unittest.TestCase):
     def test_relative_include_and_root(self):
         with tempfile.TemporaryDirectory() as folder:
