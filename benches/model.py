@@ -36,6 +36,11 @@ def figures():
     # SPECTRUM
     sndr_db, fin = sine_sndr(params_path, "sine")
     sndr_low_db, _ = sine_sndr(params_path, "sine_low", cycles=LOW_CYCLES)
+    # The same sine and noise draws with a delay that does not change with vid: the difference is the
+    # fitted term's own distortion.
+    fixed_path = os.path.join(folder, "fixed_delay.params")
+    write_params(dict(params, t_ap1_ns_per_v=0.0, t_ap2_ns_per_v2=0.0), fixed_path)
+    sndr_fixed_db, _ = sine_sndr(fixed_path, "sine_fixed")
     amplitude = measure.FULL_SCALE_V * 10 ** (AMPLITUDE_DBFS / 20)
     sampling_sdr_db = measure.aperture_sdr_db(params["t_ap1_ns_per_v"] * 1e-9, params["t_ap2_ns_per_v2"] * 1e-9,
                                               amplitude, fin)
@@ -45,6 +50,7 @@ def figures():
         "missing_codes": missing,
         "sndr_db": sndr_db,
         "sndr_low_db": sndr_low_db,
+        "sndr_fixed_delay_db": sndr_fixed_db,
         "sampling_sdr_db": sampling_sdr_db,
         "sndr_predicted_db": measure.combined_db(sndr_low_db, sampling_sdr_db),
         "t_ap0_ns": params["t_ap0_ns"],

@@ -165,6 +165,7 @@ def sampling_section(run):
                ("sampling_sdr_db", "dB", "signal to distortion of the fitted term alone at 499.76 kHz"),
                ("sndr_low_db", "dB", "model SNDR, -0.5 dBFS at 9.52 kHz"),
                ("sndr_db", "dB", "model SNDR, -0.5 dBFS at 499.76 kHz"),
+               ("sndr_fixed_delay_db", "dB", "the same with t_ap1 = t_ap2 = 0 (same noise draws)"),
                ("sndr_predicted_db", "dB", "the SNDR at 9.52 kHz combined with the fitted term's distortion")]
     lines = [
         "The model samples vid_s = vid - t_ap(vid) dvid/dt, with t_ap(vid) = t_ap0 + t_ap1 vid + t_ap2 vid^2"
