@@ -201,3 +201,72 @@ generator's order logic were found sound. Each fault below was then run.
        signoff/pending with these rows.
      - edges bench with both pins at 0 V and at vdd at the slow and fast corners: edge_cm_low_stress,
        edge_cm_low_next, edge_cm_high_stress, edge_cm_high_next; edge_pin_high at tt.
+
+Review of the landed design (G1-G6)
+-----------------------------------
+
+Three reviewers read the drawn comparator and ready detector with their layout scripts, the
+real-number model with its benches, and the logic with its flow, and ran only the logic's bench, the
+flow, the model's driver and its tests. Each finding below was then fixed and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - G1_CASE
+     - gate and drain overstress of 1.8 V devices in normal operation
+     - G1_FIX
+     - G1_COVER
+   * - G2
+     - speed switched the delay cell's timing node asynchronously (MTN, MTP, MPK): a speed fall
+       between dl rising and start falling joins y, held at vdd, to x below its threshold.
+     - a wrong bit or no code in a conversion during which speed changes
+     - speed reaches the speed gate only through a latch that is transparent while clks is high
+       (transmission gates with a feedback inverter, gavit_ready schematic and layout). At tt, with
+       speed falling 0.5 ns before, 0.3 ns and 1 ns after the third window's end, the old cell
+       lengthened that window or the next to a slow-setting window and kept the code; the new
+       cell keeps every window at the fast setting's length (a copy of the dc16 deck with the
+       speed source moved, run outside sign-off).
+     - edges bench at tt with the speed edge at the three positions: edge_speed_window,
+       edge_speed_window_next; the ready bench (signoff/gavit_ready.toml) on the redrawn cell.
+   * - G3
+     - flow/report.py read only the worst slacks: with dec misspelt in the SDC, dec's setup and
+       hold vanished and the row passed with a better slack (0.371 against 0.059 ns); a slack of
+       1e30 was read as a number.
+     - the routed-timing rows can pass a logic whose dec timing is unchecked
+     - The flow's final report prints dec's setup and hold, recovery and removal and ready to
+       up/dn at slow and fast by name, and check_setup's findings; flow/report.py counts every
+       check with no path (or a slack of magnitude 1e29 or more), every check_setup finding and
+       every STA-0366 warning as untimed, withholds the worst slacks when any is untimed, and stops
+       on a missing section or an unparsed line.
+     - project rows flow_constraints (no untimed check) and flow_ready_updn (at most 3 ns at slow);
+       planted fault tests/faults/sdc_dec_port.patch, caught by flow_constraints;
+       tests/test_flow_report.py.
+   * - G4
+     - The linearity ramp ran with comparator noise and kT/C, which spill hits into a missing code.
+     - the missing-code row passes a DAC with missing codes
+     - DNL, INL and missing codes come from the static transfer (noise off); noise acts on the sines
+       only.
+     - planted fault tests/faults/dac_msb_half.patch (the p side's b8 half a drawn with 252 of its
+       256 units, two missing codes), caught by model_missing_nominal. One unit short on one half
+       moves the differential b8 weight by half a unit and leaves no missing code (DNL 0.515 LSB,
+       0 missing codes, model bench at tt outside sign-off).
+   * - G5
+     - The model's sampler was ideal, so its SNDR was the same at 499.76 kHz and at 9.52 kHz.
+     - the SNDR row cannot see the input network
+     - A sampling term vid_s = vid - t_ap(vid) dvid/dt, with t_ap(vid) fitted where the slope is
+       large from a tracking run of both switches, the array and the comparator through 500 ohm
+       (benches/sampling.sp) at the model's own corner and sample.
+     - the model bench prints the fitted t_ap terms, the SNDR at 499.76 kHz and at 9.52 kHz and the
+       SNDR that the fitted term predicts; datasheet.
+   * - G6
+     - G6_CASE
+     - a systematic offset that no row prints
+     - G6_FIX
+     - G6_COVER

@@ -257,7 +257,7 @@ model's dec and ready. With lsb = 2.4 V/1024:
 
 | block | equation |
 |---|---|
-| sampling, at the clks fall | vid_s = (vinp - vinn) + n_ktc, n_ktc ~ N(0, sqrt(2 k_B T / C_side)) |
+| sampling, at the clks fall | vid_s = vid - t_ap dvid/dt + n_ktc, vid = vinp - vinn, t_ap = t_ap0 + t_ap1 vid + t_ap2 vid^2, n_ktc ~ N(0, sqrt(2 k_B T / C_side)) |
 | DAC | v_dac = lsb (S - residual_frac (S - S_prev)), S = sum over i = 8..0 of (up_i w_up_i - dn_i w_dn_i), S_prev the sum at the previous decision |
 | top plates at the comparator (inp = topn, inn = topp) | v_cmp = k (vid_s - v_dac) |
 | comparator, each decision | dec = (v_cmp - v_os + n_cmp > 0), v_os = offset_mv 1e-3, n_cmp ~ N(0, noise_uv_rms 1e-6), seeded |
@@ -269,7 +269,7 @@ ready never rises and the next clks rise ends the conversion.
 
 The parameters come from a text file with one `name value` a line (blank lines and lines starting
 with # are skipped): k, c_side_pf, temp_c, w_up_8 .. w_up_0, w_dn_8 .. w_dn_0, offset_mv,
-noise_uv_rms, residual_frac and seed. A missing file, a missing, unknown or repeated name or a
+noise_uv_rms, residual_frac, t_ap0_ns, t_ap1_ns_per_v, t_ap2_ns_per_v2 and seed. A missing file, a missing, unknown or repeated name or a
 garbled value stops the run with an error. tests/cases/model_ideal.params holds the ideal set.
 
 In sign-off the model bench (benches/model.py) writes the file from block decks that it runs at its
@@ -283,13 +283,25 @@ own corner and mismatch sample, through the kit header and netlists that signoff
 | residual_frac | dac_weights: the b8 step's residue 10 ns after its edge at the DAC pin, the shortest window that ready_win_fast allows. It bounds the residue at the real window, which dac_ready measures (below 0.001 LSB) |
 | offset_mv | comp_offset: bisection on the extracted comparator |
 | noise_uv_rms | comp_noise: an estimate from .noise, so every SNDR of the model is an estimate as well |
+| t_ap0_ns, t_ap1_ns_per_v, t_ap2_ns_per_v2 | sampling: both switches, the array and the comparator track a -0.5 dBFS 499.76 kHz sine through 500 ohm; the delay of the array's sampled charge against the source, fitted as a quadratic in vid where the sine is within 0.8 of its amplitude (near the peaks the delay is ill-defined) |
 | temp_c, seed | the corner and the sample |
 
 A block deck that fails or prints no value for a parameter fails the run. The agree bench sets
-noise_uv_rms to 0 and c_side_pf to 1e30 pF (no kT/C), as the ideal set does.
+noise_uv_rms to 0 and c_side_pf to 1e30 pF (no kT/C), as the ideal set does, and the t_ap terms
+to 0, since its source is still. The linearity ramp runs on the static transfer as well (no noise,
+no kT/C), so that noise cannot fill a missing code (design review G4); noise acts on the sines.
+
+The model still leaves out the input's common mode (it takes vinp - vinn, and the sampling deck
+runs at 0.9 V), the charge injection of the top switch's opening and the settling of the sampling
+phase from the previous code, the sampling term at 250 kS/s through 5 kohm (fitted for 500 ohm
+only), the comparator's decision time against its input and noise other than the .noise estimate
+and kT/C, the residue of steps other than b8 (each takes b8's fraction), and reference or supply
+noise.
 
 The run driver converts one input a period (1 us at speed 1, 4 us at speed 0) and writes one code
-a line, or 1024 where done did not rise:
+a line, or 1024 where done did not rise. An inputs line holds vid in volts, and may hold its slope
+in V/s at the sampling instant as a second column, which the driver applies to the source for the
+last 4 ns before the clks fall:
 
 ```
 make model
@@ -321,10 +333,10 @@ seconds per run in run B (six runs at once on 8 cores, two of them busy with oth
 | dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 152-181 |
 | dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 40-74 |
 | rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 2 |
-| model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset and comp_noise, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale (DNL, INL with the endpoint fit and missing codes by the code density method) and on a coherent 4096-point sine of -0.5 dBFS at 499.76 kHz at 1 MS/s (SNDR, no window). benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 34 (run E) |
+| model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset, comp_noise and sampling, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale with noise off (DNL, INL with the endpoint fit and missing codes by the code density method) and on coherent 4096-point sines of -0.5 dBFS at 499.76 kHz and at 9.52 kHz at 1 MS/s (SNDR, no window), with the SNDR that the fitted sampling term predicts. benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 34 (run E) |
 | agree | Command bench (benches/agree.py). One transistor conversion of its input with dc4_fast's deck, then dac_weights and comp_offset with nominal devices and the model with those parameters and no noise. It prints both codes and their difference | model_agree | 107 (run E) |
 | dac_weights | Run by model and agree, not on its own. The DAC array with the comparator as its load, clks held low, from top plates at vcm. Each of 18 states, 15 ns long, raises up_j with dn of every lower bit or dn_j with up of every lower bit, then a plain b8 step gives the residue | (model's parameters) | 12 |
-| flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate | flow_violations, flow_setup, flow_hold | 1, or 52 with the flow (signoff sim alone) |
+| flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate, dec's setup and hold, recovery and removal and ready to up/dn by name, and the untimed checks (a check with no path, a check_setup finding, an SDC object not found), with no worst slack given while any is untimed | flow_violations, flow_setup, flow_hold, flow_constraints, flow_ready_updn | 1, or 52 with the flow (signoff sim alone) |
 | dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 206 (run E) |
 
 The logic's bench converts 1,852 periods and checks each code against floor((vid + 1.2 V)/LSB),
@@ -341,11 +353,16 @@ and the bench ends with `failures = N`.
 `make crossings` (outside CI) runs boot, dac, comp, ready and dac_ready once at four crossings of
 the supply, temperature, process and passive ranges, and writes doc/crossings.md.
 
-Three planted faults, each a patch in tests/faults/ that signoff applies to a copy:
-tests/faults/ready_window.patch (the delay cell's mirror drawn 1:2 in schematic and layout alike)
-is caught by ready_win_fast, tests/faults/comp_layout_via.patch (a missing via in the
-comparator's layout script) by LVS in signoff/gavit_comp.toml, and tests/faults/done_edge.patch
-(done set on ready's rising edge together with dout) by rtl_bench, with 5,535 failures.
+Six planted faults, each a patch in tests/faults/ that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| ready_window.patch | the delay cell's mirror drawn 1:2 in schematic and layout alike | ready_win_fast |
+| comp_layout_via.patch | a missing via in the comparator's layout script | LVS in signoff/gavit_comp.toml |
+| done_edge.patch | done set on ready's rising edge together with dout | rtl_bench (5,535 failures) |
+| dac_unit_count.patch | the DAC's b5 half a drawn with 16 units | model_dnl_nominal |
+| dac_msb_half.patch | the p side's b8 half a drawn with 252 of its 256 units | model_missing_nominal |
+| sdc_dec_port.patch | dec misspelt in the SDC's input delays | flow_constraints |
 
 ## Project layout
 
