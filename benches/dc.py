@@ -4,6 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from conversion import DOUT, READ_DELAY_S, MeasureError, at, code_at, crossings, data_file, ideal_code, read_table, report  # noqa: E402
 
+DECISIONS = 10
 COLUMNS = ["time", "v(vdd)", "vsrc", "v(clks)", "ready", "v(done)", *DOUT]
 
 
@@ -23,8 +24,8 @@ def figures(table):
         raise MeasureError("done never rises after the sampling edge: the conversion did not end")
     done = dones[0]
     readies = [t for t in crossings(time, table["ready"], vhalf, "rise") if t_sample < t < done]
-    if not readies:
-        raise MeasureError("no ready edge between the sampling edge and done")
+    if len(readies) != DECISIONS:
+        raise MeasureError(f"{len(readies)} ready edges between the sampling edge and done, not {DECISIONS}")
     code = code_at(table, done + READ_DELAY_S, vhalf)
     ideal = ideal_code(at(time, table["vsrc"], t_sample))
     found = {
@@ -34,10 +35,11 @@ def figures(table):
         "t_conv_ns": (readies[-1] - starts[-1]) * 1e9,
     }
 
+    # The logic loads dout at the tenth ready edge, so a code equal to the last one (a code of 0
+    # from rest) has no dout edge and its gap runs from that ready edge.
     changes = [t for bit in DOUT for edge in ("rise", "fall")
                for t in crossings(time, table[bit], vhalf, edge) if t_sample < t < done]
-    if changes:
-        found["done_gap_ns"] = (done - max(changes)) * 1e9
+    found["done_gap_ns"] = (done - max([readies[-1], *changes])) * 1e9
     return found
 
 

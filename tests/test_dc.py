@@ -17,8 +17,8 @@ DOUT_CHANGE = LAST_READY + 1e-9
 
 
 class Conversion:
-    def __init__(self, vid=0.5, code=None, done=True, readies=10, late=None):
-        self.vid, self.done, self.readies = vid, done, readies
+    def __init__(self, vid=0.5, code=None, done=True, readies=10, late=None, old=OLD_CODE):
+        self.vid, self.done, self.readies, self.old = vid, done, readies, old
         self.code = conversion.ideal_code(vid) if code is None else code
         self.late = late or {}   # {bit: time} for bits that change later than the others
 
@@ -26,9 +26,9 @@ class Conversion:
         clks = edge(t, T_RISE, T_FALL)
         ready = sum(edge(t, LAST_READY - i * 20e-9, LAST_READY - i * 20e-9 + 8e-9) for i in range(self.readies))
         done = edge(t, DONE, 1e-6) if self.done else 0.0
-        shown = self.code if t > DOUT_CHANGE else OLD_CODE
+        shown = self.code if t > DOUT_CHANGE else self.old
         for bit, when in self.late.items():
-            old = (OLD_CODE >> bit) & 1
+            old = (self.old >> bit) & 1
             shown = (shown & ~(1 << bit)) | ((old if t <= when else (self.code >> bit) & 1) << bit)
         return [t, VDD, self.vid, clks, ready, done, *bits(shown)]
 
@@ -72,9 +72,25 @@ class DcTest(unittest.TestCase):
         got = Conversion(vid=0.5, late={8: 485.2e-9}).measure(self.folder)
         self.assertAlmostEqual(got["done_gap_ns"], 5.0, delta=0.05)
 
-    def test_done_gap_left_out_when_no_bit_changes(self):
+    def test_done_gap_of_code_0_from_rest(self):
+        # dout stays 0; the tenth ready edge crosses at 470.25 ns, done at 490.25 ns
+        got = Conversion(vid=-1.3, old=0).measure(self.folder)
+        self.assertEqual(got["code"], 0)
+        self.assertEqual(got["code_err_lsb"], 0)
+        self.assertAlmostEqual(got["done_gap_ns"], 20.0, delta=0.05)
+
+    def test_done_gap_from_the_tenth_ready_when_no_bit_changes(self):
         got = Conversion(code=OLD_CODE).measure(self.folder)
-        self.assertNotIn("done_gap_ns", got)
+        self.assertAlmostEqual(got["done_gap_ns"], 20.0, delta=0.05)
+
+    def test_done_gap_ignores_a_bit_that_changed_before_the_tenth_ready(self):
+        got = Conversion(vid=0.5, late={9: 300.2e-9}).measure(self.folder)
+        self.assertAlmostEqual(got["done_gap_ns"], 19.0, delta=0.05)
+
+    def test_missing_decision_fails(self):
+        for readies in (9, 11):
+            with self.assertRaises(conversion.MeasureError, msg=f"{readies} ready edges"):
+                Conversion(readies=readies).measure(self.folder)
 
     def test_missing_dout_column_fails(self):
         with self.assertRaises(conversion.MeasureError):
