@@ -5,8 +5,8 @@ GAVIT dc_routed: one DC conversion, fast setting, 500 ohm source, the logic as i
 * written by make flow (flow/gen_routed_spice.py)
 .include ../build/flow/gavit_sar_routed.spice
 * the options and the circuit below are dc_conversion.inc's, where their reasons are given, except
-* the step limit
-.option klu reltol=1e-3 method=gear
+* the step limit and trtol, which keeps ngspice's default of 7 in a deck without XSPICE devices
+.option klu reltol=1e-3 method=gear bypass=1
 
 .param lsb_v=2.34375e-3
 

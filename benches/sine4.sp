@@ -3,11 +3,11 @@ GAVIT sine4: power-up, then four conversions of a near-Nyquist sine at 1 MS/s
 .include ../spice/gavit.spice
 .include ../spice/gavit_logic.spice
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver.
-* reltol 1e-3 (the block benches keep 1e-4) halves the time points; at tt the top plates' difference at
-* every decision stays within 21 uV (0.01 LSB) of a reltol 1e-4 run of the same input.
+* reltol 1e-3, bypass and trtol 3 (set in .control) as in dc_conversion.inc, where their reasons are
+* given.
 * Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
 * detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
-.option klu reltol=1e-3 method=gear
+.option klu reltol=1e-3 method=gear bypass=1
 
 .param speed=1 rs=500
 .param fin=490k
@@ -51,6 +51,7 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 
 .control
 set num_threads=1
+set xtrtol=3
 run
 let vsrc = v(vsp) - v(vsn)
 let vsamp = (v(xadc.bppa8) + v(xadc.bppb8) - v(xadc.bpna8) - v(xadc.bpnb8))/2
