@@ -2,8 +2,8 @@
 .include ../spice/gavit_logic.spice
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver.
 * reltol 1e-3 (the block benches keep 1e-4) halves the time points. With the settings below, the top
-* plates' difference at every decision stays within 23 uV (0.01 LSB) of a reltol 1e-4 run of the same
-* input at tt, and the last ready edge within 1.6 ns.
+* plates' difference at every decision stays within 65 uV (0.03 LSB) of a reltol 1e-4, trtol 1 run
+* of the same input at fast, and the last ready edge within 1.6 ns.
 * Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
 * detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
 * bypass: a MOS device whose terminal voltages moved less than the tolerances keeps its last
@@ -52,10 +52,11 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 .control
 set num_threads=1
 * ngspice sets trtol to 1 in any deck with XSPICE devices (the logic's d_cosim core) unless xtrtol is
-* set. trtol 3 cuts the time points by a third and still takes about 35 of them in the first 3 ns of
-* each decision, so the comparator's latch regenerates from a 10 uV input. With about 20 (trtol 7, or
-* chgtol 1e-13) and vntol 1e-5 the latch stayed balanced and the conversion stalled.
-set xtrtol=3
+* set. trtol 2 cuts the time points by a quarter. Longer steps flip latches that nothing drives: at
+* trtol 3 one step of 0.35 ns set the ready detector's stop latch early in the tenth window at fast
+* (done_gap 1.1 ns short), and with about 20 points in a decision's first 3 ns (trtol 7, or chgtol
+* 1e-13) and vntol 1e-5 the comparator's latch stayed balanced and the conversion stalled.
+set xtrtol=2
 run
 let vsrc = v(vsp) - v(vsn)
 let ready = v(xadc.ready)

@@ -4,7 +4,7 @@ GAVIT edges: a full-scale or out-of-range conversion, the next sampling phase, t
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
 * Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
 * detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
-* bypass and trtol 3 (set in .control) as in dc_conversion.inc. reltol stays at the block benches'
+* bypass and trtol 2 (set in .control) as in dc_conversion.inc. reltol stays at the block benches'
 * 1e-4: the rail switches' gates overshoot for about 40 ps when the rails let go (2.9 ns after clks
 * rises at tt), and reltol 1e-3 steps over that peak and reads it 20 mV low.
 .option klu method=gear bypass=1
@@ -105,7 +105,7 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 * The run stops 3 ns after the last conversion's done rises; benches/edges.py reads edges.dat.
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=2
 let vh = 0.5*vddc
 stop when v(done) > $&vh when time > $&tlast
 tran 0.1n $&tstop 0 1n

@@ -3,7 +3,7 @@ GAVIT sine4: power-up, then four conversions of a near-Nyquist sine at 1 MS/s
 .include ../spice/gavit.spice
 .include ../spice/gavit_logic.spice
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver.
-* reltol 1e-3, bypass and trtol 3 (set in .control) as in dc_conversion.inc, where their reasons are
+* reltol 1e-3, bypass and trtol 2 (set in .control) as in dc_conversion.inc, where their reasons are
 * given.
 * Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
 * detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
@@ -51,7 +51,7 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=2
 run
 let vsrc = v(vsp) - v(vsn)
 let vsamp = (v(xadc.bppa8) + v(xadc.bppb8) - v(xadc.bpna8) - v(xadc.bpnb8))/2
