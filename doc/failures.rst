@@ -21,6 +21,36 @@ Logic and whole converter
   run, sparse solver): device evaluation took 77 % of the time (14,143 iterations, 4.2 ms each).
   Fix, first step: the whole-converter decks choose KLU (about 1.5x faster, code unchanged);
   the remaining cost is the DAC's driver logic, see the DAC entries.
+- **A conversion stalled when the simulator's tolerances were loosened** (dc16 at tt, vid -715 mV,
+  netlists of commit 4773a42, trial options vntol 1e-5 and chgtol 1e-13 beside reltol 1e-3): the
+  ninth decision, with 2.05 mV (0.9 LSB) on the comparator's inputs, never ended. Both comparator
+  outputs fell from vdd together and stayed at 0.879 V, above the ready NAND's 0.64 V threshold,
+  so ready, the tenth decision and done never came. eoc never rose, and the ready detector's stop
+  and F latches did not move. Cause: the simulator, not the comparator. chgtol 1e-13 let the step
+  grow to 60-80 ps while the latch regenerated (about 20 time points in the decision's first 3 ns,
+  against 56 with the decks' options of the time), and Gear integration with steps that long damps
+  the latch's growing mode, so its balanced state became a stable solution that Newton accepted
+  at vntol 1e-5. With abstol 1e-10, vntol 1e-5 or chgtol 1e-13 alone the conversion finished with
+  the same code. A real imbalance grows in the latch instead of holding it: with the decks'
+  present options the tenth decision of vid -714.84 mV, 10.5 uV on the comparator's inputs, took
+  4.03 ns from clkc to ready, as the -153 uV one of vid -715 mV took 4.04 ns (trtol 3, bypass).
+  Fix: none in the design. The decks keep vntol and chgtol at their defaults and take trtol 2,
+  which keeps 36 to 57 time points in each decision's first 3 ns.
+- **The stop latch was set before the tenth window ended** (dc16 at fast, vid 1.171875 mV,
+  netlists of commit 4773a42, trial with trtol 3): done_gap read 11.79 ns against 12.94 ns at
+  reltol 1e-4 and trtol 1. One step of 0.35 ns, 10.1 to 10.4 ns after the tenth ready edge, landed
+  with stopb at 0.36 V and stop rising, while dl2 was still at 0 V and eoc had been high for 7 ns,
+  so no input of the latch moved. clkc fell 1.1 ns before the window's end and ready with it. With
+  steps of at most 0.3 ns there (reltol 1e-4, trtol 1) the latch held until dl2 rose. Cause: Newton settled on
+  the other state of the latch across the long step, as the routed flops did at 1 ns steps. Fix:
+  the decks take trtol 2. The six inputs of done_gap at fast then gave 12.76 to 12.91 ns, against
+  12.825 ns for the lowest in run E.
+- **The phase change's worst device voltage read low with longer steps** (edges at tt, vinp1 1.98 V,
+  vinn1 0 V, trial at reltol 1e-3): when the rails let go, 2.94 ns after clks rises, the gate of
+  each n-side rail PMOS (pg_na*) overshoots vdd by 0.18 V for about 40 ps. That gives the phase
+  change's worst |Vgd|, 1.6855 V on xdac.MPNA1 at reltol 1e-4 with steps of about 3 ps. At reltol
+  1e-3 the steps there were about 24 ps and the same devices read 1.666 to 1.670 V. Fix: edges
+  keeps reltol 1e-4. With bypass and trtol 2 it reads 1.6831 V (2.4 mV low) at 62 % of the CPU.
 
 Comparator (gavit_comp)
 -----------------------
