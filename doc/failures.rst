@@ -40,11 +40,11 @@ Logic and whole converter
   netlists of commit 4773a42, trial with trtol 3): done_gap read 11.79 ns against 12.94 ns at
   reltol 1e-4 and trtol 1. One step of 0.35 ns, 10.1 to 10.4 ns after the tenth ready edge, landed
   with stopb at 0.36 V and stop rising, while dl2 was still at 0 V and eoc had been high for 7 ns,
-  so no input of the latch moved. clkc fell 1.1 ns before the window's end and ready with it. With
-  steps of at most 0.3 ns there (reltol 1e-4, trtol 1) the latch held until dl2 rose. Cause: Newton settled on
-  the other state of the latch across the long step, as the routed flops did at 1 ns steps. Fix:
-  the decks take trtol 2. The six inputs of done_gap at fast then gave 12.76 to 12.91 ns, against
-  12.825 ns for the lowest in run E.
+  so no input of the latch moved. clkc fell 1.1 ns before the window's end and ready with it.
+  With steps of at most 0.3 ns there (reltol 1e-4, trtol 1) the latch held until dl2 rose. Cause:
+  Newton settled on the other state of the latch across the long step, as the routed flops did at
+  1 ns steps. Fix: the decks take trtol 2. The six inputs of done_gap at fast then gave 12.76 to
+  12.91 ns, against 12.825 ns for the lowest in run E.
 - **The phase change's worst device voltage read low with longer steps** (edges at tt, vinp1 1.98 V,
   vinn1 0 V, trial at reltol 1e-3): when the rails let go, 2.94 ns after clks rises, the gate of
   each n-side rail PMOS (pg_na*) overshoots vdd by 0.18 V for about 40 ps. That gives the phase
