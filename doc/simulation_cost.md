@@ -78,6 +78,8 @@ nothing drives can flip across one long step. At trtol 3 the ready detector's st
 
 The edges bench keeps reltol 1e-4. A 40 ps overshoot of the rail PMOS gates when the rails let go
 sets the phase change's worst device voltage, and reltol 1e-3 steps over it (doc/failures.rst).
+With the options kept, the full-scale phase change reads 1.6831 V at tt (1.6855 V before) and
+1.8332 V at fast (1.8332 V in run E), with the same codes.
 
 dac_ready keeps its options. Bypass there lifted the b8 residue's numerical floor from 0.00014 to
 0.0017 LSB. dac and dac_weights keep theirs, since the model's weights are read to 0.005 LSB.
