@@ -10,6 +10,8 @@ clkc low resets: dip, din, wp, wn, outp and outn at vdd, sp = sn = 0, dec = 0.
 clkc high decides: the tail discharges dip and din at rates set by inp and inn, the faster drain
 makes sp or sn rise first, M10 or M11 pulls its latch source down and the latch regenerates.
 v(inp) > v(inn) gives outp = 0 and dec = 1. Nothing conducts once the decision is made.
+Each precharge and reset switch has a dummy on its drain driven by clkcb, so that no node is left
+above vdd when clkc rises.
 Offset budget: pair 2.0, inverters 1.4, latch 0.4 mV sigma. Kit mismatch is threshold only,
 3.356 mV um (nfet) and 5.856 mV um (pfet) over sqrt(W L).} -700 -1400 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -900 0 0 {name=p1 lab=vdd}
@@ -76,7 +78,7 @@ C {lab_pin.sym} 20 -400 0 1 {name=l16 lab=vss}
 T {M2b 8/1 nf=2
 inn side, as M1a} 90 -430 0 0 0.2 0.2 {}
 T {TAIL} -100 -290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3 L=0.8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,10 +89,10 @@ C {lab_pin.sym} -60 -180 0 0 {name=l18 lab=clkc}
 N 20 -150 20 -130 {lab=vss}
 C {lab_pin.sym} 20 -130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -180 0 1 {name=l20 lab=vss}
-T {M3 2/1 nf=1
-gated by clkc: about 70 uA peak at tt keeps the pair
-in moderate inversion (stage-1 gain about 14);
-decision 2.1 ns at slow (budget 3 ns)} 90 -210 0 0 0.2 0.2 {}
+T {M3 2/0.8 nf=1
+gated by clkc: the pair in moderate inversion; L=0.8
+rather than 1 wins back the 0.3 ns that the dummies'
+load costs at slow (decision 3.0 ns with L=1)} 90 -210 0 0 0.2 0.2 {}
 T {PRECHARGE} 900 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -880 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -363,3 +365,142 @@ C {lab_pin.sym} 3020 350 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 3020 300 0 1 {name=l100 lab=vss}
 T {M23 0.5/0.15 nf=1
 as M21} 3090 270 0 0 0.2 0.2 {}
+T {CHARGE-CANCELLING DUMMIES} 3900 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -880 0 0 {name=M24 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 4020 -910 4020 -930 {lab=dip}
+C {lab_pin.sym} 4020 -930 0 1 {name=l102 lab=dip}
+N 3980 -880 3940 -880 {lab=clkcb}
+C {lab_pin.sym} 3940 -880 0 0 {name=l103 lab=clkcb}
+N 4020 -850 4020 -830 {lab=dip}
+C {lab_pin.sym} 4020 -830 0 1 {name=l104 lab=dip}
+C {lab_pin.sym} 4020 -880 0 1 {name=l105 lab=vdd}
+T {M24 3/0.15 nf=1
+source and drain on dip: takes back the charge that
+M4 and the input pair put on dip as clkc rises, so the
+off side no longer sits above vdd; 3 um leaves dip
+50 mV below vdd at fast and costs 0.15 ns at slow} 4090 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -720 0 0 {name=M25 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 4020 -750 4020 -770 {lab=din}
+C {lab_pin.sym} 4020 -770 0 1 {name=l106 lab=din}
+N 3980 -720 3940 -720 {lab=clkcb}
+C {lab_pin.sym} 3940 -720 0 0 {name=l107 lab=clkcb}
+N 4020 -690 4020 -670 {lab=din}
+C {lab_pin.sym} 4020 -670 0 1 {name=l108 lab=din}
+C {lab_pin.sym} 4020 -720 0 1 {name=l109 lab=vdd}
+T {M25 3/0.15 nf=1
+as M24, on din} 4090 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -560 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 4020 -590 4020 -610 {lab=outp}
+C {lab_pin.sym} 4020 -610 0 1 {name=l110 lab=outp}
+N 3980 -560 3940 -560 {lab=clkcb}
+C {lab_pin.sym} 3940 -560 0 0 {name=l111 lab=clkcb}
+N 4020 -530 4020 -510 {lab=outp}
+C {lab_pin.sym} 4020 -510 0 1 {name=l112 lab=outp}
+C {lab_pin.sym} 4020 -560 0 1 {name=l113 lab=vdd}
+T {M26 1/0.15 nf=1
+cancels M16 on outp; the width of the switch,
+since clkcb falls while M16 still conducts} 4090 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 4020 -430 4020 -450 {lab=outn}
+C {lab_pin.sym} 4020 -450 0 1 {name=l114 lab=outn}
+N 3980 -400 3940 -400 {lab=clkcb}
+C {lab_pin.sym} 3940 -400 0 0 {name=l115 lab=clkcb}
+N 4020 -370 4020 -350 {lab=outn}
+C {lab_pin.sym} 4020 -350 0 1 {name=l116 lab=outn}
+C {lab_pin.sym} 4020 -400 0 1 {name=l117 lab=vdd}
+T {M27 1/0.15 nf=1
+as M26, on outn} 4090 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -240 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 4020 -270 4020 -290 {lab=wp}
+C {lab_pin.sym} 4020 -290 0 1 {name=l118 lab=wp}
+N 3980 -240 3940 -240 {lab=clkcb}
+C {lab_pin.sym} 3940 -240 0 0 {name=l119 lab=clkcb}
+N 4020 -210 4020 -190 {lab=wp}
+C {lab_pin.sym} 4020 -190 0 1 {name=l120 lab=wp}
+C {lab_pin.sym} 4020 -240 0 1 {name=l121 lab=vdd}
+T {M28 1/0.15 nf=1
+cancels M18: wp floats above vdd for the
+whole window on the losing side without it} 4090 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -80 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 4020 -110 4020 -130 {lab=wn}
+C {lab_pin.sym} 4020 -130 0 1 {name=l122 lab=wn}
+N 3980 -80 3940 -80 {lab=clkcb}
+C {lab_pin.sym} 3940 -80 0 0 {name=l123 lab=clkcb}
+N 4020 -50 4020 -30 {lab=wn}
+C {lab_pin.sym} 4020 -30 0 1 {name=l124 lab=wn}
+C {lab_pin.sym} 4020 -80 0 1 {name=l125 lab=vdd}
+T {M29 1/0.15 nf=1
+as M28, on wn} 4090 -110 0 0 0.2 0.2 {}
+T {CLKC COMPLEMENT} 4900 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -880 0 0 {name=M30a L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 5020 -910 5020 -930 {lab=vdd}
+C {lab_pin.sym} 5020 -930 0 1 {name=l126 lab=vdd}
+N 4980 -880 4940 -880 {lab=clkc}
+C {lab_pin.sym} 4940 -880 0 0 {name=l127 lab=clkc}
+N 5020 -850 5020 -830 {lab=clkcb}
+C {lab_pin.sym} 5020 -830 0 1 {name=l128 lab=clkcb}
+C {lab_pin.sym} 5020 -880 0 1 {name=l129 lab=vdd}
+T {M30a 1/0.15 nf=1
+clkcb = not clkc for the dummies, drawn as two
+halves, one on each side of the axis; 2/2 in all
+so that clkcb falls with the end of the clkc edge} 5090 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -720 0 0 {name=M30b L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 5020 -750 5020 -770 {lab=vdd}
+C {lab_pin.sym} 5020 -770 0 1 {name=l130 lab=vdd}
+N 4980 -720 4940 -720 {lab=clkc}
+C {lab_pin.sym} 4940 -720 0 0 {name=l131 lab=clkc}
+N 5020 -690 5020 -670 {lab=clkcb}
+C {lab_pin.sym} 5020 -670 0 1 {name=l132 lab=clkcb}
+C {lab_pin.sym} 5020 -720 0 1 {name=l133 lab=vdd}
+T {M30b 1/0.15 nf=1
+the other half of M30a} 5090 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -560 0 0 {name=M31a L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 5020 -590 5020 -610 {lab=clkcb}
+C {lab_pin.sym} 5020 -610 0 1 {name=l134 lab=clkcb}
+N 4980 -560 4940 -560 {lab=clkc}
+C {lab_pin.sym} 4940 -560 0 0 {name=l135 lab=clkc}
+N 5020 -530 5020 -510 {lab=vss}
+C {lab_pin.sym} 5020 -510 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 5020 -560 0 1 {name=l137 lab=vss}
+T {M31a 1/0.15 nf=1
+pulls clkcb down as clkc rises} 5090 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -400 0 0 {name=M31b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 5020 -430 5020 -450 {lab=clkcb}
+C {lab_pin.sym} 5020 -450 0 1 {name=l138 lab=clkcb}
+N 4980 -400 4940 -400 {lab=clkc}
+C {lab_pin.sym} 4940 -400 0 0 {name=l139 lab=clkc}
+N 5020 -370 5020 -350 {lab=vss}
+C {lab_pin.sym} 5020 -350 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 5020 -400 0 1 {name=l141 lab=vss}
+T {M31b 1/0.15 nf=1
+the other half of M31a} 5090 -430 0 0 0.2 0.2 {}

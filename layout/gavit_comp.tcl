@@ -106,7 +106,7 @@ load gavit_comp -silent
 ring p -4.725 0 4.725 17.41
 
 # tail M3, drain (tl) left, source right, gate pad below with clkc going up on m3 at the axis
-lassign [mos n -0.79 1.3 2 1 1 bottom] cols gates pad
+lassign [mos n -0.69 1.3 2 0.8 1 bottom] cols gates pad
 strap [lindex $cols 0] 3.3 3.9
 strap [lindex $cols 1] 0.2 1.3
 rect metal1 -0.16 0.79 0.16 1.11
@@ -114,6 +114,21 @@ rect mcon -0.085 0.865 0.085 1.035
 via1 0 0.95
 rect metal2 -0.15 0.8 0.15 1.65
 via2 0 1.45
+
+# clkcb inverter NMOS halves M31a/M31b beside the tail: drain (clkcb) inner at 2.4 down to the
+# clkcb trunk, source outer to the ring, gate pad above on an m2 bar from the clkc trunk
+foreach s {-1 1} {
+    lassign [mos n [expr {$s * 2.62 - 0.365}] 1.3 1 0.15 1 top] c g p
+    gatemetal [lindex $g 0] $p
+    via1 [expr {$s * 2.62}] $p
+    set xd [expr {$s * 2.4}]
+    set xs [expr {$s * 2.84}]
+    strap $xd 0.95 1.3
+    via1 $xd 0.95
+    via2 $xd 0.95
+    strap $xs 0.2 1.3
+}
+track 2.65 -2.78 2.78
 
 # tl bar under the quad
 rect metal1 -3.985 3.6 3.985 3.9
@@ -244,8 +259,9 @@ track 23.4 -8.98 0.98
 track 24.0 -0.98 8.98
 
 # LOAD, RESET, PRECHARGE AND DEC PMOS IN AN N-WELL WITH ITS TAP RING
-rect nwell -10.09 25.3 10.09 33.79
+rect nwell -10.09 25.3 10.09 40.49
 ring n -9.91 25.48 9.91 33.61
+ring n -9.91 33.2 9.91 40.31
 
 proc pslot {xs w l} {
     set len [expr {0.58 + $l}]
@@ -277,43 +293,79 @@ foreach s {-1 1} {
     span 32.6 $s 7.8 8.76
 }
 
-# gates: G3a (28.2) dip/din, G3b (27.6) clkc, G3c (27.0) outp, G3d (26.4) outn
+# gates: dip/din on m1 from the pad to its trunk; G3a (28.2) outn, G3b (27.6) clkc, G3c (27.0)
+# outp. outp and outn run 0.3 um from clkc on either side over the same length, so that a clkc edge
+# kicks both alike.
 foreach s {-1 1} {
-    drop [expr {$s * 5.6}] 28.65 28.2
-    span 28.2 $s 5.42 6.6
+    rect metal1 [expr {min($s * 5.6, $s * 6.4)}] 28.535 [expr {max($s * 5.6, $s * 6.4)}] 28.765
+    via1 [expr {$s * 6.4}] 28.65
     foreach x {2.4 4.0 7.2} { drop [expr {$s * $x}] 28.65 27.6 }
 }
 track 27.6 -7.38 7.38
 drop -8.8 28.65 27.0
 drop 0.8 28.65 27.0
-drop -0.8 28.65 26.4
-drop 8.8 28.65 26.4
+drop -0.8 28.65 28.2
+drop 8.8 28.65 28.2
 track 27.0 -8.98 0.98
-track 26.4 -0.98 8.98
+track 28.2 -0.98 8.98
+
+# CLKCB INVERTER PMOS AND CHARGE-CANCELLING DUMMIES, SECOND ROW OF THE N-WELL
+# Slots as in the first row: inverter halves M30a/M30b next to the axis, then the dummies of outp
+# (M26/M27), wp (M28/M29) and dip (M24/M25) each beside its own trunk. Gates below on the clkcb track
+# (34.3), dummy drains and sources up to T4a (38.7), clkcb up to T4b (39.3).
+foreach s {-1 1} {
+    foreach {k w} {0 1  1 1  2 1  4 3} {
+        set xs [expr {$s * (0.8 + 1.6 * $k)}]
+        lassign [mos p [expr {$xs - 0.365}] 35.1 $w 0.15 1 bottom] c g p
+        gatemetal [lindex $g 0] $p
+        if {$k > 0} {
+            drop $xs 34.75 34.3
+            foreach xc $c { drop $xc [expr {35.1 + $w}] 38.7 }
+        }
+    }
+    drop [expr {$s * 0.58}] 36.1 39.3
+    strap [expr {$s * 1.02}] 35.1 40.1
+    span 38.7 $s 1.44 2.78
+    span 38.7 $s 3.04 4.38
+    span 38.7 $s 6.24 7.58
+}
+rect metal1 -0.8 34.635 0.8 34.865
+via1 0 34.75
+via2 0 34.75
+track 34.3 -7.38 7.38
+track 39.3 -2.56 2.56
 
 # TRUNKS (m3): clkc on the axis, then outp, wp, sp, dip, dec outward on the left, mirrored
-trunk 0 1.28 27.77
+trunk 0 1.28 34.92
+via2 0 2.65
 via2 0 27.6
 foreach s {-1 1} {
     set x [expr {$s * 1.6}]
-    trunk $x 19.33 32.77
+    trunk $x 19.33 38.87
     via2 $x 19.5
     via2 $x 32.6
+    via2 $x 38.7
+    set x [expr {$s * 2.4}]
+    trunk $x 0.78 39.47
+    via2 $x 34.3
+    via2 $x 39.3
     set x [expr {$s * 3.2}]
-    trunk $x 18.73 32.77
+    trunk $x 18.73 38.87
     via2 $x 18.9
     via2 $x 32.6
+    via2 $x 38.7
     set x [expr {$s * 4.8}]
     trunk $x 19.33 32.77
     via2 $x 19.5
     via2 $x 22.8
     via2 $x 32.6
     set x [expr {$s * 6.4}]
-    trunk $x 11.43 32.77
+    trunk $x 11.43 38.87
     via2 $x 11.6
     via2 $x 22.8
-    via2 $x 28.2
+    via2 $x 28.65
     via2 $x 32.6
+    via2 $x 38.7
     set x [expr {$s * 8.0}]
     trunk $x 19.33 32.77
     via2 $x 19.5
@@ -322,7 +374,7 @@ foreach s {-1 1} {
 via2 -1.6 23.4
 via2 -1.6 27.0
 via2 1.6 24.0
-via2 1.6 26.4
+via2 1.6 28.2
 
 # PORTS AND PROBED NETS
 name vdd metal1 0 33.4
@@ -347,6 +399,7 @@ name wp metal3 -3.2 30.0
 name wn metal3 3.2 30.0
 name tl metal1 0 3.75
 name decn metal3 8.0 30.0
+name clkcb metal3 -2.4 14.0
 
 save gavit_comp.mag
 gds write gavit_comp.gds
