@@ -379,9 +379,10 @@ C {lab_pin.sym} 4020 -830 0 1 {name=l104 lab=dip}
 C {lab_pin.sym} 4020 -880 0 1 {name=l105 lab=vdd}
 T {M24 3/0.15 nf=1
 source and drain on dip: takes back the charge that
-M4 and the input pair put on dip as clkc rises, so the
-off side no longer sits above vdd; 3 um leaves dip
-50 mV below vdd at fast and costs 0.15 ns at slow} 4090 -910 0 0 0.2 0.2 {}
+M4 and the input pair put on dip as clkc rises. At 3 um
+the losing side waits 0.23 V below vdd at fast rather
+than 0.05 V above it; 2 um left the conducting side's
+peak 0.1 V above vdd at fast} 4090 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -720 0 0 {name=M25 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
