@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 -400 0 1 {name=l16 lab=vss}
 T {M2b 8/1 nf=2
 inn side, as M1a} 90 -430 0 0 0.2 0.2 {}
 T {TAIL} -100 -290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3 L=0.8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3 L=0.64 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,10 +89,11 @@ C {lab_pin.sym} -60 -180 0 0 {name=l18 lab=clkc}
 N 20 -150 20 -130 {lab=vss}
 C {lab_pin.sym} 20 -130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -180 0 1 {name=l20 lab=vss}
-T {M3 2/0.8 nf=1
-gated by clkc: the pair in moderate inversion; L=0.8
-rather than 1 wins back the 0.3 ns that the dummies'
-load costs at slow (decision 3.0 ns with L=1)} 90 -210 0 0 0.2 0.2 {}
+T {M3 1.6/0.64 nf=1
+gated by clkc: the pair in moderate inversion. W/L 2.5
+rather than 2 wins back the 0.3 ns that the dummies'
+load costs at slow (decision 3.0 ns with 2/1); the small
+gate keeps clkc's load as it was with the clkcb inverter on it} 90 -210 0 0 0.2 0.2 {}
 T {PRECHARGE} 900 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -880 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

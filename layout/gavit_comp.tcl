@@ -106,8 +106,8 @@ load gavit_comp -silent
 ring p -4.725 0 4.725 17.41
 
 # tail M3, drain (tl) left, source right, gate pad below with clkc going up on m3 at the axis
-lassign [mos n -0.69 1.3 2 0.8 1 bottom] cols gates pad
-strap [lindex $cols 0] 3.3 3.9
+lassign [mos n -0.61 1.3 1.6 0.64 1 bottom] cols gates pad
+strap [lindex $cols 0] 2.9 3.9
 strap [lindex $cols 1] 0.2 1.3
 rect metal1 -0.16 0.79 0.16 1.11
 rect mcon -0.085 0.865 0.085 1.035
