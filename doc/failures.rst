@@ -300,3 +300,35 @@ Whole converter: phase change, edge cases and device stress
   on the clks port, the clock ran into the sequencer's asynchronous resets and the tree builder
   put 25 delay buffers on them. Fix: the clock is declared on the armed flop's clock pin alone,
   and the reset paths are timed against ready or false-pathed, each with its reason in the SDC.
+
+Comparator device stress and routing offset (gavit_comp)
+--------------------------------------------------------
+
+- **Comparator devices above the 1.98 V rule in normal operation** (comp_stress at +-1.1 V on the
+  extracted comparator of commit d33fc86): 2.236 V at fast and 2.031 V at tt on M7, whose gate is
+  dip, and 1.874 V at slow on M10. Cause: as clkc rises the precharge and reset PMOS (M4, M5, M16
+  to M19) leave their channel and overlap charge on nodes that then float, and on the conducting
+  side the input pair's channel, forming as the tail pulls tl down, draws its electrons from dip.
+  dip rose 0.26 V above vdd for about 0.3 ns at fast, and wn stayed 0.19 V above vdd for the whole
+  window on the losing side. Fix: an inverter on clkc makes clkcb, and a PMOS dummy with drain and
+  source on each of dip and din (3 um) and outp, outn, wp and wn (1 um) takes the charge back as
+  clkcb falls. The worst device voltage is now 1.909 V at tt and 1.812 V at slow. At fast it is
+  2.056 V, not met: the step that every inverter output takes past its rail at an edge (sp and sn
+  as dip rises at reset, clkcb, outp and outn) remains, and the clkc driver itself reaches
+  2.000 V.
+- **Decision 3.00 ns at slow with the dummies** (comp, slow, extracted, tail 2/1): the dummies
+  hold a channel through the decision and add their gate capacitance to the nodes they guard, and
+  the trunks grew to reach them. Fix: tail W/L 2.5 rather than 2 (2.727 ns, against 2.691 ns
+  before the dummies).
+- **Ready detector current 8.008 uA against its 8 uA row** (signoff run of gavit_ready.toml, tt,
+  with the comparator's tail at 2/0.8): the clkcb inverter's gates and the longer clkc trunk added
+  to the load that the detector's clkc driver charges at every decision. Fix: the tail drawn
+  1.6/0.64, the same W/L on 0.58 um2 less gate (7.939 uA).
+- **A systematic offset of 0.17 mV from the layout** (comp_offset with no mismatch, extracted,
+  commit d33fc86): 0.172 mV at tt, 0.189 mV at slow and 0.126 mV at fast, against -0.009 mV for the
+  schematic. The sigma rows cannot see it, and the mean of 30 samples (0.155 mV) lies within its
+  standard error of about 0.2 mV. Cause: outp's gate track ran 0.3 um from clkc's over 8.4 um and
+  outn's 0.9 um, so each clkc edge kicked outp more. Fix: outn's track moved to the other side of
+  clkc's, 0.3 um from it over the same length, with dip and din taken to the inverter gates on
+  metal1. With the dummies drawn the offset was 0.138 mV at tt before the move and -0.045 mV after
+  it (-0.038 mV at slow, -0.043 mV at fast). The row comp_offset_nominal holds it within 0.1 mV.
