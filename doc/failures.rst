@@ -312,7 +312,7 @@ Comparator device stress and routing offset (gavit_comp)
   dip rose 0.26 V above vdd for about 0.3 ns at fast, and wn stayed 0.19 V above vdd for the whole
   window on the losing side. Fix: an inverter on clkc makes clkcb, and a PMOS dummy with drain and
   source on each of dip and din (3 um) and outp, outn, wp and wn (1 um) takes the charge back as
-  clkcb falls. The worst device voltage is now 1.909 V at tt and 1.812 V at slow. At fast it is
+  clkcb falls. The worst device voltage is now 1.906 V at tt and 1.809 V at slow. At fast it is
   2.056 V, not met: the step that every inverter output takes past its rail at an edge (sp and sn
   as dip rises at reset, clkcb, outp and outn) remains, and the clkc driver itself reaches
   2.000 V.
@@ -330,5 +330,6 @@ Comparator device stress and routing offset (gavit_comp)
   standard error of about 0.2 mV. Cause: outp's gate track ran 0.3 um from clkc's over 8.4 um and
   outn's 0.9 um, so each clkc edge kicked outp more. Fix: outn's track moved to the other side of
   clkc's, 0.3 um from it over the same length, with dip and din taken to the inverter gates on
-  metal1. With the dummies drawn the offset was 0.138 mV at tt before the move and -0.045 mV after
-  it (-0.038 mV at slow, -0.043 mV at fast). The row comp_offset_nominal holds it within 0.1 mV.
+  metal1. With the dummies and a 2/0.8 tail the offset was 0.138 mV at tt before the move and
+  -0.045 mV after it. The final cell gives -0.043, -0.035 and -0.040 mV at tt, slow and fast, and
+  the row comp_offset_nominal holds it within 0.1 mV.
