@@ -207,7 +207,8 @@ Review of the landed design (G1-G6)
 
 Three reviewers read the drawn comparator and ready detector with their layout scripts, the
 real-number model with its benches, and the logic with its flow, and ran only the logic's bench, the
-flow, the model's driver and its tests. Each finding below was then fixed and run.
+flow, the model's driver and its tests. Each finding below was then fixed and run; G1 is still
+missed at the fast corner and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +220,19 @@ flow, the model's driver and its tests. Each finding below was then fixed and ru
      - Fix
      - Covered by
    * - G1
-     - G1_CASE
+     - The precharge and reset PMOS left their charge on the first stage's drains at each clkc
+       rise, and the forming input channel drew charge from the conducting side's drain: dip rose
+       0.26 V above vdd at fast, and the losing drain stayed above vdd for the window. The input
+       pair and M7 to M10 saw up to 2.236 V at fast (comp_stress, extracted, commit d33fc86).
      - gate and drain overstress of 1.8 V devices in normal operation
-     - G1_FIX
-     - G1_COVER
+     - An inverter makes clkcb, and PMOS dummies driven by it cancel that charge on dip and din
+       (3 um) and on outp, outn, wp and wn (1 um); the tail became 1.6/0.64 um, which keeps the
+       decision at slow at 2.727 ns against 3 ns and the ready detector's current within its row.
+       1.906 V at tt and 1.809 V at slow; 2.056 V at fast, where every inverter output steps past
+       its rail at an edge with vdd at 1.98 V (signoff/pending, doc/attempts/comp_stress_1.md).
+     - comp_stress bench at +-1.1 V, rows comp_stress (at most 1.98 V, every corner) and
+       comp_stress_decisions in signoff/gavit_comp.toml; comp_t_dec at slow; edges bench with the
+       common mode out of range (edge_cm_high_stress, 2.130 V at fast, was 2.16 V).
    * - G2
      - speed switched the delay cell's timing node asynchronously (MTN, MTP, MPK): a speed fall
        between dl rising and start falling joins y, held at vdd, to x below its threshold.
@@ -266,7 +276,14 @@ flow, the model's driver and its tests. Each finding below was then fixed and ru
      - the model bench prints the fitted t_ap terms, the SNDR at 499.76 kHz and at 9.52 kHz and the
        SNDR that the fitted term predicts; datasheet.
    * - G6
-     - G6_CASE
+     - outp's metal2 track ran 0.3 um from clkc over about 8.4 um and outn's 0.9 um, so each clkc
+       edge kicked outp more than outn (1.489 against 1.067 fF), a fixed offset of 0.17 mV at tt
+       with nominal devices that the sigma rows remove.
      - a systematic offset that no row prints
-     - G6_FIX
-     - G6_COVER
+     - outn's track now runs on the other side of clkc's at the same 0.3 um over the same length
+       (1.845 against 1.979 fF): the nominal offset is -0.043 / -0.035 / -0.040 mV at tt / slow /
+       fast. The mean of 30 samples moves by about 0.5 mV from one set of draws to another, so
+       the nominal row is the one that sees the routing.
+     - comp_offset prints each sample's offset; rows comp_offset_mean (30 samples, within
+       +-0.75 mV, three standard errors) and comp_offset_nominal (no mismatch, within +-0.1 mV,
+       which the old routing misses) in signoff/gavit_comp.toml.
