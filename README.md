@@ -9,7 +9,10 @@ The sampling clock `clks` is high for the first 250 ns of each period.
 
 Status: the whole converter works at transistor level at the typical, slow and fast corners with
 the comparator and the ready detector drawn in Magic and simulated from their extracted layouts
-(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. The logic
+(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. Every
+binding row of the specification is met. Device stress at the fast corner (the switch, the
+comparator at large inputs, and inputs out of the common-mode range) and the CI's CPU budget are
+not met yet. The logic
 goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs with its routed
 netlist as kit cells. The real-number model takes its parameters from block runs at each corner and
 mismatch sample. What is not met or not built stands in [signoff/pending](signoff/pending).
@@ -110,9 +113,10 @@ not in the transient, and its delay is an estimate of the routed core's clock to
 
 The comparator and the ready detector are simulated from their extracted layouts (Magic,
 capacitance) in every transistor run below, the bootstrapped switch and the DAC from their
-schematics, and the logic is co-simulated except in dc_routed. Figures are from run E, the
-`signoff run signoff/gavit.toml` inside `make check` of the clean-clone CI at commit 4a7dea0
-(2026-12-25, verdict OPEN), unless the row names another run. [doc/datasheet.md](doc/datasheet.md)
+schematics, and the logic is co-simulated except in dc_routed. Figures are from run F, the
+`signoff run` of signoff/gavit.toml, signoff/gavit_comp.toml and signoff/gavit_ready.toml inside
+`make check` of the clean-clone CI at commit b7aacd5 (2026-12-25; verdicts OPEN, OPEN and PASS),
+unless the row names another run. [doc/datasheet.md](doc/datasheet.md)
 holds every row at every corner and the two settings side by side. Min and max are over the three
 corners. Model figures are from the real-number model with its parameters from the block decks of
 the same run.
@@ -120,35 +124,38 @@ the same run.
 | parameter | min | typ (tt) | max | unit | limit | bench |
 |---|---|---|---|---|---|---|
 | DC code error, 16 inputs, fast setting | | 0-1 | | LSB | <= 1 | dc16 at tt |
-| DC code error, 4 inputs, each setting through its source | | 0 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
+| DC code error, 4 inputs, each setting through its source | | 0-1 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
 | DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
-| DC code error with the routed logic as kit cells, vid 235 mV | 0 | 1 | 0 | LSB | <= 1 (project) | dc_routed at every corner |
-| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0002 | 0.0006 | LSB | <= 0.1 (project) | dac_ready at every corner |
-| near-Nyquist sine, 4 conversions from power-up | | 0 | 0 | LSB | <= 2 | sine4 at every corner |
-| last ready to next sampling edge, 1 MS/s | 468.2 | 555.7 | 593.1 | ns | >= 50 | sine4 at every corner |
-| current (supply, references, bias), 1 MS/s | | 25.8 | | uA | <= 200 | sine4 at tt, logic co-simulated |
-| the logic's own current, routed netlist as kit cells | | 12.6 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
-| current (supply, references, bias), 250 kS/s, one period from rest | | 7.9 | | uA | | dc4_slow at tt, logic co-simulated |
-| model DNL, 30 samples, slow | 0.10 | | 0.21 | LSB | <= 0.5 | model |
-| model INL (endpoint fit), 30 samples, slow | 0.10 | | 0.20 | LSB | <= 1 | model |
-| model missing codes, 30 samples, slow | | | 0 | codes | 0 | model |
-| model SNDR, -0.5 dBFS at 499.76 kHz, 30 samples, slow (noise an estimate) | 61.02 | | 61.25 | dB | >= 57 (stretch 60) | model |
-| model code against transistor code, 4 inputs | | 0 | 1 | LSB | <= 1 | agree at every corner |
+| DC code error with the routed logic as kit cells, vid 235 mV | 0 | 0 | 1 | LSB | <= 1 (project) | dc_routed at every corner |
+| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0001 | 0.0007 | LSB | <= 0.1 (project) | dac_ready at every corner |
+| near-Nyquist sine, 4 conversions from power-up | | 0 | 1 | LSB | <= 2 | sine4 at every corner |
+| last ready to next sampling edge, 1 MS/s | 462.1 | 552.2 | 591.3 | ns | >= 50 | sine4 at every corner |
+| current (supply, references, bias), 1 MS/s | | 26.7 | | uA | <= 200 | sine4 at tt, logic co-simulated |
+| the logic's own current, routed netlist as kit cells | | 12.5 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
+| current (supply, references, bias), 250 kS/s, one period from rest | | 8.1 | | uA | | dc4_slow at tt, logic co-simulated |
+| model DNL, 30 samples, slow | 0.04 | | 0.16 | LSB | <= 0.5 | model (static transfer) |
+| model INL (endpoint fit), 30 samples, slow | 0.04 | | 0.13 | LSB | <= 1 | model (static transfer) |
+| model missing codes, 30 samples, slow | | | 0 | codes | 0 | model (static transfer) |
+| model SNDR, -0.5 dBFS at 499.76 kHz, 30 samples, slow (noise an estimate) | 61.09 | | 61.24 | dB | >= 57 (stretch 60) | model |
+| model code against transistor code, 4 inputs | | 0 | 0 | LSB | <= 1 | agree at every corner |
 | logic's bench around the model | | 0 | | failures | 0 | rtl |
 | routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | | 0, 0.059 ns, 0.246 ns | | | 0, >= 0, >= 0 | flow |
-| comparator offset sigma, 30 samples | 1.07 | 1.10 | 1.17 | mV | <= 4 (stretch 2.5) | comp_offset (slow and fast: gavit_comp.toml run C) |
-| comparator noise, input-referred (estimate from .noise) | 148 | 187 | 238 | uV rms | budget 400 | comp_noise |
-| comparator decision at 0.5 LSB | 2.23 | 2.31 | 2.69 | ns | budget 3 | comp |
-| aperture delay t_ap (500 ohm source) | 1.51 | 1.85 | 2.30 | ns | datasheet figure | sine4 |
-| fast-setting window, ibias 1.6-2.4 uA | 12.5 | 13.4-18.9 | 22.7 | ns | 10-25 | ready |
-| fast-setting conversion, period start to last ready | 406 | 443 | 533 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
-| slow-setting conversion, period start to last ready | 874 | 1035 | 1409 | ns | budget 2000 | dc4_slow |
-| tenth ready edge or last dout change to done's rise | 12.8 | 16.1 | 23.5 | ns | >= 10 (project) | dc16 at every corner |
+| routed logic: untimed checks; ready to up/dn at slow | | 0; 2.63 ns | | | 0 (project); <= 3 ns (project) | flow |
+| comparator offset sigma, 30 samples | 1.11 | 1.13 | 1.21 | mV | <= 4 (stretch 2.5) | comp_offset (slow and fast: gavit_comp.toml) |
+| comparator offset, nominal devices; mean of 30 samples at tt | -0.043 | -0.043; -0.23 | -0.035 | mV | within 0.1; within 0.75 (project) | comp_offset (gavit_comp.toml) |
+| comparator noise, input-referred (estimate from .noise) | 145 | 185 | 237 | uV rms | budget 400 | comp_noise |
+| comparator decision at 0.5 LSB | 2.13 | 2.27 | 2.72 | ns | budget 3 | comp |
+| comparator worst device voltage at +-1.1 V | 1.81 | 1.91 | 2.06 | V | <= 1.98 (project): **missed at fast**, pending | comp_stress (gavit_comp.toml) |
+| aperture delay t_ap (500 ohm source) | 1.51 | 1.86 | 2.30 | ns | datasheet figure | sine4 |
+| fast-setting window, ibias 1.6-2.4 uA | 12.8 | 13.7-19.3 | 23.1 | ns | 10-25 | ready |
+| fast-setting conversion, period start to last ready | 407 | 446-448 | 537.5 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
+| slow-setting conversion, period start to last ready | 877 | 1039-1041 | 1413 | ns | budget 2000 | dc4_slow |
+| tenth ready edge or last dout change to done's rise | 13.1 | 16.4-16.5 | 24.1 | ns | >= 10 (project) | dc16 at every corner |
 | sampling switch on-resistance, 0.3-1.5 V | 31.3 | 31.3 | 33.3 | ohm | budget 200 | boot |
 | worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.89 | 2.01 | 2.08 | V | <= 1.98: **missed at tt and fast**, pending | boot (schematic) |
-| phase change after a full-scale code: worst device voltage | 1.66 | 1.69 | 1.83 | V | <= 1.98 (project) | edges at every corner |
+| phase change after a full-scale code: worst device voltage | 1.66 | 1.68 | 1.83 | V | <= 1.98 (project) | edges at every corner |
 
-The model's linearity and spectrum (slow corner, sample 1 of run E, `make plots`):
+The model's linearity and spectrum (slow corner, sample 1 of run F, `make plots`):
 
 ![DNL and INL, model](doc/plots/model_linearity_slow.png)
 
@@ -156,7 +163,7 @@ The model's linearity and spectrum (slow corner, sample 1 of run E, `make plots`
 
 ![sine4 at tt](doc/plots/sine4_tt.png)
 
-The sine4 run at tt of run E (generated by `make plots`, scripts/plot_sine4.py): the source, the
+The sine4 run at tt of run F (generated by `make plots`, scripts/plot_sine4.py): the source, the
 array's sampled bottom-plate voltage, and each code placed at its sampling instant, the top
 switch's opening less the aperture delay solved in the run.
 
@@ -182,46 +189,50 @@ on the extracted cells. Extracted figures of the comparator and detector are fro
 
 | cell | area | extracted wiring | layout |
 |---|---|---|---|
-| gavit_comp | 684 um2 | 91.5 fF | ![gavit_comp](doc/plots/gavit_comp_layout.png) |
-| gavit_ready | 1,525 um2 | 187.6 fF | ![gavit_ready](doc/plots/gavit_ready_layout.png) |
+| gavit_comp | 820 um2 | 132.2 fF | ![gavit_comp](doc/plots/gavit_comp_layout.png) |
+| gavit_ready | 1,666 um2 | 207.6 fF | ![gavit_ready](doc/plots/gavit_ready_layout.png) |
 
-The comparator's input pair is a common-centroid quad with dummies at both ends, its outputs routed
-mirror-symmetric, in substrate and n-well rings. The ready detector is one row, its delay node x
-alone over the guard ring, with the MIM timing capacitor beside it. Both pass DRC (KLayout and
-Magic) and LVS (netgen) in run C.
+The comparator's input pair is a common-centroid quad with dummies at both ends, in substrate and
+n-well rings; its outputs' gate tracks run on either side of clkc at the same spacing over the same
+length (design review G6), and a second n-well row holds the charge-cancelling PMOS dummies driven
+by clkcb (design review G1). The ready detector is one row, the speed latch at its start, its delay
+node x alone over the guard ring, with the MIM timing capacitor beside it. Both pass DRC (KLayout and
+Magic) and LVS (netgen) in run F.
 
 ### Edge cases and ranges
 
 Pins driven to the rails (vinp at vdd, vinn at vss and the reverse) give 1023 and 0, and the next
 conversion is right; a conversion stalled by ibias at zero is ended by the next clks with done low
-and dout kept. The ready detector takes speed through a latch that is transparent only while clks
+and dout kept (edges and edges_codes, run F). The ready detector takes speed through a latch that is transparent only while clks
 is high, so a speed edge during a conversion changes nothing until the next sampling phase; the
 edges bench moves a speed edge across the end of a window at three positions (design review G2).
 Both pins at one rail, and vinp at vdd with vinn at 0.9 V, are outside the input common-mode
-range: such a conversion may end without a code or overstress the top switch and the comparator's
-input pair (up to 2.17 V at fast), and the next in-range conversion is right. These rows stand in
-signoff/pending, as does the comparator's input-pair voltage at fast in normal operation (2.16 V).
-doc/crossings.md has the block benches at the crossings of the supply, temperature and process
-ranges.
+range: such a conversion may end without a code or overstress the top switch (2.06 V at slow with
+both pins at 0 V) and the comparator's input device (2.13 V at fast with both pins at vdd), and the
+next in-range conversion is right (edges, run F). These rows stand in signoff/pending, as does the
+comparator at +-1.1 V in normal operation at fast (2.056 V, comp_stress in run F), where every
+inverter output steps past its rail at an edge with vdd at 1.98 V. doc/crossings.md has the block
+benches at the crossings of the supply, temperature and process ranges (make crossings at commit
+b46cb66, with the redrawn comparator and ready detector).
 
 GAVIT has no feedback amplifier and no self-biased block (the delay cell's current is mirrored from
 the chip's ibias, and the sine4 run starts from a supply ramp), so no stability run applies; the
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
-Simulation cost (R8 of doc/design_review.rst): the DC decks take 86 CPU-s per simulated us at
-typical (dc16 at vid -715 mV, one run of 0.7 us: 60.1 s of CPU measured with `time` on an idle
-machine, ngspice single-threaded, KLU, Gear, reltol 1e-3), inside the architecture's budget of 90.
-The edges bench keeps reltol 1e-4, because 1e-3 reads the phase change's device voltage 20 mV low.
-In .ci/run on a clean clone, `make check` took 1,845 s (30.8 min) and 214 CPU-minutes at commit
-ee4b17c, before the model, agree, flow and dc_routed benches. At commit 85fc919 (run D) it took
-2,413 s (40.2 min) and 265 CPU-minutes. At commit 4a7dea0 (run E) it took 2,321 s (38.7 min) with
-256.1 CPU-minutes of user time and 2.6 of system time (printed by .ci/run). Between the two the
-model's driver moved from Icarus to Verilator (the model bench's run times fell from 2,168 to
-1,053 s over 31 runs), three ready runs left gavit.toml, and dc_routed gained two corners (619 s
-over 3 runs). The largest shares of run D, as the sum of each bench's run times, were dc16 2,585 s
-(34 runs), edges 2,558 s (10), agree 1,446 s (12), sine4 1,251 s (3), dc4_slow 1,241 s (12) and
-dc4_fast 1,024 s (12), all whole-converter transistor runs. Both the 30-minute and the 200
-CPU-minute aims are missed, which signoff/pending lists (cpu_budget).
+Simulation cost (R8 of doc/design_review.rst; doc/simulation_cost.md has the measurements). In
+.ci/run on a clean clone at commit b7aacd5 (run F), `make check` took 2,000 s (33.3 min) on 8 cores
+and 180.8 CPU-minutes (177.6 user and 3.2 system, printed by .ci/run), against 2,321 s and 258.7
+CPU-minutes in run E. Both of the project's aims, 150 CPU-minutes and 25 minutes on 8 cores, are
+missed, which signoff/pending lists (cpu_budget); on a 2-core machine the run would take about 90
+to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The whole-converter decks now run the DAC array as one kit capacitor instance
+a bit half (56 in place of 2,048), with MOS bypass and trtol 2 (ngspice forces trtol to 1 in a deck
+with XSPICE devices unless xtrtol is given): dc16 at tt takes 35.4 s a run in run F (50.6 s per
+simulated us, wall time of runs sharing 8 cores) against 76 s in run D. The cases of the edges bench that are judged by their
+codes alone run at reltol 1e-3 (edges_codes); those that read device voltages keep 1e-4, because
+1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low. The largest shares of run F,
+as the sum of each bench's run times (wall seconds of runs that shared 8 cores), were the model
+bench 1,406 s (31 runs), comp_offset 1,772 s (123 runs over gavit_comp.toml and gavit.toml), dc16
+1,202 s (34), edges 841 s (7), agree 800 s (12), and the planted-fault runs 500 s of wall time.
 
 ## The two commands
 
