@@ -172,20 +172,20 @@ switch's opening less the aperture delay solved in the run.
 The drawn wiring lengthens every delay of the comparator and the ready detector. The timing
 capacitor CX of the delay cell is sized with the 6.5 fF of drawn wiring on its node, so the
 schematic alone gives windows below the 10 ns minimum at tt and fast; the converter is judged
-on the extracted cells. Extracted figures of the comparator and detector are from run C, the
-`signoff run` of signoff/gavit_comp.toml and signoff/gavit_ready.toml in `make check` at commit
-87e3eca (both SIGNOFF PASS); the converter's current from run B. Schematic figures are from
-`signoff sim --schematic` of the same benches at commit b4d29fa (sine4 at tt for the current).
+on the extracted cells. Extracted figures are from run F, the `signoff run` of
+signoff/gavit_comp.toml, signoff/gavit_ready.toml and signoff/gavit.toml in `make check` at commit
+b7aacd5. Schematic figures are from `signoff sim --schematic` of the same benches at the same
+commit (sine4 at tt for the converter's current).
 
 | figure | unit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
-| comparator decision time at 0.5 LSB | ns | 1.69 / 1.95 / 1.66 | 2.31 / 2.69 / 2.23 |
-| comparator offset sigma, 30 samples (tt) | mV | 1.35 | 1.10 |
-| fast-setting window (ibias 2.0 / 1.6 / 2.4 uA) | ns | 9.8 / 14.3 / 7.7 | 15.6 / 22.7 / 12.5 |
-| slow-setting window | ns | 62.2 / 91.1 / 48.7 | 75.0 / 110.2 / 59.4 |
-| clks fall to the tenth ready, fast setting (t_conv) | ns | 124.8 / 180.3 / 99.7 | 196.7 / 284.0 / 158.9 |
-| ready detector current at 1 MS/s (tt) | uA | 6.0 | 7.9 |
-| converter current at 1 MS/s (tt) | uA | 22.5 | 25.9 |
+| comparator decision time at 0.5 LSB | ns | 1.62 / 1.91 / 1.54 | 2.28 / 2.73 / 2.13 |
+| comparator offset sigma, 30 samples (tt) | mV | 1.36 | 1.13 |
+| fast-setting window (ibias 2.0 / 1.6 / 2.4 uA) | ns | 9.8 / 14.3 / 7.7 | 16.0 / 23.1 / 12.8 |
+| slow-setting window | ns | 62.2 / 91.1 / 48.7 | 75.4 / 110.7 / 59.8 |
+| clks fall to the tenth ready, fast setting (t_conv) | ns | 124.3 / 179.9 / 98.6 | 200.6 / 289.1 / 161.3 |
+| ready detector current at 1 MS/s (tt) | uA | 6.0 | 8.0 |
+| converter current at 1 MS/s (tt) | uA | 22.8 | 26.7 |
 
 | cell | area | extracted wiring | layout |
 |---|---|---|---|
