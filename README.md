@@ -222,12 +222,12 @@ corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 Simulation cost (R8 of doc/design_review.rst; doc/simulation_cost.md has the measurements). In
 .ci/run on a clean clone at commit b7aacd5 (run F), `make check` took 2,000 s (33.3 min) on 8 cores
 and 180.8 CPU-minutes (177.6 user and 3.2 system, printed by .ci/run), against 2,321 s and 258.7
-CPU-minutes in run E. Both of the project's aims, 150 CPU-minutes and 25 minutes on 8 cores, are
+CPU-minutes in run E (the same at commit 4a7dea0). Both of the project's aims, 150 CPU-minutes and 25 minutes on 8 cores, are
 missed, which signoff/pending lists (cpu_budget); on a 2-core machine the run would take about 90
 to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The whole-converter decks now run the DAC array as one kit capacitor instance
 a bit half (56 in place of 2,048), with MOS bypass and trtol 2 (ngspice forces trtol to 1 in a deck
 with XSPICE devices unless xtrtol is given): dc16 at tt takes 35.4 s a run in run F (50.6 s per
-simulated us, wall time of runs sharing 8 cores) against 76 s in run D. The cases of the edges bench that are judged by their
+simulated us, wall time of runs sharing 8 cores) against 76 s in run D (the same at commit 85fc919). The cases of the edges bench that are judged by their
 codes alone run at reltol 1e-3 (edges_codes); those that read device voltages keep 1e-4, because
 1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low. The largest shares of run F,
 as the sum of each bench's run times (wall seconds of runs that shared 8 cores), were the model
@@ -327,31 +327,31 @@ of the clean-clone CI run at commit 85fc919, parameters with noise and mismatch)
 ## Benches
 
 Plain ngspice decks in benches/; signoff supplies models, corners and kit cells. Times are wall
-seconds per run in run B (six runs at once on 8 cores, two of them busy with other runs).
+seconds per run in run F (eight runs at once on 8 cores; for a command bench, the whole of one corner and sample).
 
 | bench | what one run does | rows | s per run |
 |---|---|---|---|
-| dc16 | One DC conversion from rest at the fast setting through 500 ohm (benches/dc_conversion.inc). Until sampling, every half a rests on vrefp and every half b on vrefn. benches/dc.py reads dout 2 ns after done rises and compares it with the ideal code of the source at the sampling edge, and gives the period start to the last ready (t_conv) and the gap to done's rise from the later of the tenth ready edge, where dout is loaded, and the last dout change, so that a code equal to the last one has its gap too | dc16_tt, dc_transitions, done_gap | 67-103 |
-| dc4_fast | The same conversion at the four inputs of the fast setting | dc4_fast | 66-87 |
-| dc4_slow | The same conversion at the slow setting through 5 kohm, run to 2.1 us | dc4_slow | 69-100 |
-| sine4 | Supply and references ramp up in 200 ns, reset is released with clks idle, then four conversions at 1 MS/s of a -0.5 dBFS 490 kHz sine whose first sample falls near 45 degrees. benches/sine4.py solves t_ap from the charge sampled on the array against the source (mean of the four) and judges each code at the top switch's opening less t_ap. It also gives the worst last ready to next clks rise and the mean current of supply, references and bias over the four periods | func_tt, func_corners, ready_margin, current_tt | 356-371 |
-| edges | A clipped, over-range, stalled or speed-changed conversion, the next sampling phase, then an in-range conversion (benches/edges.inc). benches/edges.py gives both codes and the device voltages of the plate lines, top plates and input pair. Run at reltol 1e-4, since its rows read device voltages | edge_f2_*, edge_clip_high*, edge_cm_* | 214-453 (run E) |
-| edges_codes | The same deck at reltol 1e-3 for the cases judged by their codes alone: the clip to 0 with a speed pulse, vinp at vdd with vinn at 0.9 V, the stall, and the speed edge at three positions across the end of a window | edge_clip_low, edge_speed_*, edge_pin_high*, edge_stall_* | |
-| comp | gavit_comp in its ADC loads (ready NAND, flop D pin, 2.7 pF through 2 kohm at each input) makes four decisions 100 ns apart at alternating +-0.5 LSB. Worst decision and reset times, current at 10 decisions per us, the losing output's dip against the NAND's threshold, wrong decisions | comp_t_dec, comp_dip_margin, comp_dec_errors, comp_reset | 10-11 |
-| comp_noise | A transient gives the integration time, then .noise on a second comparator held at mid-integration gives the input-referred density, weighted by sinc^2(pi f t_int). The run fails when the estimate is outside 0.5 to 3 times 2kT gamma / (gm t_int) of the pair, or when the pair carries no current | comp_noise, comp_pair_current | 1 |
-| comp_offset | One mismatch sample. The offset is found by bisection with `alter` (16 short transients), the bracket's ends are decided again to show the draw unchanged, and the inter-stage inverters' term is referred through the first stage's gain | offset_sigma, comp_inv_term, comp_offset_sigma* | 7-10 |
-| comp_stress | gavit_comp in comp's loads makes two decisions 100 ns apart at +1.1 V, then -1.1 V (inp and inn at 0.9 +- 0.55 V through 2 kohm and 2.7 pF). Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device (gate to bulk only with no channel) from 1 ns before the first clkc rise, the worst device named in the log, and the decisions made; `--at vcm_in=... --at vid=...` runs the out-of-range cases of design review F3 | comp_stress, comp_stress_decisions (signoff/gavit_comp.toml) | about 14 |
-| ready | The detector loaded by the comparator, in both settings: windows, start, rearm, NAND to ready, t_lead, t_conv, current | ready_* | 92-127 |
-| boot | Both switches loaded by gavit_dac and the comparator. vinp ramps from 0.1 to 1.6 V through 500 ohm in the first sample, which gives the on-resistance of the input segments and the top switch and t_ap at 0.3, 0.9 and 1.5 V, then goes to vin_v (1.5 or 1.98 V) against vinn at 0 V. Gate rise, boost ratio and the worst 1.8 V device voltage of both switches and the b8 lines over the run | boot_* | 28-52 |
-| dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 152-181 |
-| dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 40-74 |
-| rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 2 |
-| model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset, comp_noise and sampling, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale with noise off (DNL, INL with the endpoint fit and missing codes by the code density method) and on coherent 4096-point sines of -0.5 dBFS at 499.76 kHz and at 9.52 kHz at 1 MS/s (SNDR, no window), with the SNDR that the fitted sampling term predicts. benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 34 (run E) |
-| agree | Command bench (benches/agree.py). One transistor conversion of its input with dc4_fast's deck, then dac_weights and comp_offset with nominal devices and the model with those parameters and no noise. It prints both codes and their difference | model_agree | 107 (run E) |
-| dac_weights | Run by model and agree, not on its own. The DAC array with the comparator as its load, clks held low, from top plates at vcm. Each of 18 states, 15 ns long, raises up_j with dn of every lower bit or dn_j with up of every lower bit, then a plain b8 step gives the residue | (model's parameters) | 12 |
-| sampling | Run by model, not on its own. Both switches, the array and the comparator track a -0.5 dBFS 499.76 kHz sine through 500 ohm from 50 to 700 ns; the source and the array's sampled charge are written for the fit of t_ap(vid) | (model's parameters) | 21 CPU-s at slow |
+| dc16 | One DC conversion from rest at the fast setting through 500 ohm (benches/dc_conversion.inc). Until sampling, every half a rests on vrefp and every half b on vrefn. benches/dc.py reads dout 2 ns after done rises and compares it with the ideal code of the source at the sampling edge, and gives the period start to the last ready (t_conv) and the gap to done's rise from the later of the tenth ready edge, where dout is loaded, and the last dout change, so that a code equal to the last one has its gap too | dc16_tt, dc_transitions, done_gap | 35 |
+| dc4_fast | The same conversion at the four inputs of the fast setting | dc4_fast | 35 |
+| dc4_slow | The same conversion at the slow setting through 5 kohm, run to 2.1 us | dc4_slow | 42 |
+| sine4 | Supply and references ramp up in 200 ns, reset is released with clks idle, then four conversions at 1 MS/s of a -0.5 dBFS 490 kHz sine whose first sample falls near 45 degrees. benches/sine4.py solves t_ap from the charge sampled on the array against the source (mean of the four) and judges each code at the top switch's opening less t_ap. It also gives the worst last ready to next clks rise and the mean current of supply, references and bias over the four periods | func_tt, func_corners, ready_margin, current_tt | 132 |
+| edges | A clipped, over-range, stalled or speed-changed conversion, the next sampling phase, then an in-range conversion (benches/edges.inc). benches/edges.py gives both codes and the device voltages of the plate lines, top plates and input pair. Run at reltol 1e-4, since its rows read device voltages | edge_f2_*, edge_clip_high*, edge_cm_* | 120 |
+| edges_codes | The same deck at reltol 1e-3 for the cases judged by their codes alone: the clip to 0 with a speed pulse, vinp at vdd with vinn at 0.9 V, the stall, and the speed edge at three positions across the end of a window | edge_clip_low, edge_speed_*, edge_pin_high*, edge_stall_* | 69 |
+| comp | gavit_comp in its ADC loads (ready NAND, flop D pin, 2.7 pF through 2 kohm at each input) makes four decisions 100 ns apart at alternating +-0.5 LSB. Worst decision and reset times, current at 10 decisions per us, the losing output's dip against the NAND's threshold, wrong decisions | comp_t_dec, comp_dip_margin, comp_dec_errors, comp_reset | 18 |
+| comp_noise | A transient gives the integration time, then .noise on a second comparator held at mid-integration gives the input-referred density, weighted by sinc^2(pi f t_int). The run fails when the estimate is outside 0.5 to 3 times 2kT gamma / (gm t_int) of the pair, or when the pair carries no current | comp_noise, comp_pair_current | 2 |
+| comp_offset | One mismatch sample. The offset is found by bisection with `alter` (16 short transients), the bracket's ends are decided again to show the draw unchanged, and the inter-stage inverters' term is referred through the first stage's gain | offset_sigma, comp_inv_term, comp_offset_sigma* | 13-15 |
+| comp_stress | gavit_comp in comp's loads makes two decisions 100 ns apart at +1.1 V, then -1.1 V (inp and inn at 0.9 +- 0.55 V through 2 kohm and 2.7 pF). Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device (gate to bulk only with no channel) from 1 ns before the first clkc rise, the worst device named in the log, and the decisions made; `--at vcm_in=... --at vid=...` runs the out-of-range cases of design review F3 | comp_stress, comp_stress_decisions (signoff/gavit_comp.toml) | 10 |
+| ready | The detector loaded by the comparator, in both settings: windows, start, rearm, NAND to ready, t_lead, t_conv, current | ready_* | 79-98 |
+| boot | Both switches loaded by gavit_dac and the comparator. vinp ramps from 0.1 to 1.6 V through 500 ohm in the first sample, which gives the on-resistance of the input segments and the top switch and t_ap at 0.3, 0.9 and 1.5 V, then goes to vin_v (1.5 or 1.98 V) against vinn at 0 V. Gate rise, boost ratio and the worst 1.8 V device voltage of both switches and the b8 lines over the run | boot_* | 26 |
+| dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 107 |
+| dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 45 |
+| rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 1 |
+| model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset, comp_noise and sampling, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale with noise off (DNL, INL with the endpoint fit and missing codes by the code density method) and on coherent 4096-point sines of -0.5 dBFS at 499.76 kHz and at 9.52 kHz at 1 MS/s (SNDR, no window), with the SNDR that the fitted sampling term predicts. benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 45 |
+| agree | Command bench (benches/agree.py). One transistor conversion of its input with dc4_fast's deck, then dac_weights and comp_offset with nominal devices and the model with those parameters and no noise. It prints both codes and their difference | model_agree | 67 |
+| dac_weights | Run by model and agree, not on its own. The DAC array with the comparator as its load, clks held low, from top plates at vcm. Each of 18 states, 15 ns long, raises up_j with dn of every lower bit or dn_j with up of every lower bit, then a plain b8 step gives the residue | (model's parameters) | 12 (run E, before the lumped array) |
+| sampling | Run by model, not on its own. Both switches, the array and the comparator track a -0.5 dBFS 499.76 kHz sine through 500 ohm from 50 to 700 ns; the source and the array's sampled charge are written for the fit of t_ap(vid) | (model's parameters) | 21 CPU-s at slow, before the lumped array |
 | flow | the logic through the stock OpenROAD flow (make flow, skipped when up to date), then flow/report.py reads the final reports: routing DRC and antenna violations, worst setup and hold slack over slow and fast with a 5 % derate, dec's setup and hold, recovery and removal and ready to up/dn by name, and the untimed checks (a check with no path, a check_setup finding, an SDC object not found), with no worst slack given while any is untimed | flow_violations, flow_setup, flow_hold, flow_constraints, flow_ready_updn | 1, or 52 with the flow (signoff sim alone) |
-| dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 206 (run E) |
+| dc_routed | dc16's circuit with the routed logic as kit cells on its own supply, one DC input; the logic's average current | dc_routed_code, dc_routed_logic_current | 137 |
 
 The logic's bench converts 1,852 periods and checks each code against floor((vid + 1.2 V)/LSB),
 clipped to 0..1023. The inputs cover mid-scale, both ends, 0.5 LSB either side of bit transitions,
