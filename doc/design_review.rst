@@ -152,6 +152,22 @@ Changes to the plan after the review
      - boot bench stress_max_v at every corner (project row boot_stress). Reviewed by reading with
        the other changes below; the phase generator's order logic was found sound, and the phase
        change after a finished code is F2.
+   * - D2
+     - Simulation cost: each bit half of the DAC was an array of 2^k unit cap_mim_m3_1 instances
+       (2,048 in all), each with its own mismatch draw, as the plan has it. Now each half is one
+       instance of the kit's cap_mim_m3_1 with m = mult = N, which the whole-converter runs need
+       for their CPU budget.
+     - a changed circuit or a wrong mismatch spread would move every converter and model row
+     - The kit's model has an area term alone (no perimeter, series resistance or temperature
+       term), so N units in parallel and one instance of m = N are the same capacitance at every
+       corner; its mismatch term scales with 1/sqrt(mult), the spread of the sum of N unit draws.
+       Seeds now draw other values than the per-unit array did. The drawn array must keep each unit
+       a separate 1 x 1 um plate, which the kit's netgen setup merges in parallel to match m = N;
+       its extracted netlist will bring the 2,048 instances back into the converter's runs.
+     - Reviewed by reading and hand calculation by one reader who had no part in the change (no
+       fault found); dac bench at tt (k and w8 unchanged), dac_weights at slow over 8 seeds (the
+       spread of every bit's weight as with the per-unit array), doc/simulation_cost.md; the
+       planted faults dac_unit_count and dac_msb_half edit N.
 
 Review of the changes made during design (F1-F3)
 ------------------------------------------------

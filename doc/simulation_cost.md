@@ -110,3 +110,8 @@ agree 1,446 s, sine4 1,251 s, dc4_slow 1,241 s, dc4_fast 1,024 s, dc_routed 619 
 come to about 6,500 s from 11,800 s, some 90 CPU-minutes less for `make check` (agree taken at
 0.6, its conversion being dc4_fast's deck). This is an estimate, not a run, since the whole
 `signoff run` was not made here.
+
+The dc16 figures above are from the comparator and ready detector of commit d33fc86. With the
+redrawn cells (run F, clean-clone CI at commit b7aacd5) dc16 at tt, vid -715 mV, reads code 207
+against the ideal 206 (the input lies 0.07 LSB below the 207 transition) and t_conv 447.0 ns, and
+each dc16 run took 35.4 s of wall time with eight runs sharing 8 cores.
