@@ -7,15 +7,15 @@ a 10-bit differential SAR ADC that converts at 1 MS/s from a 500 ohm driver or a
 gate, launches the next bit after a window of a current-starved delay cell that the speed pin sets.
 The sampling clock `clks` is high for the first 250 ns of each period.
 
-Status: the whole converter works at transistor level at the typical, slow and fast corners with
-the comparator and the ready detector drawn in Magic and simulated from their extracted layouts
+Status: the whole converter works at transistor level at the typical, slow and fast corners with the
+comparator and the ready detector drawn in Magic and simulated from their extracted layouts
 (capacitance); the bootstrapped switch and the DAC are simulated from their schematics. Every
 binding row of the specification is met. Device stress at the fast corner (the switch, the
-comparator at large inputs, and inputs out of the common-mode range) and the CI's CPU budget are
-not met yet. The logic
-goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs with its routed
-netlist as kit cells. The real-number model takes its parameters from block runs at each corner and
-mismatch sample. What is not met or not built stands in [signoff/pending](signoff/pending).
+comparator at large inputs, and inputs out of the common-mode range) and the CI's CPU budget are not
+met yet. The logic goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs
+with its routed netlist as kit cells. The real-number model takes its parameters from block runs at
+each corner and mismatch sample. What is not met or not built stands in
+[signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -222,17 +222,19 @@ corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 Simulation cost (R8 of doc/design_review.rst; doc/simulation_cost.md has the measurements). In
 .ci/run on a clean clone at commit b7aacd5 (run F), `make check` took 2,000 s (33.3 min) on 8 cores
 and 180.8 CPU-minutes (177.6 user and 3.2 system, printed by .ci/run), against 2,321 s and 258.7
-CPU-minutes in run E (the same at commit 4a7dea0). Both of the project's aims, 150 CPU-minutes and 25 minutes on 8 cores, are
-missed, which signoff/pending lists (cpu_budget); on a 2-core machine the run would take about 90
-to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The whole-converter decks now run the DAC array as one kit capacitor instance
-a bit half (56 in place of 2,048), with MOS bypass and trtol 2 (ngspice forces trtol to 1 in a deck
-with XSPICE devices unless xtrtol is given): dc16 at tt takes 35.4 s a run in run F (50.6 s per
-simulated us, wall time of runs sharing 8 cores) against 76 s in run D (the same at commit 85fc919). The cases of the edges bench that are judged by their
-codes alone run at reltol 1e-3 (edges_codes); those that read device voltages keep 1e-4, because
-1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low. The largest shares of run F,
-as the sum of each bench's run times (wall seconds of runs that shared 8 cores), were the model
-bench 1,406 s (31 runs), comp_offset 1,772 s (123 runs over gavit_comp.toml and gavit.toml), dc16
-1,202 s (34), edges 841 s (7), agree 800 s (12), and the planted-fault runs 500 s of wall time.
+CPU-minutes in run E (the same at commit 4a7dea0). Both of the project's aims, 150 CPU-minutes and
+25 minutes on 8 cores, are missed, which signoff/pending lists (cpu_budget); on a 2-core machine the
+run would take about 90 to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The
+whole-converter decks now run the DAC array as one kit capacitor instance a bit half (56 in place of
+2,048), with MOS bypass and trtol 2 (ngspice forces trtol to 1 in a deck with XSPICE devices unless
+xtrtol is given): dc16 at tt takes 35.4 s a run in run F (50.6 s per simulated us, wall time of runs
+sharing 8 cores) against 76 s in run D (the same at commit 85fc919). The cases of the edges bench
+that are judged by their codes alone run at reltol 1e-3 (edges_codes); those that read device
+voltages keep 1e-4, because 1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low.
+The largest shares of run F, as the sum of each bench's run times (wall seconds of runs that shared
+8 cores), were the model bench 1,406 s (31 runs), comp_offset 1,772 s (123 runs over gavit_comp.toml
+and gavit.toml), dc16 1,202 s (34), edges 841 s (7), agree 800 s (12), and the planted-fault runs
+500 s of wall time.
 
 ## The two commands
 
