@@ -31,6 +31,8 @@ xflop 0 dec vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
+* Steps of at most 20 ps: without a limit ngspice takes the 5 ps print step as its largest step.
+* Over eight mismatch samples the offsets stay within 7.3 uV of 5 ps steps, at a third of the CPU.
 set lo = "$&vrange"
 set hi = "$&vrange"
 set vh = "$&vddc"
@@ -45,7 +47,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 meas tran op_hi find v(outp) at=$tst
 meas tran on_hi find v(outn) at=$tst
 if op_hi ge on_hi
@@ -57,7 +59,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 meas tran op_lo find v(outp) at=$tst
 meas tran on_lo find v(outn) at=$tst
 if op_lo le on_lo
@@ -76,7 +78,7 @@ while $kk lt $nb
   set mid = "$&vid"
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 5p $tst
+  tran 5p $tst 0 20p
   meas tran opk find v(outp) at=$tst
   meas tran onk find v(outn) at=$tst
   if opk lt onk
@@ -98,7 +100,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 meas tran op_lo find v(outp) at=$tst
 meas tran on_lo find v(outn) at=$tst
 if op_lo lt on_lo
@@ -111,7 +113,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 meas tran op_hi find v(outp) at=$tst
 meas tran on_hi find v(outn) at=$tst
 if op_hi ge on_hi
@@ -126,7 +128,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 let vhalf = $vh/2
 meas tran tsp when v(xdut.sp)=$&vhalf rise=1
 meas tran tsn when v(xdut.sn)=$&vhalf rise=1
@@ -142,7 +144,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 let dcm = (v(xdut.dip) + v(xdut.din))/2
 let ddf = v(xdut.din) - v(xdut.dip)
 meas tran tgp when dcm=$vma fall=1
@@ -154,7 +156,7 @@ let vp = $vcmv + vid/2
 let vn = $vcmv - vid/2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 5p $tst
+tran 5p $tst 0 20p
 let dcm = (v(xdut.dip) + v(xdut.din))/2
 let ddf = v(xdut.din) - v(xdut.dip)
 meas tran tgn when dcm=$vma fall=1

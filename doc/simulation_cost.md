@@ -115,3 +115,26 @@ The dc16 figures above are from the comparator and ready detector of commit d33f
 redrawn cells (run F, clean-clone CI at commit b7aacd5) dc16 at tt, vid -715 mV, reads code 207
 against the ideal 206 (the input lies 0.07 LSB below the 207 transition) and t_conv 447.0 ns, and
 each dc16 run took 35.4 s of wall time with eight runs sharing 8 cores.
+
+## The offset bench's step
+
+comp_offset runs about twenty transients of 7 ns with a print step of 5 ps, and with no largest step
+given ngspice takes the print step as its largest, so each transient has at least 1,400 points. Run F
+spent 1,772 s of its run time on 123 comp_offset runs, beside those inside the model and agree
+benches. With steps of at most 20 ps (`tran 5p $tst 0 20p`), the same decks of run F's samples, with
+its start-up file, give:
+
+| sample (gavit_comp.toml) | offset, 5 ps (mV) | offset, 20 ps (mV) | CPU-s, 5 ps | CPU-s, 20 ps |
+|---|---|---|---|---|
+| tt 1 | 0.455323 | 0.452881 | 19.3 | 3.9 |
+| tt 2 | 0.030518 | 0.037842 | 14.1 | 5.7 |
+| tt 3 | -0.433351 | -0.430909 | 16.2 | 3.9 |
+| tt 4 | -0.885010 | -0.882568 | 13.5 | 3.9 |
+| slow 1 | 0.665284 | 0.657960 | 14.3 | 4.3 |
+| slow 2 | 0.150148 | 0.152589 | 13.8 | 5.4 |
+| fast 1 | 0.511475 | 0.506593 | 14.5 | 4.5 |
+| fast 2 | 0.081787 | 0.084228 | 17.4 | 4.1 |
+
+The 5 ps column equals run F's printed offsets. The largest difference, 7.3 uV, is 0.7 % of the
+offset sigma (1.13 mV) and 0.003 LSB; the bisection's own resolution is 2.4 uV. The inverter term
+moves by at most 8 uV.
