@@ -220,21 +220,24 @@ the chip's ibias, and the sine4 run starts from a supply ramp), so no stability 
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
 Simulation cost (R8 of doc/design_review.rst; doc/simulation_cost.md has the measurements). In
-.ci/run on a clean clone at commit b7aacd5 (run F), `make check` took 2,000 s (33.3 min) on 8 cores
-and 180.8 CPU-minutes (177.6 user and 3.2 system, printed by .ci/run), against 2,321 s and 258.7
-CPU-minutes in run E (the same at commit 4a7dea0). Both of the project's aims, 150 CPU-minutes and
-25 minutes on 8 cores, are missed, which signoff/pending lists (cpu_budget); on a 2-core machine the
-run would take about 90 to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The
-whole-converter decks now run the DAC array as one kit capacitor instance a bit half (56 in place of
-2,048), with MOS bypass and trtol 2 (ngspice forces trtol to 1 in a deck with XSPICE devices unless
-xtrtol is given): dc16 at tt takes 35.4 s a run in run F (50.6 s per simulated us, wall time of runs
-sharing 8 cores) against 76 s in run D (the same at commit 85fc919). The cases of the edges bench
-that are judged by their codes alone run at reltol 1e-3 (edges_codes); those that read device
-voltages keep 1e-4, because 1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low.
-The largest shares of run F, as the sum of each bench's run times (wall seconds of runs that shared
-8 cores), were the model bench 1,406 s (31 runs), comp_offset 1,772 s (123 runs over gavit_comp.toml
-and gavit.toml), dc16 1,202 s (34), edges 841 s (7), agree 800 s (12), and the planted-fault runs
-500 s of wall time.
+.ci/run on a clean clone at commit c59bd7b (run G: run F's design with the offset bench's step
+limited to 20 ps), `make check` took 1,986 s (33.1 min) on 8 cores and 177.3 CPU-minutes (173.8 user
+and 3.6 system, printed by .ci/run); run F at b7aacd5 took 2,000 s and 180.8, and run E (the same at
+commit 4a7dea0) 2,321 s and 258.7. Both of the project's aims, 150 CPU-minutes and 25 minutes on 8
+cores, are missed, which signoff/pending lists (cpu_budget); on a 2-core machine the run would take
+about 90 to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The whole-converter
+decks now run the DAC array as one kit capacitor instance a bit half (56 in place of 2,048), with MOS
+bypass and trtol 2 (ngspice forces trtol to 1 in a deck with XSPICE devices unless xtrtol is given):
+dc16 at tt takes 35.4 s a run in run F (50.6 s per simulated us, wall time of runs sharing 8 cores)
+against 76 s in run D (the same at commit 85fc919). The cases of the edges bench that are judged by
+their codes alone run at reltol 1e-3 (edges_codes); those that read device voltages keep 1e-4,
+because 1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low. comp_offset takes
+steps of at most 20 ps: its 123 runs took 616 s in run G against 1,772 s in run F. The same runs of
+other benches took 10 to 25 % longer in run G than in run F, so the CPU time of one run carries
+about that much spread. The largest shares of run G, as the sum of each bench's run times (wall
+seconds of runs that shared 8 cores), were the model bench 1,455 s (31 runs), dc16 1,410 s (34),
+edges 892 s (7), agree 780 s (12), ready 945 s (9 over gavit.toml and gavit_ready.toml) and the
+planted-fault runs 457 s of wall time.
 
 ## The two commands
 

@@ -138,3 +138,8 @@ its start-up file, give:
 The 5 ps column equals run F's printed offsets. The largest difference, 7.3 uV, is 0.7 % of the
 offset sigma (1.13 mV) and 0.003 LSB; the bisection's own resolution is 2.4 uV. The inverter term
 moves by at most 8 uV.
+
+In the clean-clone CI at commit c59bd7b (run G), with that limit, the 123 comp_offset runs took
+616 s against 1,772 s in run F, and make check took 177.3 CPU-minutes against 180.8: the other
+benches' same runs took 10 to 25 % longer than in run F on the same machine, which is the spread of
+one run's CPU time here.
