@@ -258,7 +258,8 @@ missed at the fast corner and stands in signoff/pending.
        speed falling 0.5 ns before, 0.3 ns and 1 ns after the third window's end, the old cell
        lengthened that window or the next to a slow-setting window and kept the code; the new
        cell keeps every window at the fast setting's length (a copy of the dc16 deck with the
-       speed source moved, run outside sign-off).
+       speed source moved, extracted comparator and ready detector, run outside sign-off at commit
+       d33fc86 and with the latch).
      - edges bench at tt with the speed edge at the three positions: edge_speed_window,
        edge_speed_window_next; the ready bench (signoff/gavit_ready.toml) on the redrawn cell.
    * - G3
