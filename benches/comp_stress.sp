@@ -44,14 +44,18 @@ meas tran op2 find v(outp) at=$&ta2
 meas tran on2 find v(outn) at=$&ta2
 let decisions = (op1 lt vh) + (on1 lt vh) + (op2 lt vh) + (on2 lt vh)
 
-* from 1 ns before the first clkc rise to the end of the run
+* from 1 ns before the first clkc rise to the end of the run, split into the reset phase (clkc low
+* after its first fall) and the decision phase (the rest, each clkc rise included)
+meas tran tf1 when v(clkc)=$&vh fall=1
 let t1 = t0c - 1e-9
 let keep = time ge t1
+let rst = keep*(time gt tf1)*(v(clkc) lt vh)
+let dcs = keep - rst
 define mx(a, b) (a + b + abs(a - b))/2
 define mn(a, b) (a + b - abs(a - b))/2
 * |Vgs|, |Vgd|, |Vds|, and gate to bulk while neither end of the channel is inverted
-define stn(d, g, s) vecmax(keep*mx(mx(mx(abs(d - g), abs(g - s)), abs(d - s)), abs(g)*((g - s) lt vtc)*((g - d) lt vtc)))
-define stp(d, g, s) vecmax(keep*mx(mx(mx(abs(d - g), abs(g - s)), abs(d - s)), abs(vddc - g)*((s - g) lt vtc)*((d - g) lt vtc)))
+define stn(d, g, s) mx(mx(mx(abs(d - g), abs(g - s)), abs(d - s)), abs(g)*((g - s) lt vtc)*((g - d) lt vtc))
+define stp(d, g, s) mx(mx(mx(abs(d - g), abs(g - s)), abs(d - s)), abs(vddc - g)*((s - g) lt vtc)*((d - g) lt vtc))
 let vd = vddc
 let dip = v(xdut.dip)
 let din = v(xdut.din)
@@ -105,22 +109,58 @@ let s_m31a = stn(ckb, ck, 0)
 let s_m31b = stn(ckb, ck, 0)
 
 let stress_max_v = 0
+let stress_reset_v = 0
+let stress_decision_v = 0
 set worst = none
+set worst_reset = none
+set worst_decision = none
 foreach dev m1a m1b m2a m2b m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30a m30b m31a m31b
-  let s_dev = s_$dev
-  echo "device $dev: $&s_dev V"
+  let e_dev = s_$dev
+  let s_dev = vecmax(keep*e_dev)
+  let r_dev = vecmax(rst*e_dev)
+  let d_dev = vecmax(dcs*e_dev)
+  echo "device $dev: $&s_dev V (reset $&r_dev V, decision $&d_dev V)"
   if s_dev gt stress_max_v
     let stress_max_v = s_dev
     set worst = $dev
   end
+  if r_dev gt stress_reset_v
+    let stress_reset_v = r_dev
+    set worst_reset = $dev
+  end
+  if d_dev gt stress_decision_v
+    let stress_decision_v = d_dev
+    set worst_decision = $dev
+  end
 end
 echo "worst device: $worst"
+
+* the node furthest outside the rails in each phase
+let out_reset_v = 0
+let out_decision_v = 0
+set node_reset = none
+set node_decision = none
+foreach node dip din tl sp sn wp wn op on dec decn ckb ck
+  let e_node = mx($node - vd, 0 - $node)
+  let r_node = vecmax(rst*e_node)
+  let d_node = vecmax(dcs*e_node)
+  if r_node gt out_reset_v
+    let out_reset_v = r_node
+    set node_reset = $node
+  end
+  if d_node gt out_decision_v
+    let out_decision_v = d_node
+    set node_decision = $node
+  end
+end
+echo "reset edge: worst device $worst_reset at $&stress_reset_v V, node $node_reset $&out_reset_v V outside the rails"
+echo "decision: worst device $worst_decision at $&stress_decision_v V, node $node_decision $&out_decision_v V outside the rails"
 let node_max = vecmax(keep*mx(mx(dip, din), mx(mx(wp, wn), mx(op, on))))
 let node_min = vecmin(keep*mn(mn(dip, din), mn(mn(wp, wn), mn(op, on))) + (1 - keep)*vddc)
 let vdd_v = vddc
-print node_max node_min vdd_v decisions stress_max_v
-if stress_max_v lt 0.1
-  echo "error: no device voltage measured"
+print node_max node_min vdd_v decisions stress_max_v stress_reset_v stress_decision_v
+if stress_reset_v lt 0.1 or stress_decision_v lt 0.1
+  echo "error: no device voltage measured in one of the phases"
   quit 1
 end
 .endc

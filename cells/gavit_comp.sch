@@ -424,7 +424,7 @@ C {lab_pin.sym} 4020 -350 0 1 {name=l116 lab=outn}
 C {lab_pin.sym} 4020 -400 0 1 {name=l117 lab=vdd}
 T {M27 1/0.15 nf=1
 as M26, on outn} 4090 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -240 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -240 0 0 {name=M28 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -435,10 +435,13 @@ C {lab_pin.sym} 3940 -240 0 0 {name=l119 lab=clkcb}
 N 4020 -210 4020 -190 {lab=wp}
 C {lab_pin.sym} 4020 -190 0 1 {name=l120 lab=wp}
 C {lab_pin.sym} 4020 -240 0 1 {name=l121 lab=vdd}
-T {M28 1/0.15 nf=1
+T {M28 0.5/0.15 nf=1
 cancels M18: wp floats above vdd for the
-whole window on the losing side without it} 4090 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -80 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+whole window on the losing side without it.
+Half of M18, the share of M18's channel that
+reaches wp: at 1/0.15 its charge returned at
+the reset edge lifted wp to 2.055 V at fast} 4090 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -80 0 0 {name=M29 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -449,7 +452,7 @@ C {lab_pin.sym} 3940 -80 0 0 {name=l123 lab=clkcb}
 N 4020 -50 4020 -30 {lab=wn}
 C {lab_pin.sym} 4020 -30 0 1 {name=l124 lab=wn}
 C {lab_pin.sym} 4020 -80 0 1 {name=l125 lab=vdd}
-T {M29 1/0.15 nf=1
+T {M29 0.5/0.15 nf=1
 as M28, on wn} 4090 -110 0 0 0.2 0.2 {}
 T {CLKC COMPLEMENT} 4900 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 -880 0 0 {name=M30a L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

@@ -314,7 +314,7 @@ track 28.2 -0.98 8.98
 # (M26/M27), wp (M28/M29) and dip (M24/M25) each beside its own trunk. Gates below on the clkcb track
 # (34.3), dummy drains and sources up to T4a (38.7), clkcb up to T4b (39.3).
 foreach s {-1 1} {
-    foreach {k w} {0 1  1 1  2 1  4 3} {
+    foreach {k w} {0 1  1 1  2 0.5  4 3} {
         set xs [expr {$s * (0.8 + 1.6 * $k)}]
         lassign [mos p [expr {$xs - 0.365}] 35.1 $w 0.15 1 bottom] c g p
         gatemetal [lindex $g 0] $p
