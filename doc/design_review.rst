@@ -304,3 +304,34 @@ missed at the fast corner and stands in signoff/pending.
      - comp_offset prints each sample's offset; rows comp_offset_mean (30 samples, within
        +-0.75 mV, three standard errors) and comp_offset_nominal (no mismatch, within +-0.1 mV,
        which the old routing misses) in signoff/gavit_comp.toml.
+
+Review of the repairs (H1-H2)
+-----------------------------
+
+One reviewer read the changes that fixed G1-G6 and ran comp_stress at fast with the reset edge
+measured. Runs of DC inputs that no bench uses found H2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The dummies on wp and wn (M28, M29) returned their channel charge at the reset edge, one
+       inverter after clkc fell, while M19 was still restoring wn: wn peaked at 2.0553 V at fast,
+       and M11 saw 2.0556 V. So the cause that signoff/pending gave for comp_stress (inverter
+       outputs past their rails) was not the whole one.
+     - device overstress at fast, row comp_stress
+     - M28 and M29 at 0.5/0.15, half of M18 and M19, the share of a turning-off switch's channel
+       charge that reaches one side (doc/attempts/comp_stress_2.md): wn now peaks at 2.046 V. The
+       other fix named, a slow rising edge on clkcb, lifted clkcb to 2.091 V at the clkc rise and
+       was not kept. The row is set by the inter-stage inverters at the reset edge now, 2.0535 V,
+       and stays pending after a third attempt (doc/attempts/comp_stress_3.md).
+     - comp_stress at every corner prints the worst device and the node furthest outside the rails
+       at the reset edge and at the decision (2.0535 V on M9, sn, and 2.0439 V on M6, sp, at fast;
+       `signoff sim` at commit 7d10244); comp at every corner for the decision and reset times;
+       the offset rows in the signoff run of gavit_comp.toml.
