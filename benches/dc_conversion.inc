@@ -45,6 +45,7 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 * that follows a full-scale code is the edge bench's case.
 .save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++  v(vinp) v(vinn) v(xadc.topp) v(xadc.topn) v(xadc.clkc)
 +  i(vdd) i(vrp) i(vrc) i(vrn)
 .tran 0.1n {tstop} 0 1n
 .csparam period_s={speed > 0.5 ? 1u : 4u} tstop_s={tstop} ibias_a={ibias_ua*1u}
@@ -60,10 +61,13 @@ set xtrtol=2
 run
 let vsrc = v(vsp) - v(vsn)
 let ready = v(xadc.ready)
+let vpin = v(vinp) - v(vinn)
+let vcmp = v(xadc.topn) - v(xadc.topp)
+let clkc = v(xadc.clkc)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata dc.dat v(vdd) vsrc v(clks) ready v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata dc.dat v(vdd) vsrc v(clks) ready v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) vpin vcmp clkc
 
 * current over one whole period of the setting, from rest: the charge of the run, then the idle
 * current from 20 ns after done to the end for the rest of the period, and the bias pin's current

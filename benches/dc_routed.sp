@@ -51,6 +51,7 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 
 .save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready) i(vlogic)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++  v(vinp) v(vinn) v(xadc.topp) v(xadc.topn) v(xadc.clkc)
 * Steps of at most 0.2 ns, not dc_conversion.inc's 1 ns. With 1 ns steps every routed flop took its D
 * about 13 ns after a ready edge with no input moving (a numerical flip of the held master latches),
 * which ended the conversion one decision early.
@@ -61,10 +62,13 @@ set num_threads=1
 run
 let vsrc = v(vsp) - v(vsn)
 let ready = v(xadc.ready)
+let vpin = v(vinp) - v(vinn)
+let vcmp = v(xadc.topn) - v(xadc.topp)
+let clkc = v(xadc.clkc)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata dc.dat v(vdd) vsrc v(clks) ready v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata dc.dat v(vdd) vsrc v(clks) ready v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) vpin vcmp clkc
 meas tran i_logic_avg avg i(vlogic)
 let i_logic_ua = -1e6 * i_logic_avg
 print i_logic_ua

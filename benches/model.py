@@ -57,6 +57,7 @@ def figures():
         "t_ap1_ns_per_v": params["t_ap1_ns_per_v"],
         "t_ap2_ns_per_v2": params["t_ap2_ns_per_v2"],
         "t_ap_fit_rms_ns": params["t_ap_fit_rms_ns"],
+        "g_pin_ns": params["g_pin_ns"],
         "offset_mv": params["offset_mv"],
         "noise_uv_rms": params["noise_uv_rms"],
         "k": params["k"],

@@ -14,7 +14,7 @@ BITS = range(8, -1, -1)
 PARAM_NAMES = (["k", "c_side_pf", "temp_c"]
                + [f"w_up_{i}" for i in BITS] + [f"w_dn_{i}" for i in BITS]
                + ["offset_mv", "noise_uv_rms", "residual_frac", "t_ap0_ns", "t_ap1_ns_per_v",
-                  "t_ap2_ns_per_v2", "seed"])
+                  "t_ap2_ns_per_v2", "g_pin_ns", "seed"])
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -120,6 +120,7 @@ def block_params(noise=True):
     does not feel, so the sampling deck is not run."""
     dac = run_deck("benches/dac_weights.sp", "dac_weights")
     comp = run_deck("benches/comp_offset.sp", "comp_offset")
+    pins = run_deck("benches/pin_current.sp", "pin_current")
     k = need(dac, "k_top", "dac_weights")
     params = {
         "k": k,
@@ -128,6 +129,7 @@ def block_params(noise=True):
         "temp_c": float(environment("SIGNOFF_TEMP")),
         "offset_mv": need(comp, "offset_mv", "comp_offset"),
         "residual_frac": need(dac, "residual_frac", "dac_weights"),
+        "g_pin_ns": need(pins, "g_pin_ns", "pin_current"),
         "seed": float(os.environ.get("SIGNOFF_SEED") or 1),
     }
     for i in BITS:

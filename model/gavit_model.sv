@@ -107,6 +107,10 @@ module gavit_model #(
   localparam real T_REARM = 0.742;             // ns, datasheet ready_rearm
   localparam real T_SLOPE = 2.0;               // ns, the source's slope is taken over this interval
 
+  // SOURCES OF THE TWO SETTINGS
+  localparam real R_SOURCE_FAST = 500.0;       // ohm, 1 MS/s
+  localparam real R_SOURCE_SLOW = 5000.0;      // ohm, 250 kS/s
+
   // PARAMETERS
   real k;                                      // Ctot / (Ctot + Ctop_parasitic)
   real c_side_pf;                              // sampled capacitance of one side
@@ -119,10 +123,11 @@ module gavit_model #(
   real t_ap0_ns;                               // tracking delay of the sampled charge at vid = 0
   real t_ap1_ns_per_v;                         // its change with vid
   real t_ap2_ns_per_v2;                        // and with vid^2
+  real g_pin_ns;                               // each input pin's conductance while tracking
   integer seed;
   bit loaded = 1'b0;
 
-  localparam int NPAR = 28;
+  localparam int NPAR = 29;
   function automatic string par_name(input int i);
     if (i == 0) return "k";
     if (i == 1) return "c_side_pf";
@@ -135,6 +140,7 @@ module gavit_model #(
     if (i == 24) return "t_ap0_ns";
     if (i == 25) return "t_ap1_ns_per_v";
     if (i == 26) return "t_ap2_ns_per_v2";
+    if (i == 27) return "g_pin_ns";
     return "seed";
   endfunction
 
@@ -181,7 +187,8 @@ module gavit_model #(
     t_ap0_ns = given[24];
     t_ap1_ns_per_v = given[25];
     t_ap2_ns_per_v2 = given[26];
-    seed = $rtoi(given[27]);
+    g_pin_ns = given[27];
+    seed = $rtoi(given[28]);
 
     if (k <= 0.0) $fatal(1, "gavit_model: %s: k must be above 0", file);
     if (c_side_pf <= 0.0) $fatal(1, "gavit_model: %s: c_side_pf must be above 0", file);
@@ -270,6 +277,7 @@ module gavit_model #(
   real vid;                                    // V, at the clks fall
   real slope;                                  // V/ns
   real t_ap;                                   // ns
+  real r_source;                               // ohm
   real vid_s;                                  // V
   real s_now;                                  // LSB
   real s_previous;                             // LSB, at the previous decision
@@ -293,8 +301,11 @@ module gavit_model #(
     slope = (vid - vid_at($realtime - T_SLOPE)) / T_SLOPE;
     // t_ap = t_ap0 + t_ap1 vid + t_ap2 vid^2
     t_ap = t_ap0_ns + t_ap1_ns_per_v * vid + t_ap2_ns_per_v2 * vid * vid;
-    // vid_s = vid - t_ap dvid/dt + n_ktc,  n_ktc ~ N(0, sqrt(2 k_B T / C_side))
-    vid_s = vid - t_ap * slope + $sqrt(2.0 * K_B * (temp_c + 273.15) / (c_side_pf * 1e-12)) * gauss();
+    // r_s = 500 ohm at speed 1, 5 kohm at speed 0: the setting's source carries the pins' current
+    r_source = speed ? R_SOURCE_FAST : R_SOURCE_SLOW;
+    // vid_s = vid (1 - r_s g_pin) - t_ap dvid/dt + n_ktc,  n_ktc ~ N(0, sqrt(2 k_B T / C_side))
+    vid_s = vid * (1.0 - r_source * g_pin_ns * 1e-9) - t_ap * slope
+            + $sqrt(2.0 * K_B * (temp_c + 273.15) / (c_side_pf * 1e-12)) * gauss();
     s_previous = 0.0;
 
     // first window

@@ -119,6 +119,12 @@ def settings_table(run):
         " ns | sine4 (transistors, extracted core) |",
         f"| DC code error, 4 inputs a corner | {by_corner(fast_dc)} | {by_corner(slow_dc)} | LSB |"
         " dc4_fast, dc4_slow (transistors, extracted core) |",
+        f"| gain error at full scale (held residue's error over vid) | {by_corner(run.row('gain_err_fast'))} |"
+        f" {by_corner(run.row('gain_err_slow'))} | % | dc4_fast, dc4_slow at their two full-scale inputs"
+        " (transistors, extracted core) |",
+        f"| of which the pins' current through the source | {by_corner(run.printed('dc4_fast', 'pin_err_pct'))} |"
+        f" {by_corner(run.printed('dc4_slow', 'pin_err_pct'))} | % | the same runs, pins against source at the"
+        " sampling edge, inputs of 0.25 V and more |",
         f"| current from supply, references and bias, tt | {span(current_fast.get('tt'))} |"
         f" {span(current_slow.get('tt'))} | uA | sine4 over whole periods (1 MS/s); dc4_slow, one period from rest"
         " with its idle current for the rest of the 4 us |",
@@ -134,7 +140,7 @@ def settings_table(run):
 def model_section(run):
     dnl, inl = run.row("model_dnl"), run.row("model_inl")
     missing, sndr = run.row("model_missing"), run.row("model_sndr")
-    agree = run.row("model_agree")
+    agree, agree_slow = run.row("model_agree"), run.row("model_agree_slow")
     sndr_slow = sndr.get("slow", [])
     lines = [
         "| figure (model, slow corner, 30 mismatch samples) | worst | median | limit | unit |",
@@ -146,7 +152,8 @@ def model_section(run):
         f" {statistics.median(sndr_slow):.2f} | 57 (stretch 60) | dB |",
         "",
         f"Model against transistors (agree bench, the same corner's block parameters, no mismatch and no noise):"
-        f" |model code - transistor code| is {by_corner(agree)} LSB at tt / slow / fast over four static inputs.",
+        f" |model code - transistor code| is {by_corner(agree)} LSB at tt / slow / fast over four static inputs"
+        f" in the fast setting, and {by_corner(agree_slow)} LSB for one input in the slow setting.",
         "",
         "DNL, INL and missing codes are read on the static transfer (no comparator noise, no kT/C), so that noise"
         " cannot spread hits into a missing code. Noise and the sampling term act on the sines only.",
@@ -166,12 +173,16 @@ def sampling_section(run):
                ("sndr_low_db", "dB", "model SNDR, -0.5 dBFS at 9.52 kHz"),
                ("sndr_db", "dB", "model SNDR, -0.5 dBFS at 499.76 kHz"),
                ("sndr_fixed_delay_db", "dB", "the same with t_ap1 = t_ap2 = 0 (same noise draws)"),
-               ("sndr_predicted_db", "dB", "the SNDR at 9.52 kHz combined with the fitted term's distortion")]
+               ("sndr_predicted_db", "dB", "the SNDR at 9.52 kHz combined with the fitted term's distortion"),
+               ("g_pin_ns", "nS", "each input pin's conductance while tracking, g_pin")]
     lines = [
         "The model samples vid_s = vid - t_ap(vid) dvid/dt, with t_ap(vid) = t_ap0 + t_ap1 vid + t_ap2 vid^2"
         " fitted at each corner and sample on a run of both switches and the array (benches/sampling.sp,"
         " schematic) tracking a -0.5 dBFS 499.76 kHz sine through 500 ohm, where |vid| is within 0.8 of the"
-        " amplitude. t_ap0 is only a phase shift.",
+        " amplitude. t_ap0 is only a phase shift. The setting's source r_s (500 ohm at 1 MS/s, 5 kohm at"
+        " 250 kS/s) carries the current that each pin draws while tracking, which scales the sampled input"
+        " by 1 - r_s g_pin, with g_pin from a run of both switches, the array and the comparator with the"
+        " pins at 1.5 and 0.3 V (benches/pin_current.sp, schematic).",
         "",
         "| figure (model bench) | unit | meaning | tt / slow / fast |",
         "|---|---|---|---|",
@@ -186,6 +197,8 @@ def sampling_section(run):
         "- charge injection and clock feedthrough of the top switch's opening, and the settling of the"
         " sampling phase from the previous code (the sampling deck tracks from rest);",
         "- the sampling term at 250 kS/s through 5 kohm, which is fitted for 500 ohm only;",
+        "- the curvature of the pins' current: g_pin is its chord over the input range, which overstates"
+        " the pins' error at inputs near half scale by up to an eighth (doc/design_review.rst, H2);",
         "- the comparator's decision time against its input (every decision takes the same time at tt)"
         " and noise other than the .noise estimate at the comparator and kT/C of the array;",
         "- the unsettled residue of steps other than b8, each given b8's fraction, and reference or supply"

@@ -160,6 +160,26 @@ class ModelRun(unittest.TestCase):
         rc, out, codes = self.run_model(params_file=IDEAL, inputs=inputs, slopes=slopes)
         self.assertEqual(codes, [ideal_code(v) for v in inputs])
 
+    def test_pin_conductance_term(self):
+        # vid_s = vid (1 - r_s g_pin), r_s 500 ohm at speed 1 and 5 kohm at speed 0: 400 nS takes
+        # 0.2 % off the slow setting's input (2.2 mV at 1.1 V) and a tenth of that off the fast one's
+        p = ideal_params()
+        p["g_pin_ns"] = "400"
+        rng = random.Random(5)
+        inputs = [rng.uniform(-1.2, 1.2) for _ in range(150)]
+        for speed, r_source in ((0, 5000.0), (1, 500.0)):
+            rc, out, codes = self.run_model(params=p, inputs=inputs, speed=speed)
+            self.assertEqual(rc, 0, out)
+            self.assertEqual(codes, [ideal_code(v * (1 - r_source * 400e-9)) for v in inputs], f"speed {speed}")
+            # a swapped sign, or the other setting's source, gives other codes
+            swapped = [ideal_code(v * (1 + r_source * 400e-9)) for v in inputs]
+            other = [ideal_code(v * (1 - 5500.0 * 400e-9 + r_source * 400e-9)) for v in inputs]
+            self.assertGreater(sum(c != w for c, w in zip(codes, swapped)), 10 if speed else 60)
+            self.assertGreater(sum(c != w for c, w in zip(codes, other)), 10 if speed else 60)
+        # toward mid-scale on both sides: one code up below it, one down above it
+        rc, out, codes = self.run_model(params=p, inputs=[-0.7 - 0.4 * LSB, 0.7 + 0.4 * LSB], speed=0)
+        self.assertEqual(codes, [ideal_code(-0.7 - 0.4 * LSB) + 1, ideal_code(0.7 + 0.4 * LSB) - 1])
+
     def share_above_mid(self, p, vid, n=2000):
         rc, out, codes = self.run_model(params=p, inputs=[vid] * n)
         self.assertEqual(rc, 0, out)
@@ -204,6 +224,11 @@ class ModelRun(unittest.TestCase):
         del p["w_dn_3"]
         self.assert_fails(self.run_model(params=p, inputs=[0.1]), "no value for 'w_dn_3'")
 
+    def test_missing_pin_conductance(self):
+        p = ideal_params()
+        del p["g_pin_ns"]
+        self.assert_fails(self.run_model(params=p, inputs=[0.1], speed=0), "no value for 'g_pin_ns'")
+
     def test_unknown_name(self):
         p = ideal_params()
         p["w_up_9"] = "512"
@@ -216,7 +241,7 @@ class ModelRun(unittest.TestCase):
     def test_garbled_values(self):
         for name, value in (("offset_mv", "1.2.3"), ("k", "abc"), ("noise_uv_rms", "150uV"),
                              ("residual_frac", "1e"), ("seed", "1.5"), ("temp_c", "-"),
-                             ("t_ap0_ns", "2ns"), ("t_ap2_ns_per_v2", "0x1")):
+                             ("t_ap0_ns", "2ns"), ("t_ap2_ns_per_v2", "0x1"), ("g_pin_ns", "150nS")):
             p = ideal_params()
             p[name] = value
             self.assert_fails(self.run_model(params=p, inputs=[0.1]), f"garbled value '{value}'")
