@@ -304,3 +304,105 @@ missed at the fast corner and stands in signoff/pending.
      - comp_offset prints each sample's offset; rows comp_offset_mean (30 samples, within
        +-0.75 mV, three standard errors) and comp_offset_nominal (no mismatch, within +-0.1 mV,
        which the old routing misses) in signoff/gavit_comp.toml.
+
+Gain of the slow setting at the fast corner (H2)
+------------------------------------------------
+
+Runs of DC inputs that no bench used showed the slow setting's transfer compressed toward
+mid-scale at the fast corner, and the likely cause was taken to be the top plates' leakage over a
+conversion four times as long. The runs below found another cause. Whole-converter figures are
+from ``signoff sim`` of dc4_fast and dc4_slow at commit 65bc3c8 (comparator and ready detector
+extracted, switches and DAC from their schematics). The device currents are from copies of the
+decks with more nodes saved and with 0 V sources in series with M1, M4, M5 and M8 of a copy of
+the switch, run outside sign-off on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - At the fast corner each input pin draws a DC current from its source while the switch
+       tracks: 81.5 nA in at 1.5 V, 6.5 nA out at 0.9 V and 108.6 nA out at 0.3 V, a chord of
+       158 nS. Two short PMOS of the booster leak at 125 C: M4 (W 2 um, L 0.15 um, off with
+       Vsg = 0) discharges the boost capacitor from cbt to vdd (94 nA at vin 1.5 V, 9 nA at
+       0.3 V), and M5 (W 1 um, off) leaks from vdd into pg, which M6 and M7 tie to cbb (13 nA at
+       1.5 V, 120 nA at 0.3 V). M8 carries both to the pin. Through 5 kohm the pins sit 0.496 mV
+       nearer each other at vid 700 mV, and the b7-referred residue at the last decision is
+       0.512 mV short. The fast setting's 500 ohm gives a tenth of that. The top plates do not
+       leak: the top switch passes about 1 fA, its drain junctions 54.0 and 54.7 pA to the
+       substrate (0.2 uV of differential over the conversion), and the top plates stay within
+       1 uV over 50 ns of a decided slow window. What the residue keeps beyond the pins' share
+       (-0.06 to +0.32 mV at fast, following the code) differs between the two settings by at
+       most 0.05 mV at the three inputs run in both (-420.3, 333.3 and 700 mV).
+     - inside the +-2 LSB row: -0.085 % of gain at full scale (about 0.4 LSB), the code of an
+       input up to 1 mV inside a transition moved toward mid-scale
+     - None made in the circuit, which belongs to the switch's redraw (boot_stress). A copy of
+       the switch with M4 and M5 at L = 0.5 um draws 3.8 nA at 1.5 V and 2.7 nA at 0.3 V
+       (1.0 nS, a 160th) and its boosted gate droops 1.5 mV/us in place of 55 (pin_current at
+       fast, outside sign-off; the boot bench and the conversions were not run with it). The
+       model samples vid (1 - r_s g_pin), with g_pin from benches/pin_current.sp at its own
+       corner and sample and r_s the setting's source.
+     - project rows gain_err_fast and gain_err_slow (datasheet figures within +-0.2 %, from the
+       runs of dc4_fast and dc4_slow at their full-scale inputs, every corner); model_agree_slow
+       (vid 701.0 mV in the slow setting, every corner); tests/test_dc.py, tests/test_model.py,
+       tests/test_agree.py.
+
+dc.py reads topn - topp 1 ns before the ninth window ends, with the comparator decided and b0's
+step settled, refers it to the input with the b7 step between the ends of the first two windows
+(k = 0.9035 at fast), and subtracts vid - lsb S, S being the DAC sum that the code's first nine
+decisions set. gain_err_pct is that error over vid. Read in the comparator's reset it moves by
+up to 0.08 mV within the 0.7 ns, and the first window carries a reversible drift of +1.8 mV, the
+reset comparator's floating tail pulling the conducting side's gate, which the first decision
+undoes. The gain from the two full-scale runs together removes the held charge's offset of +0.04
+to +0.08 mV at mid-scale (dc4_fast at 1.3 mV):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure (%)
+     - tt
+     - slow
+     - fast
+   * - fast setting, gain_err_pct at -1123.4 / +1137.6 mV
+     - -0.0128 / +0.0070
+     - -0.0027 / +0.0035
+     - -0.0217 / -0.0066
+   * - fast setting, gain from both runs
+     - -0.0028
+     - +0.0004
+     - -0.0141
+   * - fast setting, of which the pins' current
+     - below 0.0001
+     - below 0.0001
+     - -0.0078
+   * - slow setting, gain_err_pct at -1150.8 / +1162.1 mV
+     - -0.0110 / +0.0046
+     - -0.0115 / -0.0018
+     - -0.0903 / -0.0796
+   * - slow setting, gain from both runs
+     - -0.0032
+     - -0.0066
+     - -0.0849
+   * - slow setting, of which the pins' current
+     - -0.0003
+     - -0.0016
+     - -0.0783
+
+At the slow corner the pins' share in the slow setting (18.6 uV at 1.15 V) is not leakage:
+pin_current gives g_pin 0.078 nS there, 0.4 uV through 5 kohm, and 0.298 nS at tt, against
+158.4 nS at fast (nominal devices; 0.22 to 0.37 nS over 22 mismatch samples of the model bench at
+tt). g_pin is the chord between pins at 1.5 and 0.3 V. The current's slope is steeper near the
+ends, so at vid 0.6 V the pins' error is 0.88 of what the chord gives.
+
+The agree bench, in the slow setting at 701.0 mV (0.22 mV above the 810/811 transition), gives
+811 / 811 / 810 on transistors at tt / slow / fast and the same codes from the model. With g_pin
+set to 0 the model gives 811 at fast. A run outside the row, at -987.6 mV in the slow setting at
+fast, gave 91 on transistors and 90 from the model: that input lies 0.88 mV below the 90/91
+transition, which the transistors crossed and the model, whose pins' term moves it by 0.78 mV,
+did not. The code-following part of the residue is not in the model.

@@ -148,6 +148,15 @@ Sampling switch and DAC (gavit_boot, gavit_dac)
   with the line at the 0 V over-range input) and M3/M7 as phi_s rises. Making them 5 V devices would
   spend the DAC's settling budget; slower edges shrink the overshoot but never remove it. Listed in
   signoff/pending (boot_stress) with its figure; the row is not eased.
+- **The slow setting's transfer 0.085 % short at full scale at the fast corner** (dc4_slow at fast,
+  commit 65bc3c8, extracted comparator and ready detector; design review H2): the input pins draw
+  a DC current while tracking, 81.5 nA in at 1.5 V and 108.6 nA out at 0.3 V (pin_current), which
+  the 5 kohm source turns into 0.90 mV less input at 1.15 V. Cause: M4 and M5 of the booster, PMOS
+  of L = 0.15 um held off at 125 C, leak from the boost capacitor into vdd and from vdd through
+  pg into cbb, and M8 carries both to the pin; not the top plates. Fix: none made. M4 and M5 at
+  L = 0.5 um cut the pins' conductance from 158 to 1.0 nS in a copy of the switch (pin_current at
+  fast, outside sign-off), for the switch's redraw. The model carries the term, and rows
+  gain_err_fast and gain_err_slow print the gain.
 
 Whole converter, project benches
 --------------------------------
