@@ -7,7 +7,7 @@ from conversion import DOUT, LSB_V, READ_DELAY_S, MeasureError, at, code_at, cro
 DECISIONS = 10
 COLUMNS = ["time", "v(vdd)", "vsrc", "v(clks)", "ready", "v(done)", *DOUT, "vpin", "vcmp", "clkc"]
 # The top plates are read this long before a window ends, with the comparator decided and the
-# window's DAC step settled. Read in the comparator's reset they move by up to 0.07 mV (0.03 LSB)
+# window's DAC step settled. Read in the comparator's reset they move by up to 0.08 mV (0.03 LSB)
 # within its 0.7 ns, and k differs by 4 % from the decided comparator's load.
 HELD_LEAD_S = 1e-9
 B7_LSB = 128
