@@ -38,7 +38,7 @@ vrst rst_n 0 pwl(0 0 20p 0 40p {vdd})
 vspd speed 0 {speed * vdd}
 
 xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
-+  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done gavit
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done range_err gavit
 
 * The converter starts at rest: until clks first rises the rails hold every half a on vrefp and
 * every half b on vrefn, so each bottom line steps by up to 1.2 V when sampling starts. A conversion

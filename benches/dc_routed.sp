@@ -47,7 +47,7 @@ vrst rst_n 0 pwl(0 0 20p 0 40p {vdd})
 vspd speed 0 {speed * vdd}
 
 xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
-+  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done gavit
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done range_err gavit
 
 .save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready) i(vlogic)
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

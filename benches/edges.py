@@ -43,11 +43,13 @@ def devices():
         found.append((f"xboot{side}.MT", node(f"xadc.top{side}"), node(f"{boot}.gt"), node("vcm")))
     found.append(("xcomp.M1", node("xadc.xcomp.dip"), node("xadc.topn"), node("xadc.xcomp.tl")))
     found.append(("xcomp.M2", node("xadc.xcomp.din"), node("xadc.topp"), node("xadc.xcomp.tl")))
+    found.append(("xrange.MA1", node("xadc.xrange.xa"), node("xadc.topp"), node("xadc.xrange.ma")))
+    found.append(("xrange.MA2", node("xadc.xrange.ma"), node("xadc.topn"), node("xadc.xrange.tl")))
     return found
 
 
 def columns():
-    named = {"time", "v(vdd)", "vsrc", "v(clks)", "v(done)", *DOUT, *lines(), *tops()}
+    named = {"time", "v(vdd)", "vsrc", "v(clks)", "v(done)", "v(range_err)", *DOUT, *lines(), *tops()}
     for _, *terminals in devices():
         named.update(t for t in terminals if isinstance(t, str))
     return sorted(named)
@@ -85,6 +87,12 @@ def stress(table, ranges):
     return worst
 
 
+def flagged(table, start, stop, vhalf):
+    """1 if range_err is high anywhere in [start, stop], else 0."""
+    lo, hi = span(table["time"], start, stop)
+    return int(any(value > vhalf for value in table["v(range_err)"][lo:hi]))
+
+
 def group_worst(worst, prefix):
     return max(value for name, value in worst.items() if name.startswith(prefix))
 
@@ -105,7 +113,8 @@ def figures(table):
         dones = [t for t in done_rises if t_fall < t < t_end]
         code = code_at(table, dones[0] + READ_DELAY_S, vhalf) if dones else None
         ideal = ideal_code(at(time, table["vsrc"], t_fall))
-        conversions.append({"end": t_end, "code": code, "ideal": ideal})
+        conversions.append({"end": t_end, "code": code, "ideal": ideal,
+                            "range_err": flagged(table, t_fall, t_end, vhalf)})
     first, last = conversions[0], conversions[-1]
     if last["code"] is None:
         raise MeasureError("done never rises in the last conversion")
@@ -138,6 +147,8 @@ def figures(table):
         "ideal_next": last["ideal"],
         "err_next": abs(last["code"] - last["ideal"]),
         "undone": undone,
+        "range_err_first": first["range_err"],
+        "range_err_next": last["range_err"],
         "kept_code_err": kept_err,
         "line_excursion_v": excursion(table, lines(), changes),
         "top_excursion_v": excursion(table, tops(), changes),

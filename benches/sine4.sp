@@ -41,7 +41,7 @@ vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
 vspd speed 0 pwl(0 0 200n {vdd})
 
 xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
-+  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done gavit
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done range_err gavit
 
 .save v(vdd) v(vsp) v(vsn) v(clks) v(done) v(xadc.ready) v(xadc.phi_top)
 +  v(xadc.bppa8) v(xadc.bppb8) v(xadc.bpna8) v(xadc.bpnb8)

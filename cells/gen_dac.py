@@ -131,10 +131,13 @@ def main():
            "while the top plate jumps to vcm (a floating line would be kicked past the rails).\n"
            "phi_s = (phi_top OR phi_top delayed 0.9 ns) AND en, en = holdb delayed 0.9 ns: it falls\n"
            "after the top switch is off and rises only after the rails have let go (break before make).\n"
-           "hold = NOT((ptd4 AND clrd) OR psd), ptd4 = phi_top delayed 1.7 ns, psd = phi_s delayed\n"
-           "0.9 ns: the rails connect after the input switch is off. On clks rising they let go only\n"
-           "once up and dn are cleared (clr) and the lines are back at rest through their drivers'\n"
-           "slow turn-on edge (clrd = clr delayed 2.6 ns), and no sooner than 1.7 ns after phi_top.\n"
+           "hold = NOT((ptdl AND clrd) OR psd), ptdl = phi_top delayed 1.7 ns AND delayed 4.3 ns,\n"
+           "psd = phi_s delayed 0.9 ns: the rails connect after the input switch is off. On clks\n"
+           "rising they let go only once up and dn are cleared (clr) and the lines are back at rest\n"
+           "through their drivers' slow turn-on edge (clrd = clr delayed 2.6 ns), and no sooner than\n"
+           "4.3 ns after phi_top. After a period that set no bit (a stall, the input-range flag) clr is\n"
+           "already high, and a top plate left far from vcm reaches it only as the top booster's gate\n"
+           "rises (4 ns after clks at ss): a line let go sooner is kicked past vss by the plate's fall.\n"
            "The logic clears up/dn about 1.1 ns after clks rises, later than a fixed delay can be\n"
            "trusted to follow, and a line let go early floats while the top plate still moves.\n"
            "Delays: clkdlybuf4s50_1, 0.43 ns each at tt (dlygate4sd3_1 cannot be used: its\n"
@@ -150,7 +153,12 @@ def main():
     s.buf("clkdlybuf4s50_1", x0 + 200, y0 + 300, "xd4", "psd1", "psd")
     s.buf("clkdlybuf4s50_1", x0 + 400, y0 + 560, "xd7", "ptd", "ptd3")
     s.buf("clkdlybuf4s50_1", x0 + 600, y0 + 560, "xd8", "ptd3", "ptd4")
-    s.a21oi(x0 + 400, y0 + 300, "xhn", "ptd4", "clrd", "psd", "h0")
+    lag = ["ptd4", "ptd5", "ptd6", "ptd7", "ptd8", "ptd9", "ptd10"]
+    for i in range(6):
+        s.buf("clkdlybuf4s50_1", x0 + 800 + 200 * (i % 3), y0 + 560 + 120 * (i // 3), f"xd{15 + i}",
+              lag[i], lag[i + 1])
+    s.gate2("and2_1", x0 + 1400, y0 + 560, "xptl", "ptd4", "ptd10", "ptdl")
+    s.a21oi(x0 + 400, y0 + 300, "xhn", "ptdl", "clrd", "psd", "h0")
     s.buf("buf_4", x0 + 600, y0 + 300, "xhb", "h0", "hold")
     s.buf("inv_4", x0 + 600, y0 + 420, "xhi", "h0", "holdb")
     s.buf("clkdlybuf4s50_1", x0, y0 + 450, "xd5", "holdb", "hbd1")

@@ -52,6 +52,8 @@ class Run:
             return 1.5
         if column == "v(vrefn)":
             return 0.3
+        if column == "v(range_err)":
+            return 0.0
         return 0.9
 
     def row(self, t, columns):
@@ -110,6 +112,14 @@ class EdgesTest(unittest.TestCase):
         self.assertEqual(got["err_next"], 255)
         got = Run(vid1=0.3, vid2=0.3, codes=[637, 643]).measure(self.folder)
         self.assertEqual((got["err_first"], got["err_next"]), (3, 3))
+
+    def test_range_flag_in_its_own_period(self):
+        got = Run().spike("v(range_err)", 300e-9, VDD, width=100e-9).measure(self.folder)
+        self.assertEqual((got["range_err_first"], got["range_err_next"]), (1, 0))
+        got = Run().spike("v(range_err)", PERIOD + 300e-9, VDD, width=100e-9).measure(self.folder)
+        self.assertEqual((got["range_err_first"], got["range_err_next"]), (0, 1))
+        got = Run().spike("v(range_err)", 300e-9, 0.4 * VDD, width=100e-9).measure(self.folder)
+        self.assertEqual(got["range_err_first"], 0)
 
     def test_quiet_levels(self):
         got = Run().measure(self.folder)

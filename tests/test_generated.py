@@ -26,6 +26,9 @@ class GeneratedTest(unittest.TestCase):
     def test_dac(self):
         self.check("cells/gavit_dac.sch", ["cells/gen_dac.py"])
 
+    def test_range(self):
+        self.check("cells/gavit_range.sch", ["cells/gen_range.py"])
+
 
 if __name__ == "__main__":
     unittest.main()
