@@ -43,8 +43,10 @@ def devices():
         found.append((f"xboot{side}.MT", node(f"xadc.top{side}"), node(f"{boot}.gt"), node("vcm")))
     found.append(("xcomp.M1", node("xadc.xcomp.dip"), node("xadc.topn"), node("xadc.xcomp.tl")))
     found.append(("xcomp.M2", node("xadc.xcomp.din"), node("xadc.topp"), node("xadc.xcomp.tl")))
-    found.append(("xrange.MA1", node("xadc.xrange.xa"), node("xadc.topp"), node("xadc.xrange.ma")))
-    found.append(("xrange.MA2", node("xadc.xrange.ma"), node("xadc.topn"), node("xadc.xrange.tl")))
+    found.append(("xrange.MAH1", node("xadc.xrange.xah"), node("xadc.topp"), node("xadc.xrange.mah1")))
+    found.append(("xrange.MAH2", node("xadc.xrange.mah1"), node("xadc.topn"), node("xadc.xrange.tlh")))
+    found.append(("xrange.MAL1", node("xadc.xrange.xal"), node("xadc.topp"), node("xadc.xrange.tll")))
+    found.append(("xrange.MAL2", node("xadc.xrange.xal"), node("xadc.topn"), node("xadc.xrange.tll")))
     return found
 
 
