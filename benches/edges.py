@@ -47,8 +47,6 @@ def devices():
     found.append(("xrange.MAH2", node("xadc.xrange.mah1"), node("xadc.topn"), node("xadc.xrange.tlh")))
     found.append(("xrange.MAL1", node("xadc.xrange.xal"), node("xadc.topp"), node("xadc.xrange.tll")))
     found.append(("xrange.MAL2", node("xadc.xrange.xal"), node("xadc.topn"), node("xadc.xrange.tll")))
-    found.append(("xdac.MLA1", node("xadc.xdac.lxa"), node("xadc.topp"), node("xadc.xdac.ltl")))
-    found.append(("xdac.MLA2", node("xadc.xdac.lxa"), node("xadc.topn"), node("xadc.xdac.ltl")))
     return found
 
 

@@ -104,9 +104,8 @@ def main():
            "instance of N units a bit half (MF = N, passed as m and mult: one mismatch draw of the\n"
            "spread of N unit draws), top plate (c0) on topp/topn.\n"
            "Each bit is two equal halves a and b of 2^k units; dummy a and b one unit each (2.71 pF).\n"
-           "Hold: p side a on vrefn if dn_k else vrefp, b on vrefp if up_k or lof else vrefn; n side a\n"
-           "on vrefn if up_k else vrefp, b on vrefp if dn_k or lof else vrefn; dummy a on vrefp, b on\n"
-           "vrefn. lof: both top plates low after the first hold step (below).\n"
+           "Hold: p side a on vrefn if dn_k else vrefp, b on vrefp if up_k else vrefn; n side a on\n"
+           "vrefn if up_k else vrefp, b on vrefp if dn_k else vrefn; dummy a on vrefp, b on vrefn.\n"
            "Phases: on clks falling phi_top falls, then phi_s, then (break before make) hold; on\n"
            "clks rising phi_top rises, hold ends once up/dn are cleared, then phi_s rises.\n"
            "No rail switch is on while sampling.",
@@ -165,40 +164,6 @@ def main():
     s.buf("clkdlybuf4s50_1", x0, y0 + 450, "xd5", "holdb", "hbd1")
     s.buf("clkdlybuf4s50_1", x0 + 200, y0 + 450, "xd6", "hbd1", "en")
 
-    # ---- second hold step for the b halves ----
-    s.text(x0, y0 + 1220,
-           "Hold in two steps. Every half a connects at hold; every half b at hold2 = hold AND hold\n"
-           "delayed 2.6 ns, which falls with hold. Between the two, a latch strobed 1.3 ns after hold\n"
-           "(es) compares topp and topn side by side (MLA1, MLA2, minimum size) with one long device\n"
-           "on vrefp (MLB 0.42/0.7 um). With every half a on vrefp the plates lie at or above 1.1 V\n"
-           "for an input common mode up to 1.05 V, and near 0.68 V with both pins at vdd (fast). Below\n"
-           "about 0.75 V on both plates lof rises and every half b goes to vrefp in place of vrefn,\n"
-           "which leaves the plates near 0.45 V rather than 0.12 V below vss, where the comparator's\n"
-           "input devices would see more than 1.98 V from their precharged drains.")
-    steps = ["hold"] + [f"hd{i + 1}" for i in range(6)]
-    for i in range(6):
-        s.buf("clkdlybuf4s50_1", x0 + 200 * i, y0 + 1300, f"xh{i + 1}", steps[i], steps[i + 1])
-    s.gate2("and2_1", x0, y0 + 1420, "xh2a", "hold", "hd6", "h2a")
-    s.buf("buf_4", x0 + 200, y0 + 1420, "xh2b", "h2a", "hold2")
-    s.buf("inv_4", x0 + 400, y0 + 1420, "xh2i", "h2a", "hold2b")
-    s.gate2("and2_1", x0, y0 + 1540, "xesa", "hold", "hd3", "es0")
-    s.buf("buf_2", x0 + 200, y0 + 1540, "xesb", "es0", "es")
-    s.mos("nfet_01v8", x0, y0 + 1700, "MLT", 1, 0.15, 1, "ltl", "es", "vss", "vss")
-    s.mos("nfet_01v8", x0 + 150, y0 + 1700, "MLA1", 0.42, 0.15, 1, "lxa", "topp", "ltl", "vss")
-    s.mos("nfet_01v8", x0 + 300, y0 + 1700, "MLA2", 0.42, 0.15, 1, "lxa", "topn", "ltl", "vss")
-    s.mos("nfet_01v8", x0 + 450, y0 + 1700, "MLB", 0.42, 0.7, 1, "lxb", "vrefp", "ltl", "vss")
-    s.mos("nfet_01v8", x0 + 150, y0 + 1900, "MLNA", 0.84, 0.15, 1, "loa", "lob", "lxa", "vss")
-    s.mos("nfet_01v8", x0 + 450, y0 + 1900, "MLNB", 0.84, 0.15, 1, "lob", "loa", "lxb", "vss")
-    s.mos("pfet_01v8", x0 + 150, y0 + 2100, "MLPA", 0.84, 0.15, 1, "loa", "lob", "vdd", "vdd")
-    s.mos("pfet_01v8", x0 + 450, y0 + 2100, "MLPB", 0.84, 0.15, 1, "lob", "loa", "vdd", "vdd")
-    s.mos("pfet_01v8", x0 + 300, y0 + 2100, "MLRA", 0.42, 0.15, 1, "loa", "es", "vdd", "vdd")
-    s.mos("pfet_01v8", x0 + 600, y0 + 2100, "MLRB", 0.42, 0.15, 1, "lob", "es", "vdd", "vdd")
-    s.buf("inv_1", x0, y0 + 2200, "xloa", "loa", "lna")
-    s.buf("inv_1", x0 + 200, y0 + 2200, "xlob", "lob", "lof")
-    for i, k in enumerate(range(8, -1, -1)):
-        s.gate2("or2_1", x0 + 150 * i, y0 + 2300, f"xsp{k}", f"up{k}", "lof", f"selpb{k}")
-        s.gate2("or2_1", x0 + 150 * i, y0 + 2400, f"xsn{k}", f"dn{k}", "lof", f"selnb{k}")
-
     # ---- up/dn cleared ----
     s.text(x0, y0 + 780, "clr = NOR of the eighteen up/dn lines (NOR4 and NOR2, NAND3 and NAND2, NOR2);\n"
            "clrd = clr delayed 2.6 ns")
@@ -225,13 +190,12 @@ def main():
     # ---- lines: rail switches, driver, units, wire load ----
     s.text(0, -1300,
            "Per half line: PMOS to vrefp (on: pg low), NMOS to vrefn (on: ng high); sel = 1 puts the\n"
-           "line on vrefp in hold. Driver pg = NAND2(hold, sel), ng = NOR2(holdb, sel), with hold2 and\n"
-           "hold2b on the b halves: in hold both gates follow NOT sel, so one switch turns off as the\n"
-           "other turns on. Break before make:\n"
+           "line on vrefp in hold. Driver pg = NAND2(hold, sel), ng = NOR2(holdb, sel): in hold both\n"
+           "gates follow NOT sel, so one switch turns off as the other turns on. Break before make:\n"
            "each gate's turn-off edge is its strong path (NAND2 parallel PMOS, NOR2 parallel NMOS) and\n"
            "its turn-on edge the weak one (series NMOS / series PMOS, 2-4x slower), and the rails sit\n"
            "inside the gate swing (P conducts only below vrefp - |Vtp|, N only above vrefn + Vtn).\n"
-           "Dummies need no driver: dummy a P gate = holdb, dummy b N gate = hold2; their other\n"
+           "Dummies need no driver: dummy a P gate = holdb, dummy b N gate = hold; their other\n"
            "switch is kept off (equal plate-line parasitics on every line).\n"
            "Rail switch sizes (W um, L = 0.15): b8 P 12 / N 2.6 -> tau 0.4 ns at ss, 1.62 V, -40 C,\n"
            "cap high (design review R9: b8 within 0.1 LSB in 7 ns); halved each bit down to minimum.\n"
@@ -248,30 +212,29 @@ def main():
                 x, y = 0, -1000 + 260 * row
                 row += 1
                 (wp, nfp), (wn, nfn) = RAIL.get(k, RAIL_MIN)
-                hold, holdb = ("hold", "holdb") if half == "a" else ("hold2", "hold2b")
                 if k == 9:
-                    pg, ng = ("holdb", "vss") if half == "a" else ("vdd", "hold2")
+                    pg, ng = ("holdb", "vss") if half == "a" else ("vdd", "hold")
                     sel = "vdd (rests on vrefp)" if half == "a" else "vss (rests on vrefn)"
                 else:
                     if side == "p":
-                        sel = f"dnb{k}" if half == "a" else f"selpb{k}"
+                        sel = f"dnb{k}" if half == "a" else f"up{k}"
                     else:
-                        sel = f"upb{k}" if half == "a" else f"selnb{k}"
+                        sel = f"upb{k}" if half == "a" else f"dn{k}"
                     pg, ng = f"pg_{t}", f"ng_{t}"
                     (wpu, wpd), (wnd, wnu) = DRV.get(k, DRV_MIN)
                     # NAND2 -> pg: parallel PMOS (P off, strong), series NMOS (P on, weak).
                     # The hold devices of both stacks sit at the output: the stack node then rests a
                     # threshold from the rail when hold switches, where the other order left it held
                     # at a rail and hold's edge kicked it 0.18 V past (2.16 V across a device at ff).
-                    s.mos("pfet_01v8", x + 300, y, f"MDA{tag}", wpu, 0.15, 1, pg, hold, "vdd", "vdd")
+                    s.mos("pfet_01v8", x + 300, y, f"MDA{tag}", wpu, 0.15, 1, pg, "hold", "vdd", "vdd")
                     s.mos("pfet_01v8", x + 400, y, f"MDB{tag}", wpu, 0.15, 1, pg, sel, "vdd", "vdd")
-                    s.mos("nfet_01v8", x + 500, y, f"MDC{tag}", wpd, 0.15, 1, pg, hold, f"nx_{t}", "vss")
+                    s.mos("nfet_01v8", x + 500, y, f"MDC{tag}", wpd, 0.15, 1, pg, "hold", f"nx_{t}", "vss")
                     s.mos("nfet_01v8", x + 600, y, f"MDD{tag}", wpd, 0.15, 1, f"nx_{t}", sel, "vss", "vss")
                     # NOR2 -> ng: parallel NMOS (N off, strong), series PMOS (N on, weak)
-                    s.mos("nfet_01v8", x + 700, y, f"MDE{tag}", wnd, 0.15, 1, ng, holdb, "vss", "vss")
+                    s.mos("nfet_01v8", x + 700, y, f"MDE{tag}", wnd, 0.15, 1, ng, "holdb", "vss", "vss")
                     s.mos("nfet_01v8", x + 800, y, f"MDF{tag}", wnd, 0.15, 1, ng, sel, "vss", "vss")
                     s.mos("pfet_01v8", x + 900, y, f"MDG{tag}", wnu, 0.15, 1, f"px_{t}", sel, "vdd", "vdd")
-                    s.mos("pfet_01v8", x + 1000, y, f"MDH{tag}", wnu, 0.15, 1, ng, holdb, f"px_{t}",
+                    s.mos("pfet_01v8", x + 1000, y, f"MDH{tag}", wnu, 0.15, 1, ng, "holdb", f"px_{t}",
                           "vdd")
                 s.mos("pfet_01v8", x, y, f"MP{tag}", wp, 0.15, nfp, bp, pg, "vrefp", "vdd")
                 s.mos("nfet_01v8", x + 150, y, f"MN{tag}", wn, 0.15, nfn, bp, ng, "vrefn", "vss")
