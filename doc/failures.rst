@@ -51,6 +51,15 @@ Logic and whole converter
   change's worst |Vgd|, 1.6855 V on xdac.MPNA1 at reltol 1e-4 with steps of about 3 ps. At reltol
   1e-3 the steps there were about 24 ps and the same devices read 1.666 to 1.670 V. Fix: edges
   keeps reltol 1e-4. With bypass and trtol 2 it reads 1.6831 V (2.4 mV low) at 62 % of the CPU.
+- **The rails let go while the top plates were still falling** (edges at slow, both pins at 0 V,
+  with the first input-range detector, working tree on commit d97bef6): 2.145 V on the b8 rail
+  PMOS, its line at -0.525 V, 3.9 ns after the next clks rise. The period had set no bit, so clr
+  was already high and hold fell 1.7 ns after phi_top, while the top plates were still at 1.77 V:
+  the top booster's gate lifts them to vcm only 3.5 to 4 ns after clks rises at slow. Each half b
+  line, let go at vrefn, followed its plate down by 0.83 V. In a converted period the plates end
+  near vcm and clrd holds the rails until about 3.7 ns. Fix: hold waits for phi_top delayed 1.7
+  ns AND delayed 4.3 ns, so the rails let go no sooner than 4.3 ns after the top switch closes and
+  the sampling edge keeps its timing (1.859 V at slow, commit e01f6ad).
 
 Comparator (gavit_comp)
 -----------------------
