@@ -18,7 +18,8 @@ cells from their schematics; `signoff sim` of the edges bench at each corner.
 - After (commit 09812be, fast): 2.101 V on M1 and M2, gate to drain, from hold on (254.7 ns): gate at
   -0.121 V, drain at vdd. range_err rises 7.7 ns after the sampling edge, before the first clkc
   rise, so the clkc kick is gone. The next conversion is right (error 0), and the input segments'
-  2.015 V at power-up is unchanged.
+  2.015 V at power-up is unchanged. At slow (commit 33ddd66, the netlists of 09812be): 1.711 V
+  for 1.949 V, range_err high 11.9 ns after the sampling edge, the next conversion right.
 - Analysis: what is left is the sampled state itself. Any device between a top plate below vss and
   a node at vdd exceeds the rule at vdd = 1.98 V, and the comparator's precharged drains are such a
   node from hold on, before any detector on the top plates can act. Removing it needs the plates
