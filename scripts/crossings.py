@@ -6,7 +6,7 @@ import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-BLOCK_BENCHES = ["boot", "dac", "comp", "ready", "dac_ready"]
+BLOCK_BENCHES = ["boot", "dac", "comp", "ready_fast", "dac_ready"]
 RUN_FOLDER = "build/crossings"
 
 # Supply 1.62-1.98 V, -40 to 125 C, ibias 2 uA +-20 %, passives low or high
