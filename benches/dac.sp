@@ -2,6 +2,10 @@ GAVIT dac: bit weights, top-plate attenuation and b8 settling of gavit_dac with 
 
 .param lsb=2.34375m vid1={64*lsb} rs=500
 .param tc1=50n ts1=300n tc2=330n ts2=580n t8=600n tb=50n tu=22n tg=25n tend=1050n tr=200p
+* bypass: a MOS device whose terminals moved less than the tolerances keeps its last evaluation. The
+* weights stay within 0.002 LSB, the b8 residue within 0.0005 LSB and t_hold within 0.015 ns of a run
+* without it. KLU with bypass was not kept: the b8 residue then read exactly 0 at tt.
+.option bypass=1
 
 * supply, references through 20 ohm, inputs through rs with the 0.5 pF pin capacitance
 vdd vdd 0 {vdd}

@@ -6,7 +6,10 @@ GAVIT dac_ready: DAC settling of a b8 step within one window of the ready detect
 * KLU: the whole converter solves about 1.5x faster than with the default sparse solver
 * Gear integration: with the trapezoidal rule a step of up to 1 ns rang on the stop latch of the ready
 * detector and flipped it, which stalled a conversion (dc16 at tt, vid 235 mV).
-.option klu method=gear
+* bypass: a MOS device whose terminals moved less than the tolerances keeps its last evaluation. It
+* lifts the b8 residue's numerical floor from 0.0007 to 0.0013 LSB at worst, against the row's 0.1 LSB
+* (reltol 1e-3 would lift it to 0.005 LSB).
+.option klu method=gear bypass=1
 
 vdd vdd 0 {vdd}
 vsp vsp 0 {0.9 + vid_mv/2000}
