@@ -1,6 +1,9 @@
 GAVIT dac_weights: bit weights, top-plate factor and residual of the DAC array in hold
 
 .param t0=20n ts=15n tr=200p t_res=10n
+* KLU: about a third less CPU than the sparse solver, the weights within 0.0015 LSB of it. Bypass was
+* not kept: it moved k by 0.14 % and the b0 weights by 0.003 LSB at fast, and it spoils the .ac below.
+.option klu
 
 vdd vdd 0 {vdd}
 vrp vrp_s 0 1.5

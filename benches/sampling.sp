@@ -4,6 +4,9 @@ GAVIT sampling: the array's sampled charge against a near-Nyquist sine through t
 .param amp={1.2*pwr(10, amp_dbfs/20)}
 * The sine rises through zero at t_zero and is within 0.8 of its amplitude from t_fit0 to 690 ns.
 .param tc=50n t_zero=395.3n t_fit0=100n tr=200p
+* KLU and bypass, as in the whole-converter decks: the rail switches and drivers hold still while
+* tracking. Each moves the fitted t_ap terms by less than the step limit below.
+.option klu bypass=1
 
 * supply, references through 20 ohm, a differential sine through rs with the 0.5 pF pin capacitance
 vdd vdd 0 {vdd}
@@ -46,7 +49,9 @@ xcomp vdd 0 topn topp zero outp outn dec gavit_comp
 
 .control
 set num_threads=1
-tran 0.5n 700n 0 1n
+* Steps of at most 2 ns move the fitted t_ap terms by at most 0.01 ps, 0.5 % and 2 % against 1 ns steps
+* (t_ap2 by 10 % at 4 ns).
+tran 0.5n 700n 0 2n
 
 * charge-equivalent input of each side: vcm plus the bottom plates' unit-weighted mean less the top
 * plate (each bit's halves hold 2^i units, the dummies one each, 1024 units a side)
