@@ -110,11 +110,20 @@ test:
 	python3 tests/run_tests.py
 
 # The README's test command: build from source (the logic's flow too), the project's tests, then the
-# whole sign-off run of each configuration (the two drawn cells, then the converter). Each verdict is printed; a FAIL or
-# ERROR stops the run.
+# whole sign-off run of each configuration (the two drawn cells and the converter). The three runs
+# start together, so that the cells' runs fill the cores that the converter's run leaves idle, each
+# into its own log; the logs are printed in order once all have ended, each with its verdict, and
+# a FAIL or ERROR of any fails the target.
 CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml signoff/gavit.toml
+JOBS ?= $(shell nproc)
 check: netlist cosim layout model flow test
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@pids=(); for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) > build/check/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # Long runs outside CI, recorded in doc/: the block benches at the crossings of the ranges.
 crossings: netlist cosim layout
