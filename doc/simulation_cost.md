@@ -81,8 +81,8 @@ sets the phase change's worst device voltage, and reltol 1e-3 steps over it (doc
 With the options kept, the full-scale phase change reads 1.6831 V at tt (1.6855 V before) and
 1.8332 V at fast (1.8332 V in run E), with the same codes.
 
-dac_ready keeps its options. Bypass there lifted the b8 residue's numerical floor from 0.00014 to
-0.0017 LSB. dac and dac_weights keep theirs, since the model's weights are read to 0.005 LSB.
+The block benches ready, dac and dac_ready now run with bypass as well, and dac_weights and the
+sampling deck with KLU (below, Block benches and the schedule of make check).
 
 ## Per-bench CPU
 
@@ -143,3 +143,62 @@ In the clean-clone CI at commit c59bd7b (run G), with that limit, the 123 comp_o
 616 s against 1,772 s in run F, and make check took 177.3 CPU-minutes against 180.8: the other
 benches' same runs took 10 to 25 % longer than in run F on the same machine, which is the spread of
 one run's CPU time here.
+
+## Block benches and the schedule of make check
+
+Each lever below was run on its own against the same runs before it was kept. CPU is the user time
+of `signoff sim -j 1` (or of ngspice alone on the deck that signoff wrote, where named), with the
+before and after runs made at the same time on the shared machine, where the same run varies by
+about 25 % from one load to the next. All runs are on the extracted comparator and ready detector
+at the commit of this note, before and after the change.
+
+| lever | runs in make check | CPU-s a run, before | after | checked |
+|---|---|---|---|---|
+| ready_win_fast of gavit.toml on its own deck, benches/ready_fast.sp: the fast setting alone to its first window (400 ns), in place of the whole ready bench (2 us, both settings and the NAND threshold) | 6, and 6 more in the ready_window_mirror fault | 71.5 (ready at tt, ngspice alone) | 4.5 | win_fast at all six conditions within 0.013 ns of the whole bench (23.037 against 23.048 ns at slow, 1.6 uA; 12.808 against 12.806 ns at fast, 2.4 uA). With tests/faults/ready_window.patch it reads 6.968 ns at fast, 2.4 uA and the row fails |
+| bypass in the ready bench (signoff/gavit_ready.toml) | 3 | 71.5 (tt, ngspice alone) | 55.9 | at tt, slow and fast every figure within 0.02 ns (win_fast 23.048 and 23.066 ns at slow), ready_rearm_slow 1.1867 and 1.1837 ns at slow, ready_current 7.9838 and 7.9832 uA at tt. reltol 1e-3 was not kept: ready_current read 8.075 uA at tt (limit 8), t_rearm 0.846 against 0.754 ns |
+| bypass in dac | 3 | 105 | 64 | at every corner the weights within 0.002 LSB (w8 256.1913 and 256.1923 at tt), b8 settling within 0.0005 LSB (0.00435 and 0.00476 LSB at slow), t_hold within 0.015 ns. KLU with bypass was not kept: the b8 residue read exactly 0 at tt |
+| bypass in dac_ready | 9 | 43.8 | 34.0 | the b8 residue is at the simulation's floor: at most 0.00072 LSB without bypass and 0.00125 LSB with it over the nine runs, against the row's 0.1 LSB. The floor that bypass lifted to 0.0017 LSB with the per-unit array is 0.0013 LSB with the lumped one. reltol 1e-3 as well cut the run to 13 s but lifted the floor to 0.0054 LSB at tt, and was not kept |
+| sampling deck: bypass and KLU, steps of at most 2 ns in place of 1 ns | 31 model runs, 2 fault runs | 15.1 (slow sample 1, ngspice alone) | 4.3 | t_ap0 within 0.01 ps, t_ap1 within 0.3 %, t_ap2 within 1.5 % (slow samples 1 and 2, tt nominal); sampling_sdr_db within 0.01 dB. 4 ns steps moved t_ap2 by 10 % and were not kept. Every model run still fits its own t_ap terms |
+| dac_weights with KLU | 31 model runs, 12 agree runs, 2 fault runs | 25.2 (transient and set-up, slow sample 1, ngspice alone) | 16.0 | weights within 0.0015 LSB (b0 at slow sample 1), k within 5e-5; at fast with nominal devices every printed figure the same. The sparse solver's own difference from a reltol 1e-5 run is 0.00014 LSB at fast. Bypass was not kept: at fast it moved k by 0.14 % and the b0 weights by 0.003 LSB, and it changed the top plate's capacitance from the .ac by 6 % |
+| the model bench as a whole (both decks above) | 31, and 2 fault runs | 42.1 (slow, nominal and samples 1, 2) | 20.3 | DNL, INL and missing codes the same in the three runs and at tt; SNDR within 0.003 dB (61.2111 and 61.2141 dB, sample 1) |
+| edges at reltol 5e-4 in place of 1e-4 | 7 | 118.6 | 67.2 | the seven runs: every code, done and dout the same, every device voltage within 2.6 mV (edge_f2_stress 1.6808 and 1.6797 V at tt, 1.8332 and 1.8334 V at fast; edge_cm_low_stress 2.1320 and 2.1305 V at fast; edge_cm_high_stress 1.9494 and 1.9468 V at slow). Transient iterations at tt 60,172 and 37,479 |
+| boot's five switch rows at vin_v = 1.98 V, the deck's own value, so that they share boot_stress's run | 9, now 6 | 26 (run F) | 26 | their figures come from the first sample's ramp, before vin_v is applied; signoff sim of boot at tt makes two runs |
+
+Not kept, besides those in the table: bypass in boot (12 % at tt, every figure within 0.6 mV or 0.1 %,
+about 0.4 CPU-minutes a check), bypass in comp_offset (5 %, the offset moved by 9.8 uV), dc_routed at
+trtol 2 with 1 ns steps (the logic's current read 8.0 uA in place of 12.45 uA), and shorter idle
+tails for dc16 and dc4_slow (2.6 % and 5.6 % of their iterations, and the current figures would move).
+No case of the edges bench could move to edges_codes: every run of edges carries a row that reads a
+device voltage (edge_clip_high and the next-conversion rows share the runs of the stress rows).
+
+The planted faults now cost little: ready_window_mirror reruns ready_fast six times (about 27 CPU-s
+in all, against about 600 for the whole ready bench), and dac_unit_count and dac_msb_half each one
+model run of about 20 CPU-s.
+
+make check now starts the three `signoff run`s together (`-j` the machine's core count each), each
+writing its own log under build/check/, and prints the three logs in order when all have ended, so
+CI still sees one verdict line a configuration. The runs of the two drawn cells (about 10 CPU-minutes)
+fill the cores that the converter's run leaves idle at its tail.
+
+### Estimate for make check
+
+Not run here. Run G (clean-clone CI at commit c59bd7b) took 177.3 CPU-minutes. Taking each changed
+bench's share of run G and scaling it by the after/before ratio of the table:
+
+| share in run G | before (CPU-s) | after (CPU-s) |
+|---|---|---|
+| model, 31 runs | 1,455 | 703 |
+| ready, 9 runs (now 3 of ready and 6 of ready_fast) | 945 | 282 |
+| edges, 7 runs | 892 | 505 |
+| agree, 12 runs (dac_weights with KLU, about 7 CPU-s each) | 780 | 696 |
+| dac, 3 runs (run F's 107 s a run) | 321 | 196 |
+| dac_ready, 9 runs (run F's 45 s) | 405 | 314 |
+| boot, 9 then 6 runs (run F's 26 s) | 234 | 156 |
+| the ready_window_mirror fault, 6 runs | about 630 | about 27 |
+| the two DAC faults, one model run each | about 94 | about 45 |
+| sum of the above | 5,756 | 2,924 |
+
+That is 47 CPU-minutes less, about 130 CPU-minutes for make check with the rest as in run G, with the
+10 to 25 % spread of one run's CPU time on top. On 8 cores the whole run is about 16 minutes of
+simulation after the 1.5-minute build, so about 20 minutes of wall time with the three runs started
+together. On 2 cores it is about 65 to 70 minutes, and about 85 with the spread at its worst.
