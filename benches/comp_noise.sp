@@ -34,7 +34,9 @@ rfp fp_s fp {rtop} noisy=0
 rfn fn_s fn {rtop} noisy=0
 cfp fp 0 {ctop}
 cfn fn 0 {ctop}
-vfclk fclk 0 dc {vdd}
+* The fixture's clock is low through the transient, which times only xdut: held high, its latch
+* sits at a high-gain point from which the first time step cannot start for some mismatch draws.
+vfclk fclk 0 dc 0
 xfix vdda 0 fp fn fclk foutp foutn fdec gavit_comp
 xfnand foutp foutn 0 0 vddl vddl frdy sky130_fd_sc_hd__nand2_1
 xfflop 0 fdec vddl 0 0 vddl vddl fq sky130_fd_sc_hd__dfrtp_1
@@ -77,6 +79,8 @@ let vdown = vcmc - 1m
 set vup = "$&vup"
 set vdown = "$&vdown"
 set vmid = "$&vcmc"
+set vclkhigh = "$&vddc"
+alter vfclk dc = $vclkhigh
 save all
 alter vfp dc = $vup
 alter vfn dc = $vdown

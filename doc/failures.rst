@@ -378,6 +378,19 @@ Model and the logic's flow report
   2 ns before it, and a 1 V/us slope left every code as it was. Fix: the model keeps the source's
   recent changes with their times and looks the value up.
 
+- **The noise fixture's transient stopped at its first step for some mismatch samples** (model
+  bench, `signoff sim` of signoff/gavit.toml at commit 3be7ce1 at tt, samples 8 and 21 of 30, and
+  the clean-clone CI run at commit 7c8c14f at slow, samples 2, 11, 15, 17, 19 and 29): ngspice
+  reported "Timestep too small" at 0.05 to 0.1 ps on a node of the fixture comparator (sp, tl, or
+  its latch outputs), comp_noise printed no figure, and model.py stopped that sample's run, as it
+  must. The same deck with the comparator of commit d97bef6 stops too (tt, sample 8). Cause: the
+  fixture's clock was high through the transient, which only times the real comparator, so its
+  first stage, held near the inverters' threshold by the hold sources, and its latch started from
+  a high-gain point. Fix: the fixture's clock is low through the transient and is raised by alter
+  before the operating points and .noise. At slow, samples 2 and 11 now give 144.9 and 143.7 uV,
+  and sample 1 gives 145.054 uV against 145.053 uV before (ngspice alone on the decks that run
+  wrote).
+
 Comparator device stress and routing offset (gavit_comp)
 --------------------------------------------------------
 
