@@ -111,15 +111,18 @@ test:
 
 # The README's test command: build from source (the logic's flow too), the project's tests, then the
 # whole sign-off run of each configuration (the two drawn cells and the converter). The three runs
-# start together, so that the cells' runs fill the cores that the converter's run leaves idle, each
-# into its own log; the logs are printed in order once all have ended, each with its verdict, and
-# a FAIL or ERROR of any fails the target.
-CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml signoff/gavit.toml
+# start together, each into its own log: the converter's on every core and each drawn cell's on one,
+# since three runs of one job a core each oversubscribe the machine and cost CPU time (run I). The
+# logs are printed in order once all have ended, each with its verdict, and a FAIL or ERROR of any
+# fails the target.
+CELL_CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml
+CONFIGS := $(CELL_CONFIGS) signoff/gavit.toml
 JOBS ?= $(shell nproc)
 check: netlist cosim layout model flow test
 	@mkdir -p build/check
 	@pids=(); for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) > build/check/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	  jobs=$(JOBS); case " $(CELL_CONFIGS) " in *" $$config "*) jobs=1;; esac; \
+	  signoff run $$config -j $$jobs > build/check/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \

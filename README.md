@@ -9,13 +9,13 @@ The sampling clock `clks` is high for the first 250 ns of each period.
 
 Status: the whole converter works at transistor level at the typical, slow and fast corners with the
 comparator and the ready detector drawn in Magic and simulated from their extracted layouts
-(capacitance); the bootstrapped switch and the DAC are simulated from their schematics. Every
-binding row of the specification is met. Device stress at the fast corner (the switch, the
-comparator at large inputs, and inputs out of the common-mode range) and the CI's CPU budget are not
-met yet. The logic goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs
-with its routed netlist as kit cells. The real-number model takes its parameters from block runs at
-each corner and mismatch sample. What is not met or not built stands in
-[signoff/pending](signoff/pending).
+(capacitance); the bootstrapped switch, the DAC and the input common-mode detector are simulated
+from their schematics. Every binding row of the specification is met. Device stress at the fast
+corner (the switch, the comparator at large inputs, and inputs out of the common-mode range) and
+the CI's CPU budget are not met; each stress row has three recorded attempts in doc/attempts/. The
+logic goes through the kit's stock OpenROAD flow (flow/), and one DC conversion runs with its routed
+netlist as kit cells. The real-number model takes its parameters from block runs at each corner and
+mismatch sample. What is not met or not built stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -28,8 +28,9 @@ each corner and mismatch sample. What is not met or not built stands in
                      +-------------------------------+                        gavit_comp (inp=topn, inn=topp)
                                                      |                          | outp, outn      | dec
  clks, rst_n --------------------------------> gavit_logic <--- ready --- gavit_ready <--+        |
- dout[9:0], done <---------------------------- (SAR core,      clkc ---> comparator      |        |
+ dout[9:0], done <---------------------------- (SAR core,      clkr -> gavit_range, clkc|        |
                                                d_cosim)  <--------------- eoc           |        |
+ range_err <----------------------------- gavit_range (topp, topn)                      |        |
  speed, ibias -----------------------------------------------------------> gavit_ready   |        |
                                                gavit_logic <---------------------------------------+ dec
 ```
@@ -67,8 +68,11 @@ differential input converted to the ideal code at the slow and fast corners (edg
 sim` at commit a52baf7 for slow at 1.05 V and at b4d29fa for the others). With the common mode in
 range, an input pin driven to vss or vdd clips the code to 0 or 1023 and leaves the next conversion
 intact. Outside it (both pins at one rail, or one pin at vdd with the other at 0.9 V) a conversion
-may end without a code and devices see more than their rule, and the next in-range conversion is
-right. A conversion whose decision stalls is ended by the next clks rise: done stays low for that
+may end without a code and devices see more than their rule at the fast corner, and the next
+in-range conversion is right. gavit_range raises range_err and holds the comparator's clock for a
+period whose two top plates both sampled above about 1.5 V or both below about 0.5 V, so that no
+DAC step takes a plate further; one pin at vdd with the other at 0.9 V is not flagged and ends
+without a code. A conversion whose decision stalls is ended by the next clks rise: done stays low for that
 period and dout keeps its last code.
 
 ## Logic
@@ -208,12 +212,15 @@ conversion is right; a conversion stalled by ibias at zero is ended by the next 
 and dout kept (edges and edges_codes, run F). The ready detector takes speed through a latch that is transparent only while clks
 is high, so a speed edge during a conversion changes nothing until the next sampling phase; the
 edges bench moves a speed edge across the end of a window at three positions (design review G2).
-Both pins at one rail, and vinp at vdd with vinn at 0.9 V, are outside the input common-mode
-range: such a conversion may end without a code or overstress the top switch (2.06 V at slow with
-both pins at 0 V) and the comparator's input device (2.13 V at fast with both pins at vdd), and the
-next in-range conversion is right (edges, run F). These rows stand in signoff/pending, as does the
-comparator at +-1.1 V in normal operation at fast (2.056 V, comp_stress in run F), where every
-inverter output steps past its rail at an edge with vdd at 1.98 V. doc/crossings.md has the block
+Both pins at one rail are outside the input common-mode range. gavit_range then holds the
+comparator's clock and raises range_err, so the period ends without a code and the next conversion
+is right. With both pins at 0 V the worst device voltage is 1.859 V at slow and 2.132 V at fast, on
+the b0 rail PMOS as the input switch turns off; with both pins at vdd it is 1.711 V at slow and
+2.101 V at fast, on the comparator's input pair from hold on (edges, clean-clone CI at commit c256714, run I). vinp at vdd with vinn at
+0.9 V ends without a code and is not flagged, since only one plate leaves the window. The comparator
+at +-1.1 V in normal operation reaches 2.0535 V at fast, set at the reset edge by the inter-stage
+inverters (comp_stress, run I; design review H1). These rows stand in signoff/pending, each with three
+recorded attempts in doc/attempts/. doc/crossings.md has the block
 benches at the crossings of the supply, temperature and process ranges (make crossings at commit
 b46cb66, with the redrawn comparator and ready detector).
 
