@@ -118,10 +118,11 @@ not in the transient, and its delay is an estimate of the routed core's clock to
 ## Results
 
 The comparator and the ready detector are simulated from their extracted layouts (Magic,
-capacitance) in every transistor run below, the bootstrapped switch and the DAC from their
-schematics, and the logic is co-simulated except in dc_routed. Figures are from run F, the
-`signoff run` of signoff/gavit.toml, signoff/gavit_comp.toml and signoff/gavit_ready.toml inside
-`make check` of the clean-clone CI at commit b7aacd5 (2026-12-25; verdicts OPEN, OPEN and PASS),
+capacitance) in every transistor run below, the bootstrapped switch, the DAC and the input
+common-mode detector from their schematics, and the logic is co-simulated except in dc_routed.
+Figures are from run I, the `signoff run` of signoff/gavit.toml, signoff/gavit_comp.toml and
+signoff/gavit_ready.toml inside `make check` of the clean-clone CI at commit c256714 (2026-12-25;
+verdicts OPEN, OPEN and PASS),
 unless the row names another run. [doc/datasheet.md](doc/datasheet.md)
 holds every row at every corner and the two settings side by side. Min and max are over the three
 corners. Model figures are from the real-number model with its parameters from the block decks of
@@ -131,37 +132,40 @@ the same run.
 |---|---|---|---|---|---|---|
 | DC code error, 16 inputs, fast setting | | 0-1 | | LSB | <= 1 | dc16 at tt |
 | DC code error, 4 inputs, each setting through its source | | 0-1 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
+| gain error at full scale, fast setting (held residue's error over vid at -1123.4 and +1137.6 mV) | -0.024 | -0.011, +0.008 | +0.008 | % | datasheet figure, within +-0.2 (project) | dc4_fast at every corner |
+| gain error at full scale, slow setting (-1150.8 and +1162.1 mV; the pins' current through 5 kohm, design review H2) | -0.094 | -0.010, +0.007 | +0.007 | % | datasheet figure, within +-0.2 (project) | dc4_slow at every corner |
 | DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
 | DC code error with the routed logic as kit cells, vid 235 mV | 0 | 0 | 1 | LSB | <= 1 (project) | dc_routed at every corner |
-| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0001 | 0.0007 | LSB | <= 0.1 (project) | dac_ready at every corner |
+| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0001 | 0.0013 | LSB | <= 0.1 (project) | dac_ready at every corner |
 | near-Nyquist sine, 4 conversions from power-up | | 0 | 1 | LSB | <= 2 | sine4 at every corner |
-| last ready to next sampling edge, 1 MS/s | 462.1 | 552.2 | 591.3 | ns | >= 50 | sine4 at every corner |
-| current (supply, references, bias), 1 MS/s | | 26.7 | | uA | <= 200 | sine4 at tt, logic co-simulated |
-| the logic's own current, routed netlist as kit cells | | 12.5 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
-| current (supply, references, bias), 250 kS/s, one period from rest | | 8.1 | | uA | | dc4_slow at tt, logic co-simulated |
-| model DNL, 30 samples, slow | 0.04 | | 0.16 | LSB | <= 0.5 | model (static transfer) |
-| model INL (endpoint fit), 30 samples, slow | 0.04 | | 0.13 | LSB | <= 1 | model (static transfer) |
+| last ready to next sampling edge, 1 MS/s | 460.6 | 551.1 | 590.1 | ns | >= 50 | sine4 at every corner |
+| current (supply, references, bias), 1 MS/s | | 27.5 | | uA | <= 200 | sine4 at tt, logic co-simulated |
+| the logic's own current, routed netlist as kit cells | | 12.7 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
+| current (supply, references, bias), 250 kS/s, one period from rest | | 7.9 | | uA | | dc4_slow at tt, logic co-simulated |
+| model DNL, 30 samples, slow | 0.04 | | 0.15 | LSB | <= 0.5 | model (static transfer) |
+| model INL (endpoint fit), 30 samples, slow | 0.04 | | 0.15 | LSB | <= 1 | model (static transfer) |
 | model missing codes, 30 samples, slow | | | 0 | codes | 0 | model (static transfer) |
-| model SNDR, -0.5 dBFS at 499.76 kHz, 30 samples, slow (noise an estimate) | 61.09 | | 61.24 | dB | >= 57 (stretch 60) | model |
+| model SNDR, -0.5 dBFS at 499.76 kHz, 30 samples, slow (noise an estimate) | 61.02 | | 61.25 | dB | >= 57 (stretch 60) | model |
 | model code against transistor code, 4 inputs | | 0 | 0 | LSB | <= 1 | agree at every corner |
+| model code against transistor code, slow setting, vid 701.0 mV | | 0 | 0 | LSB | <= 1 (project) | agree at every corner |
 | logic's bench around the model | | 0 | | failures | 0 | rtl |
 | routed logic: violations, setup slack, hold slack (slow and fast, 5 % derate) | | 0, 0.059 ns, 0.246 ns | | | 0, >= 0, >= 0 | flow |
 | routed logic: untimed checks; ready to up/dn at slow | | 0; 2.63 ns | | | 0 (project); <= 3 ns (project) | flow |
 | comparator offset sigma, 30 samples | 1.11 | 1.13 | 1.21 | mV | <= 4 (stretch 2.5) | comp_offset (slow and fast: gavit_comp.toml) |
 | comparator offset, nominal devices; mean of 30 samples at tt | -0.043 | -0.043; -0.23 | -0.035 | mV | within 0.1; within 0.75 (project) | comp_offset (gavit_comp.toml) |
-| comparator noise, input-referred (estimate from .noise) | 145 | 185 | 237 | uV rms | budget 400 | comp_noise |
+| comparator noise, input-referred (estimate from .noise) | 145 | 185 | 236 | uV rms | budget 400 | comp_noise |
 | comparator decision at 0.5 LSB | 2.13 | 2.27 | 2.72 | ns | budget 3 | comp |
-| comparator worst device voltage at +-1.1 V | 1.81 | 1.91 | 2.06 | V | <= 1.98 (project): **missed at fast**, pending | comp_stress (gavit_comp.toml) |
+| comparator worst device voltage at +-1.1 V; at the reset edge, at the decision | 1.81; 1.78, 1.81 | 1.91; 1.91, 1.91 | 2.05; 2.05, 2.04 | V | <= 1.98 (project): **missed at fast**, pending | comp_stress (gavit_comp.toml) |
 | aperture delay t_ap (500 ohm source) | 1.51 | 1.86 | 2.30 | ns | datasheet figure | sine4 |
 | fast-setting window, ibias 1.6-2.4 uA | 12.8 | 13.7-19.3 | 23.1 | ns | 10-25 | ready |
-| fast-setting conversion, period start to last ready | 407 | 446-448 | 537.5 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
-| slow-setting conversion, period start to last ready | 877 | 1039-1041 | 1413 | ns | budget 2000 | dc4_slow |
+| fast-setting conversion, period start to last ready | 408 | 447-450 | 540 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
+| slow-setting conversion, period start to last ready | 878 | 1040-1042 | 1415 | ns | budget 2000 | dc4_slow |
 | tenth ready edge or last dout change to done's rise | 13.1 | 16.4-16.5 | 24.1 | ns | >= 10 (project) | dc16 at every corner |
 | sampling switch on-resistance, 0.3-1.5 V | 31.3 | 31.3 | 33.3 | ohm | budget 200 | boot |
-| worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.89 | 2.01 | 2.08 | V | <= 1.98: **missed at tt and fast**, pending | boot (schematic) |
-| phase change after a full-scale code: worst device voltage | 1.66 | 1.68 | 1.83 | V | <= 1.98 (project) | edges at every corner |
+| worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.88 | 2.01 | 2.08 | V | <= 1.98: **missed at tt and fast**, pending | boot (schematic) |
+| phase change after a full-scale code: worst device voltage | 1.64 | 1.68 | 1.83 | V | <= 1.98 (project) | edges at every corner |
 
-The model's linearity and spectrum (slow corner, sample 1 of run F, `make plots`):
+The model's linearity and spectrum (slow corner, sample 1 of run I, `make plots`):
 
 ![DNL and INL, model](doc/plots/model_linearity_slow.png)
 
@@ -169,7 +173,7 @@ The model's linearity and spectrum (slow corner, sample 1 of run F, `make plots`
 
 ![sine4 at tt](doc/plots/sine4_tt.png)
 
-The sine4 run at tt of run F (generated by `make plots`, scripts/plot_sine4.py): the source, the
+The sine4 run at tt of run I (generated by `make plots`, scripts/plot_sine4.py): the source, the
 array's sampled bottom-plate voltage, and each code placed at its sampling instant, the top
 switch's opening less the aperture delay solved in the run.
 
@@ -201,15 +205,15 @@ commit (sine4 at tt for the converter's current).
 The comparator's input pair is a common-centroid quad with dummies at both ends, in substrate and
 n-well rings; its outputs' gate tracks run on either side of clkc at the same spacing over the same
 length (design review G6), and a second n-well row holds the charge-cancelling PMOS dummies driven
-by clkcb (design review G1). The ready detector is one row, the speed latch at its start, its delay
+by clkcb (design review G1), those on wp and wn at half the width of the reset PMOS (H1). The ready detector is one row, the speed latch at its start, its delay
 node x alone over the guard ring, with the MIM timing capacitor beside it. Both pass DRC (KLayout and
-Magic) and LVS (netgen) in run F.
+Magic) and LVS (netgen) in run F and in run I.
 
 ### Edge cases and ranges
 
 Pins driven to the rails (vinp at vdd, vinn at vss and the reverse) give 1023 and 0, and the next
 conversion is right; a conversion stalled by ibias at zero is ended by the next clks with done low
-and dout kept (edges and edges_codes, run F). The ready detector takes speed through a latch that is transparent only while clks
+and dout kept (edges and edges_codes, run I). The ready detector takes speed through a latch that is transparent only while clks
 is high, so a speed edge during a conversion changes nothing until the next sampling phase; the
 edges bench moves a speed edge across the end of a window at three positions (design review G2).
 Both pins at one rail are outside the input common-mode range. gavit_range then holds the
@@ -228,25 +232,28 @@ GAVIT has no feedback amplifier and no self-biased block (the delay cell's curre
 the chip's ibias, and the sine4 run starts from a supply ramp), so no stability run applies; the
 corners reach both ends of the temperature range (slow at -40 C, fast at 125 C).
 
-Simulation cost (R8 of doc/design_review.rst; doc/simulation_cost.md has the measurements). In
-.ci/run on a clean clone at commit c59bd7b (run G: run F's design with the offset bench's step
-limited to 20 ps), `make check` took 1,986 s (33.1 min) on 8 cores and 177.3 CPU-minutes (173.8 user
-and 3.6 system, printed by .ci/run); run F at b7aacd5 took 2,000 s and 180.8, and run E (the same at
-commit 4a7dea0) 2,321 s and 258.7. Both of the project's aims, 150 CPU-minutes and 25 minutes on 8
-cores, are missed, which signoff/pending lists (cpu_budget); on a 2-core machine the run would take
-about 90 to 100 minutes of CI's 120 (an estimate from the CPU time, not run). The whole-converter
-decks now run the DAC array as one kit capacitor instance a bit half (56 in place of 2,048), with MOS
-bypass and trtol 2 (ngspice forces trtol to 1 in a deck with XSPICE devices unless xtrtol is given):
-dc16 at tt takes 35.4 s a run in run F (50.6 s per simulated us, wall time of runs sharing 8 cores)
-against 76 s in run D (the same at commit 85fc919). The cases of the edges bench that are judged by
-their codes alone run at reltol 1e-3 (edges_codes); those that read device voltages keep 1e-4,
-because 1e-3 steps over the rail gates' 40 ps overshoot and reads it 20 mV low. comp_offset takes
-steps of at most 20 ps: its 123 runs took 616 s in run G against 1,772 s in run F. The same runs of
-other benches took 10 to 25 % longer in run G than in run F, so the CPU time of one run carries
-about that much spread. The largest shares of run G, as the sum of each bench's run times (wall
-seconds of runs that shared 8 cores), were the model bench 1,455 s (31 runs), dc16 1,410 s (34),
-edges 892 s (7), agree 780 s (12), ready 945 s (9 over gavit.toml and gavit_ready.toml) and the
-planted-fault runs 457 s of wall time.
+Simulation cost (R8 of doc/design_review.rst; doc/simulation_cost.md has the measurements). Both of
+the project's aims, 150 CPU-minutes and 25 minutes on 8 cores, are missed, which signoff/pending
+lists (cpu_budget). In .ci/run on a clean clone at commit c256714 (run I), `make check` took 1,827 s
+(30.5 min) on 8 cores and 197.1 CPU-minutes (193.2 user and 3.9 system, printed by .ci/run), with
+the three sign-off runs started together on a job a core each. @RUNJ@ Run G (commit c59bd7b, before
+the input common-mode detector and the cuts below) took 1,986 s and 177.3. On a 2-core machine run I
+would take about 100 minutes of CI's 120 (an estimate from its CPU time, not run).
+
+Since run G the block benches ready, dac and dac_ready run with MOS bypass, dac_weights and the
+sampling deck with KLU (the sampling deck with bypass and 2 ns steps too), edges at reltol 5e-4
+(every device voltage within 2.6 mV of 1e-4), the converter's ready_win_fast on a deck of the fast
+setting's first window (ready_fast, 4.5 CPU-s a run against 72), and boot's switch rows share
+boot_stress's runs. These were estimated at 47 CPU-minutes less than run G. Against them,
+gavit_range and the DAC's longer rail hold add about 22 % to every whole-converter run (dc16 at tt,
+vid -715 mV, `signoff sim -j 1` on an idle machine: 68.3 CPU-s and 16,584 iterations at commit
+c256714 against 55.9 and 14,728 without them), and the pins' current deck and three slow-setting
+agree runs (design review H2) about 6 CPU-minutes. The whole-converter decks run the DAC array as
+one kit capacitor instance a bit half, with MOS bypass and trtol 2 (ngspice forces trtol to 1 in a
+deck with XSPICE devices unless xtrtol is given). The cases of the edges bench that are judged by
+their codes alone run at reltol 1e-3 (edges_codes). comp_offset takes steps of at most 20 ps. The
+same runs took 10 to 25 % longer from one CI run to the next, so the CPU time of one run carries
+about that much spread.
 
 ## The two commands
 

@@ -202,3 +202,21 @@ That is 47 CPU-minutes less, about 130 CPU-minutes for make check with the rest 
 10 to 25 % spread of one run's CPU time on top. On 8 cores the whole run is about 16 minutes of
 simulation after the 1.5-minute build, so about 20 minutes of wall time with the three runs started
 together. On 2 cores it is about 65 to 70 minutes, and about 85 with the spread at its worst.
+
+### What the clean-clone run gave
+
+The estimate above was not borne out. Run I (.ci/run on a clean clone at commit c256714) took
+197.1 CPU-minutes and 1,827 s on 8 cores. Between the estimate and run I the converter gained the
+input common-mode detector gavit_range (a strobe chain of eight kit delay buffers, two latches and
+an and2_4 in the comparator's clock) and a longer rail hold in the DAC's phase generator (six more
+kit delay cells), and the model and agree benches gained the pins' current deck and three
+slow-setting agree runs (design review H2).
+
+| dc16 at tt, vid -715 mV, `signoff sim -j 1` on an idle machine | CPU-s (user) | subcircuit instances | iterations | time points (rejected) |
+|---|---|---|---|---|
+| commit 66e91f9, before gavit_range | 55.9 | 775 | 14,728 | 3,333 (843) |
+| commit c256714, with gavit_range | 68.3 | 856 | 16,584 | 3,776 (995) |
+
+So every whole-converter run costs about 22 % more, about 20 CPU-minutes of make check. Run I
+also started the three sign-off runs with a job a core each, 24 jobs on 8 cores for the first ten
+minutes; the runs of the two drawn cells now take one job each beside the converter's.
