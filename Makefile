@@ -112,9 +112,8 @@ test:
 # The README's test command: build from source (the logic's flow too), the project's tests, then the
 # whole sign-off run of each configuration (the two drawn cells and the converter). The three runs
 # start together, each into its own log: the converter's on every core and each drawn cell's on one,
-# since three runs of one job a core each oversubscribe the machine and cost CPU time (run I). The
-# logs are printed in order once all have ended, each with its verdict, and a FAIL or ERROR of any
-# fails the target.
+# so that the machine is not loaded three times over. The logs are printed in order once all have
+# ended, each with its verdict, and a FAIL or ERROR of any fails the target.
 CELL_CONFIGS := signoff/gavit_comp.toml signoff/gavit_ready.toml
 CONFIGS := $(CELL_CONFIGS) signoff/gavit.toml
 JOBS ?= $(shell nproc)

@@ -219,4 +219,6 @@ slow-setting agree runs (design review H2).
 
 So every whole-converter run costs about 22 % more, about 20 CPU-minutes of make check. Run I
 also started the three sign-off runs with a job a core each, 24 jobs on 8 cores for the first ten
-minutes; the runs of the two drawn cells now take one job each beside the converter's.
+minutes. Run J (commit 35d0d5e) gave the two drawn cells' runs one job each beside the converter's
+and took 217.1 CPU-minutes and 1,905 s, so the shared start did not cause the excess. The CPU time
+of make check moved by about a tenth between runs I and J of the same design.
