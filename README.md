@@ -238,9 +238,10 @@ lists (cpu_budget). In .ci/run on a clean clone at commit c256714 (run I), `make
 (30.5 min) on 8 cores and 197.1 CPU-minutes (193.2 user and 3.9 system, printed by .ci/run), with
 the three sign-off runs started together on a job a core each. Run J (commit 35d0d5e, the same design with the two drawn cells' runs on one job each) took
 1,905 s and 217.1 CPU-minutes (212.7 user and 4.4 system), so one run's CPU time moves by about a
-tenth between runs of the same design. Run G (commit c59bd7b, before
-the input common-mode detector and the cuts below) took 1,986 s and 177.3. On a 2-core machine runs I and J
-would take about 100 and 110 minutes of CI's 120 (an estimate from their CPU time, not run), too
+tenth between runs of the same design. Run K (commit 90e8e84, run J with documents changed) took
+1,974 s and 222.7 CPU-minutes. Run G (commit c59bd7b, before
+the input common-mode detector and the cuts below) took 1,986 s and 177.3. On a 2-core machine runs I to K
+would take about 100 to 112 minutes of CI's 120 (an estimate from their CPU time, not run), too
 close to the limit.
 
 Since run G the block benches ready, dac and dac_ready run with MOS bypass, dac_weights and the
