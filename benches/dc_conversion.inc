@@ -10,13 +10,13 @@
 * evaluation, which cuts the device load, most of the run's time, by about a third.
 .option klu reltol=1e-3 method=gear bypass=1
 
-.param vid_mv=0
+.param vid_mv=0 vcm_in_v=0.9
 .param lsb_v=2.34375e-3
 
 vdd vdd 0 {vdd}
 * input source and its impedance; 0.5 pF at each pin
-vsp vsp 0 {0.9 + vid_mv/2000}
-vsn vsn 0 {0.9 - vid_mv/2000}
+vsp vsp 0 {vcm_in_v + vid_mv/2000}
+vsn vsn 0 {vcm_in_v - vid_mv/2000}
 rsp vsp vinp {rs}
 rsn vsn vinn {rs}
 cpinp vinp 0 0.5p
