@@ -73,8 +73,8 @@ xadc vdd 0 vinp vinn vrefp vcm vrefn ibias rst_n clks speed
 +  v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 +  v(xadc.topp) v(xadc.topn) v(xadc.xbootp.g) v(xadc.xbootn.g) v(xadc.xbootp.gt) v(xadc.xbootn.gt)
 +  v(xadc.xcomp.dip) v(xadc.xcomp.din) v(xadc.xcomp.tl) v(xadc.xdac.hold) v(xadc.xdac.holdb)
-+  v(xadc.xrange.xah) v(xadc.xrange.mah1) v(xadc.xrange.tlh) v(xadc.xrange.xal) v(xadc.xrange.tll)
-+  v(range_err)
++  v(xadc.xrange.xah) v(xadc.xrange.mah1) v(xadc.xrange.tlh) v(xadc.xrange.xal) v(xadc.xrange.mal1)
++  v(xadc.xrange.tll) v(range_err)
 +  v(xadc.bppa9) v(xadc.bppa8) v(xadc.bppa7) v(xadc.bppa6) v(xadc.bppa5) v(xadc.bppa4) v(xadc.bppa3)
 +  v(xadc.bppa2) v(xadc.bppa1) v(xadc.bppa0) v(xadc.bppb9) v(xadc.bppb8) v(xadc.bppb7) v(xadc.bppb6)
 +  v(xadc.bppb5) v(xadc.bppb4) v(xadc.bppb3) v(xadc.bppb2) v(xadc.bppb1) v(xadc.bppb0)
@@ -130,7 +130,7 @@ wrdata edges.dat v(vdd) vsrc v(clks) v(done) v(dout9) v(dout8) v(dout7) v(dout6)
 + v(xadc.bppb6) v(xadc.bppb7) v(xadc.bppb8) v(xadc.bppb9) v(xadc.topn) v(xadc.topp) v(xadc.xbootn.g)
 + v(xadc.xbootn.gt) v(xadc.xbootp.g) v(xadc.xbootp.gt) v(xadc.xcomp.din) v(xadc.xcomp.dip)
 + v(xadc.xcomp.tl) v(xadc.xrange.xah) v(xadc.xrange.mah1) v(xadc.xrange.tlh) v(xadc.xrange.xal)
-+ v(xadc.xrange.tll) v(range_err)
++ v(xadc.xrange.mal1) v(xadc.xrange.tll) v(range_err)
 + v(xadc.xdac.hold) v(xadc.xdac.holdb) v(xadc.xdac.ng_na0) v(xadc.xdac.ng_na1)
 + v(xadc.xdac.ng_na2) v(xadc.xdac.ng_na3) v(xadc.xdac.ng_na4) v(xadc.xdac.ng_na5)
 + v(xadc.xdac.ng_na6) v(xadc.xdac.ng_na7) v(xadc.xdac.ng_na8) v(xadc.xdac.ng_nb0)

@@ -45,8 +45,8 @@ def devices():
     found.append(("xcomp.M2", node("xadc.xcomp.din"), node("xadc.topp"), node("xadc.xcomp.tl")))
     found.append(("xrange.MAH1", node("xadc.xrange.xah"), node("xadc.topp"), node("xadc.xrange.mah1")))
     found.append(("xrange.MAH2", node("xadc.xrange.mah1"), node("xadc.topn"), node("xadc.xrange.tlh")))
-    found.append(("xrange.MAL1", node("xadc.xrange.xal"), node("xadc.topp"), node("xadc.xrange.tll")))
-    found.append(("xrange.MAL2", node("xadc.xrange.xal"), node("xadc.topn"), node("xadc.xrange.tll")))
+    found.append(("xrange.MAL1", node("xadc.xrange.xal"), node("xadc.topp"), node("xadc.xrange.mal1")))
+    found.append(("xrange.MAL2", node("xadc.xrange.mal1"), node("xadc.topn"), node("xadc.xrange.tll")))
     return found
 
 

@@ -44,7 +44,7 @@ xclkbuf clk_s 0 0 vdd vdd clks sky130_fd_sc_hd__clkbuf_4
 vclkr clkr_s 0 pwl(0 0 1 0)
 xclkr clkr_s 0 0 vdd vdd clkr sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 clks topp topn vrefp vcm clkr clkc range_err gavit_range
+xdut vdd 0 clks topp topn vrefp vcm vrefn clkr clkc range_err gavit_range
 
 * loads: the comparator on clkc and the plates, a kit inverter on range_err
 xcomp vdd 0 topn topp clkc outp outn dec gavit_comp

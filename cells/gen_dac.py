@@ -56,15 +56,22 @@ class Sch:
         self.lab(x + 20, y + 30, s)
         self.lab(x + 20, y, b)
 
-    def mim(self, x, y, name, top, bot, units):
+    def mim(self, x, y, name, top, bot, units, w=1, l=1):
         # The kit's model takes its mismatch term from mult, which the symbol's own format leaves at 1.
         # This format passes MF as mult as well, so the one draw of an instance of N units has the
         # spread of the sum of N unit draws (sigma / sqrt(N)).
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} "
-                          f"model=cap_mim_m3_1 W=1 L=1 MF={units} spiceprefix=X\n"
+                          f"model=cap_mim_m3_1 W={w} L={l} MF={units} spiceprefix=X\n"
                           "format=\"@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF\"}")
         self.lab(x, y - 30, top)
         self.lab(x, y + 30, bot)
+
+    def res(self, model, x, y, name, length, p, m, body):
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length} "
+                          f"model={model} spiceprefix=X mult=1}}")
+        self.lab(x, y - 30, p)
+        self.lab(x, y + 30, m)
+        self.lab(x - 20, y, body)
 
     def cap(self, x, y, name, value, a, b):
         self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} "

@@ -5,42 +5,52 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gen_dac import Sch  # noqa: E402
 
-# Input and reference devices, W and L in um. Minimum size keeps the kick of the strobe on the
-# floating top plates below 0.1 LSB: a conducting device's gate takes about 0.4 fC when its source
-# falls at the strobe, against 2.8 pF a plate. Offset is of no concern against the margins.
+# Devices, W and L in um. The input devices stay at minimum size so that the strobe's kick on the
+# floating top plates stays below 0.1 LSB (range bench, kick_lsb).
 PAIR = (0.42, 0.15)
 LATCH_N = (0.84, 0.15)
 LATCH_P = (0.84, 0.15)
-PRECHARGE = (0.42, 0.15)
-REFERENCE_LOW = (0.42, 4)
-TAIL = (1, 0.15)
+RESET = (0.42, 0.15)
+TAIL_N = (1, 0.15)
+TAIL_P = (2, 0.15)                    # PMOS tail, about the NMOS tail's current
 STROBE_DELAYS = 8                     # clkdlybuf4s50_1, 0.43 ns each at tt
 
+# 'Both low' reference: vcm - (vcm - vrefn) * 2/3 = 0.5 V from three equal res_high_po_0p35 units
+# (L 200 um, 200 kohm each at tt: 1.0 uA from vcm to vrefn, 0.93 to 1.07 uA over the corners). The
+# MIM capacitor holds the node against the reference stack's kick at the strobe.
+DIVIDER_L = 200
+REFERENCE_C = (5, 5)
 
-def latch(s, x, y, tag, gates_a, gates_b, size_a, size_b, winner, parallel=False):
-    """Strobed latch of side a, devices on gates_a in a stack (side by side if parallel), against
-    side b, a stack on gates_b. Returns the net that rises when side winner draws more current."""
+
+def latch(s, x, y, tag, polarity, gates_a, gates_b):
+    """Strobed latch, a stack of input devices on gates_a (side a) against a stack on gates_b (side
+    b). NMOS inputs ("n") pull the outputs, precharged to vdd, down through a tail to vss while e is
+    high; PMOS inputs ("p") pull the outputs, reset to vss, up through a tail to vdd while eb is
+    low. Returns side a's inverted output, which leaves its reset level when side a draws more
+    current."""
     t = tag.lower()
-    s.mos("nfet_01v8", x, y, f"MT{tag}", *TAIL, 1, f"tl{t}", "e", "vss", "vss")
-    for side, gates, (w, l) in (("a", gates_a, size_a), ("b", gates_b, size_b)):
-        top = f"x{side}{t}"
+    if polarity == "n":
+        mos_in, mos_out, rail_in, rail_out, strobe = "nfet_01v8", "pfet_01v8", "vss", "vdd", "e"
+        tail, latch_in, latch_out = TAIL_N, LATCH_N, LATCH_P
+    else:
+        mos_in, mos_out, rail_in, rail_out, strobe = "pfet_01v8", "nfet_01v8", "vdd", "vss", "eb"
+        tail, latch_in, latch_out = TAIL_P, LATCH_P, LATCH_N
+    s.mos(mos_in, x, y, f"MT{tag}", *tail, 1, f"tl{t}", strobe, rail_in, rail_in)
+    for side, gates in (("a", gates_a), ("b", gates_b)):
         for i, gate in enumerate(gates):
-            if parallel:
-                drain, source = top, f"tl{t}"
-            else:
-                drain = top if i == 0 else f"m{side}{t}{i}"
-                source = f"tl{t}" if i == len(gates) - 1 else f"m{side}{t}{i + 1}"
-            s.mos("nfet_01v8", x + 150 + 300 * (side == "b") + 150 * i, y, f"M{side.upper()}{tag}{i + 1}",
-                  w, l, 1, drain, gate, source, "vss")
-    s.mos("nfet_01v8", x + 150, y + 200, f"MN{tag}A", *LATCH_N, 1, f"oa{t}", f"ob{t}", f"xa{t}", "vss")
-    s.mos("nfet_01v8", x + 450, y + 200, f"MN{tag}B", *LATCH_N, 1, f"ob{t}", f"oa{t}", f"xb{t}", "vss")
-    s.mos("pfet_01v8", x + 150, y + 400, f"MP{tag}A", *LATCH_P, 1, f"oa{t}", f"ob{t}", "vdd", "vdd")
-    s.mos("pfet_01v8", x + 450, y + 400, f"MP{tag}B", *LATCH_P, 1, f"ob{t}", f"oa{t}", "vdd", "vdd")
-    s.mos("pfet_01v8", x + 300, y + 400, f"MR{tag}A", *PRECHARGE, 1, f"oa{t}", "e", "vdd", "vdd")
-    s.mos("pfet_01v8", x + 600, y + 400, f"MR{tag}B", *PRECHARGE, 1, f"ob{t}", "e", "vdd", "vdd")
+            drain = f"x{side}{t}" if i == 0 else f"m{side}{t}{i}"
+            source = f"tl{t}" if i == len(gates) - 1 else f"m{side}{t}{i + 1}"
+            s.mos(mos_in, x + 150 + 300 * (side == "b") + 150 * i, y, f"M{side.upper()}{tag}{i + 1}",
+                  *PAIR, 1, drain, gate, source, rail_in)
+    s.mos(mos_in, x + 150, y + 200, f"MX{tag}A", *latch_in, 1, f"oa{t}", f"ob{t}", f"xa{t}", rail_in)
+    s.mos(mos_in, x + 450, y + 200, f"MX{tag}B", *latch_in, 1, f"ob{t}", f"oa{t}", f"xb{t}", rail_in)
+    s.mos(mos_out, x + 150, y + 400, f"MY{tag}A", *latch_out, 1, f"oa{t}", f"ob{t}", rail_out, rail_out)
+    s.mos(mos_out, x + 450, y + 400, f"MY{tag}B", *latch_out, 1, f"ob{t}", f"oa{t}", rail_out, rail_out)
+    s.mos(mos_out, x + 300, y + 400, f"MR{tag}A", *RESET, 1, f"oa{t}", strobe, rail_out, rail_out)
+    s.mos(mos_out, x + 600, y + 400, f"MR{tag}B", *RESET, 1, f"ob{t}", strobe, rail_out, rail_out)
     s.buf("inv_1", x, y + 500, f"xi{t}a", f"oa{t}", f"na{t}")
     s.buf("inv_1", x + 200, y + 500, f"xi{t}b", f"ob{t}", f"nb{t}")
-    return f"na{t}" if winner == "a" else f"nb{t}"
+    return f"na{t}"
 
 
 def main():
@@ -48,28 +58,33 @@ def main():
     s.text(-1400, -1400,
            "gavit_range: input common-mode detector on the sampled top plates of GAVIT.\n"
            "GENERATED by cells/gen_range.py: edit the script, not this file.\n"
-           "Two strobed latches compare the top plates with references. H: a stack on topp and topn\n"
-           "against a stack on vrefp. A stack conducts as its lower gate allows, so H flags only when\n"
-           "both plates are above about 1.5 V (input common mode below about 0.25 V at vid = 0), where\n"
-           "the MSB step would lift a plate past 1.98 V over the top switch's grounded gate. L: topp and\n"
-           "topn side by side against one long device on vcm. L flags only when both plates are below\n"
-           "about 0.5 V (input common mode above about 1.35 V), where the comparator's input pair is\n"
-           "off. In range the plates' mean lies between 0.76 and 1.04 V, so the lower plate is below\n"
-           "1.04 V and the higher above 0.76 V, and neither latch flags; nor does a pin at either rail\n"
-           "with the common mode in range, which leaves one plate near each rail.\n"
+           "Two strobed latches compare the top plates with references, each a stack of two equal\n"
+           "devices on topp and topn against the same stack on one reference voltage, so that each\n"
+           "level is set by that voltage at every corner. H: NMOS on vrefp. An NMOS stack conducts as\n"
+           "its lower gate allows, so H flags only when both plates are above about 1.5 V (input\n"
+           "common mode below about 0.25 V at vid = 0), where the MSB step would lift a plate past\n"
+           "1.98 V over the top switch's grounded gate. L: PMOS on vlow = 0.5 V from a divider of\n"
+           "vcm and vrefn. A PMOS stack conducts as its higher gate allows, so L flags only when both\n"
+           "plates are below about 0.5 V (input common mode above about 1.31 V), where the\n"
+           "comparator's input pair stops deciding. In range the plates' mean lies between 0.74 and\n"
+           "1.04 V, so the higher plate is above 0.74 V and the lower below 1.04 V, and neither latch\n"
+           "flags; nor does a pin at either rail with the common mode in range.\n"
            "A flag raises range_err and holds clkc low for the rest of the period, so the comparator\n"
            "decides nothing, the DAC never steps and the conversion ends without a code, as a stall does.\n"
-           "Strobe e = NOR(clks delayed 0.9 ns, clks delayed 3.4 ns): evaluation starts 3.4 ns after\n"
-           "clks falls, once hold has settled the plates and before the first clkc rise (12.8 ns at\n"
-           "the earliest), and ends 0.9 ns after clks rises, after the ready detector has taken its\n"
-           "clkc low, so no clkc pulse reaches the comparator when the flag clears.\n"
-           "Stress: the input devices' drains xa and xb have no precharge device. They rest a\n"
-           "threshold below vdd, so a top plate below vss does not see vdd across gate and drain.",
+           "Strobe e = NOT(clks delayed 3.4 ns), eb its complement: evaluation starts 3.4 ns after clks\n"
+           "falls, once hold has settled the plates and before the first clkc rise (12.8 ns at the\n"
+           "earliest), and ends 3.4 ns after clks rises. By then the ready detector has taken clkc low,\n"
+           "so no clkc pulse reaches the comparator when the flag clears, and the top switch has brought\n"
+           "the plates back to vcm, so the tails' turn-off edge (tll above vdd, tlh below vss) never\n"
+           "meets a plate near the other rail.\n"
+           "Stress: the input devices' drains xa and xb have no reset device. They rest a threshold\n"
+           "inside the rails, so a top plate below vss (H) or above vdd (L) does not see the whole\n"
+           "supply across gate and drain.",
            0.3)
 
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "clks"), ("ipin", "topp"),
-             ("ipin", "topn"), ("ipin", "vrefp"), ("ipin", "vcm"), ("ipin", "clkr"),
-             ("opin", "clkc"), ("opin", "range_err")]
+             ("ipin", "topn"), ("ipin", "vrefp"), ("ipin", "vcm"), ("ipin", "vrefn"),
+             ("ipin", "clkr"), ("opin", "clkc"), ("opin", "range_err")]
     for i, (kind, net) in enumerate(ports):
         s.pin(kind, -1400, -1000 + 20 * i, f"p{i + 1}", net)
 
@@ -78,26 +93,32 @@ def main():
     chain = ["clks"] + [f"cd{i + 1}" for i in range(STROBE_DELAYS)]
     for i in range(STROBE_DELAYS):
         s.buf("clkdlybuf4s50_1", x0 + 200 * i, y0, f"xd{i + 1}", chain[i], chain[i + 1])
-    s.gate2("nor2_1", x0, y0 + 150, "xen", "cd2", chain[-1], "e0")
+    s.buf("inv_1", x0, y0 + 150, "xen", chain[-1], "e0")
     s.buf("buf_2", x0 + 200, y0 + 150, "xeb", "e0", "e")
+    s.buf("inv_2", x0 + 400, y0 + 150, "xebn", "e0", "eb")
+
+    # ---- 'both low' reference ----
+    s.res("res_high_po_0p35", x0 + 800, y0 + 300, "R1", DIVIDER_L, "vcm", "vr1", "vss")
+    s.res("res_high_po_0p35", x0 + 800, y0 + 400, "R2", DIVIDER_L, "vr1", "vlow", "vss")
+    s.res("res_high_po_0p35", x0 + 800, y0 + 500, "R3", DIVIDER_L, "vlow", "vrefn", "vss")
+    s.mim(x0 + 1000, y0 + 450, "CL", "vlow", "vss", 1, *REFERENCE_C)
+    s.text(x0 + 700, y0 + 580, "vlow = 0.5 V: three equal units, 1.0 uA from vcm to vrefn at tt;\n"
+           "CL (53 fF at tt) holds vlow against the kick of the reference stack")
 
     # ---- latches ----
-    high = latch(s, 0, -1000, "H", ("topp", "topn"), ("vrefp", "vrefp"), PAIR, PAIR, "a")
-    low = latch(s, 0, -300, "L", ("topp", "topn"), ("vcm",), PAIR, REFERENCE_LOW, "b", parallel=True)
+    high = latch(s, 0, -1000, "H", "n", ("topp", "topn"), ("vrefp", "vrefp"))
+    low = latch(s, 0, -300, "L", "p", ("topp", "topn"), ("vlow", "vlow"))
     s.text(750, -1020,
-           "H: a stack on topp and topn against a stack on vrefp, minimum size (kick).\n"
-           "L: topp and topn side by side against one long device on vcm, about 1/27 of an input's\n"
-           "current: the reference side wins only when both plates are below about 0.5 V (input\n"
-           "common mode above about 1.35 V at vid = 0), never in range, where one plate is above 0.76 V.\n"
-           "Latch devices twice the input width, tail 1 um, inv_1 on both outputs (equal loads).\n"
-           "H decides within 1 ns of the strobe. L's reference side draws little, and it takes about\n"
-           "5 ns at fast and 7 ns at slow with both pins at vdd, before the first clkc rise.")
+           "H: NMOS stacks, plates against vrefp; L: PMOS stacks, plates against vlow.\n"
+           "Input devices at minimum size (kick on the floating plates), latch devices twice\n"
+           "their width, NMOS tail 1 um, PMOS tail 2 um, inv_1 on both outputs (equal loads).\n"
+           "nah rises when H flags; nal falls when L flags.")
 
     # ---- outputs ----
-    s.gate2("nor2_1", 0, 400, "xok", high, low, "ok")
+    s.gate2("nor2b_1", 0, 400, "xok", high, low, "ok")
     s.gate2("and2_4", 200, 400, "xclk", "clkr", "ok", "clkc")
     s.buf("inv_2", 400, 400, "xerr", "ok", "range_err")
-    s.text(0, 480, "and2_4 drives the comparator's clkc")
+    s.text(0, 480, "ok = NOT nah AND nal; and2_4 drives the comparator's clkc")
     print("\n".join(s.lines))
 
 

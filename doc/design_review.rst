@@ -422,3 +422,22 @@ set to 0 the model gives 811 at fast. A run outside the row, at -987.6 mV in the
 fast, gave 91 on transistors and 90 from the model: that input lies 0.88 mV below the 90/91
 transition, which the transistors crossed and the model, whose pins' term moves it by 0.78 mV,
 did not. The code-following part of the residue is not in the model.
+
+Review of the input common-mode detector (J1)
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - gavit_range's 'both low' level was a size ratio: 0.80 V at slow, spread 46 mV, above the
+       plates' 0.75 V rest at 1.05 V.
+     - no code in range
+     - PMOS stacks against 0.5 V from vcm and vrefn.
+     - range_*, dc_cm_ends, dc_mismatch

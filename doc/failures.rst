@@ -423,3 +423,34 @@ Comparator device stress and routing offset (gavit_comp)
   metal1. With the dummies and a 2/0.8 tail the offset was 0.138 mV at tt before the move and
   -0.045 mV after it. The final cell gives -0.043, -0.035 and -0.040 mV at tt, slow and fast, and
   the row comp_offset_nominal holds it within 0.1 mV.
+
+Input common-mode detector (gavit_range)
+----------------------------------------
+
+- **The 'both low' level followed the corner, not a voltage** (range bench on the cell of commit
+  cf3fa66, `signoff sim`, nominal devices): 0.663 V at tt and 0.508 V at fast. At slow both top
+  plates at 0.1 V had not raised range_err 12 ns after the clks fall, and of 30 mismatch samples
+  at slow one reached the end of the search, at 0.800 V, above the top plates' 0.751 V rest at
+  1.05 V common mode. Cause: the L latch compared topp and topn, two 0.42/0.15 um NMOS side by
+  side, against one 0.42/4 um NMOS on vcm, so its level was a ratio of sizes. At ss and -40 C
+  all three sit near threshold, where that ratio is worth little gate voltage, and with the
+  plates low only the long device conducts, so the latch is slow as well. Fix: the L latch is now
+  a PMOS latch, a stack of two 0.42/0.15 um PMOS on topp and topn against the same stack on
+  vlow = 0.5 V, taken from vcm and vrefn by three equal res_high_po units. The level is
+  0.501 / 0.504 / 0.508 V at slow / tt / fast, and over 30 mismatch samples 0.452 to 0.546 V at
+  slow, 0.448 to 0.550 V at tt and 0.430 to 0.564 V at fast (sigma 21, 28 and 37 mV; the tt and
+  fast samples by `signoff sim` outside sign-off), at least 0.18 V below the lowest rest in range
+  (0.741 V at fast). In dc4_fast's deck the old cell still gave code
+  512 at slow, 1.05 V common mode and vid +0.5 LSB (its latch decided for the plates there), and
+  short runs of the whole converter at slow, 0.9 V common mode, vid +0.5 LSB, to 25 ns after the
+  clks fall, raised no flag for mismatch seeds 1 to 329 (a later flag was not looked for). So the
+  whole-converter rows added with the fix (dc_cm_ends, dc_mismatch) pass with either cell, and
+  the detector's own rows show the fault.
+- **The PMOS latch's tail put 2.137 V on an input device at the phase change** (edges, fast, both
+  pins at vdd, a version of the fix whose strobe ended 0.9 ns after clks rose, not committed): as
+  eb rose, the tail's gate-drain capacitance lifted tll to 2.149 V while the top switch was still
+  bringing topn up from -0.11 V. Fix: the strobe is now clks delayed by the eight buffers and
+  inverted, so it ends 3.4 ns after clks rises, with the plates back near vcm. The run's worst
+  device is then MAL1 at 2.1017 V, its drain at vdd over topp at -0.121 V, beside the
+  comparator's M2 at 2.1011 V (2.101 V before), within the 2.6 mV to which the edges bench reads
+  device voltages.

@@ -13,7 +13,7 @@ xcomp vdd vss topn topp clkc outp outn dec gavit_comp
 * ready detector: NAND of the comparator outputs, window from ibias and speed, comparator clock clkr
 xready vdd vss outp outn clks eoc speed ibias ready clkr gavit_ready
 * input common-mode detector on the sampled top plates: passes clkr on as clkc unless range_err is high
-xrange vdd vss clks topp topn vrefp vcm clkr clkc range_err gavit_range
+xrange vdd vss clks topp topn vrefp vcm vrefn clkr clkc range_err gavit_range
 * SAR register and sequencer clocked by ready
 xlogic vdd vss ready dec clks rst_n up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 eoc
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done gavit_logic

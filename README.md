@@ -54,7 +54,7 @@ The converter is the subcircuit `gavit` in spice/gavit.spice.
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | one supply for analog and logic |
 | vinp, vinn | in | 0.3-1.5 V each | differential input, full scale vinp - vinn = +-1.2 V; common mode 0.75-1.05 V |
-| vrefp, vcm, vrefn | in | 1.5, 0.9, 0.3 V | references from the chip; vcm feeds only the top switches |
+| vrefp, vcm, vrefn | in | 1.5, 0.9, 0.3 V | references from the chip; vcm feeds the top switches and, with vrefn, the range detector's 0.5 V divider (1.0 uA from vcm to vrefn at tt) |
 | ibias | in | 2 uA +-20 % | delay-cell bias, a current into the pin |
 | rst_n | in | 1.8 V logic | power-on reset, low clears dout, done and the sequencer |
 | clks | in | 1.8 V logic | sampling clock, high for the first 250 ns of every period |
@@ -360,7 +360,7 @@ seconds per run in run F (eight runs at once on 8 cores; for a command bench, th
 | bench | what one run does | rows | s per run |
 |---|---|---|---|
 | dc16 | One DC conversion from rest at the fast setting through 500 ohm (benches/dc_conversion.inc). Until sampling, every half a rests on vrefp and every half b on vrefn. benches/dc.py reads dout 2 ns after done rises and compares it with the ideal code of the source at the sampling edge, and gives the period start to the last ready (t_conv) and the gap to done's rise from the later of the tenth ready edge, where dout is loaded, and the last dout change, so that a code equal to the last one has its gap too | dc16_tt, dc_transitions, done_gap | 35 |
-| dc4_fast | The same conversion at the four inputs of the fast setting | dc4_fast | 35 |
+| dc4_fast | The same conversion at the four inputs of the fast setting. vcm_in_v sets the pins' common mode (0.9 V unless a row gives it); dc_mismatch runs it with mismatch in every device | dc4_fast, dc_cm_ends, dc_mismatch | 35 |
 | dc4_slow | The same conversion at the slow setting through 5 kohm, run to 2.1 us | dc4_slow | 42 |
 | sine4 | Supply and references ramp up in 200 ns, reset is released with clks idle, then four conversions at 1 MS/s of a -0.5 dBFS 490 kHz sine whose first sample falls near 45 degrees. benches/sine4.py solves t_ap from the charge sampled on the array against the source (mean of the four) and judges each code at the top switch's opening less t_ap. It also gives the worst last ready to next clks rise and the mean current of supply, references and bias over the four periods | func_tt, func_corners, ready_margin, current_tt | 132 |
 | edges | A clipped, over-range, stalled or speed-changed conversion, the next sampling phase, then an in-range conversion (benches/edges.inc). benches/edges.py gives both codes and the device voltages of the plate lines, top plates and input pair. Run at reltol 5e-4, since its rows read device voltages (every device voltage within 2.6 mV of a run at 1e-4, doc/simulation_cost.md). It also gives range_err in both periods | edge_f2_*, edge_clip_high*, edge_cm_* | 120 |
@@ -373,6 +373,7 @@ seconds per run in run F (eight runs at once on 8 cores; for a command bench, th
 | ready_fast | The ready bench's fast setting alone, to the end of its first window (400 ns), for the converter's window row | ready_win_fast (signoff/gavit.toml) | 4.5 CPU-s |
 | boot | Both switches loaded by gavit_dac and the comparator. vinp ramps from 0.1 to 1.6 V through 500 ohm in the first sample, which gives the on-resistance of the input segments and the top switch and t_ap at 0.3, 0.9 and 1.5 V, then goes to vin_v (1.5 or 1.98 V) against vinn at 0 V. Gate rise, boost ratio and the worst 1.8 V device voltage of both switches and the b8 lines over the run | boot_* | 26 |
 | dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 107 |
+| range | gavit_range with the comparator on clkc and on the top plates and a kit inverter on range_err. Each plate is driven through 100 ohm and a kit NMOS (opened in the kick runs) from a source that alter sets, with 2.8 pF. Each run is a fresh transient in which clks falls once, and range_err is read 12 ns after the fall, before the earliest first clkc rise. Bisections of 8 steps give the 'both low' level (0.1 to 1.0 V, 0.1 V must flag) and the 'both high' level (1.1 to 2.0 V, 2.0 V must flag). Two runs give the flag with both plates at their rest for 0.9 V common mode at slow (0.896 V) and for 1.05 V at fast (0.741 V, the lowest in range), two the clkc pulse against a clkr pulse in range and with both plates at 0.1 V, and four, with the plates floating from 1 ns before the clks fall, the change of their difference across the strobe. With search = 0 it gives the 'both low' level and the two rest flags alone | range_* | X |
 | dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 45 |
 | rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 1 |
 | model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset, comp_noise, sampling and pin_current, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale with noise off (DNL, INL with the endpoint fit and missing codes by the code density method) and on coherent 4096-point sines of -0.5 dBFS at 499.76 kHz and at 9.52 kHz at 1 MS/s (SNDR, no window), with the SNDR that the fitted sampling term predicts. benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 45 |
