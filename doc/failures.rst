@@ -437,10 +437,11 @@ Input common-mode detector (gavit_range)
   plates low only the long device conducts, so the latch is slow as well. Fix: the L latch is now
   a PMOS latch, a stack of two 0.42/0.15 um PMOS on topp and topn against the same stack on
   vlow = 0.5 V, taken from vcm and vrefn by three equal res_high_po units. The level is
-  0.501 / 0.504 / 0.508 V at slow / tt / fast, and over 30 mismatch samples 0.452 to 0.546 V at
-  slow, 0.448 to 0.550 V at tt and 0.430 to 0.564 V at fast (sigma 21, 28 and 37 mV; the tt and
-  fast samples by `signoff sim` outside sign-off), at least 0.18 V below the lowest rest in range
-  (0.741 V at fast). In dc4_fast's deck the old cell still gave code
+  0.501 / 0.504 / 0.508 V at slow / tt / fast, and over 30 mismatch samples 0.445 to 0.543 V at
+  slow, 0.448 to 0.550 V at tt and 0.430 to 0.564 V at fast (sigma 24, 28 and 37 mV), at least
+  0.18 V below the lowest rest in range (0.741 V at fast). The slow figures are from run L, the
+  clean-clone CI at commit b4c816a; the tt and fast samples are from `signoff sim` of the same
+  commit, outside sign-off. In dc4_fast's deck the old cell still gave code
   512 at slow, 1.05 V common mode and vid +0.5 LSB (its latch decided for the plates there), and
   short runs of the whole converter at slow, 0.9 V common mode, vid +0.5 LSB, to 25 ns after the
   clks fall, raised no flag for mismatch seeds 1 to 329 (a later flag was not looked for). So the

@@ -120,27 +120,26 @@ not in the transient, and its delay is an estimate of the routed core's clock to
 The comparator and the ready detector are simulated from their extracted layouts (Magic,
 capacitance) in every transistor run below, the bootstrapped switch, the DAC and the input
 common-mode detector from their schematics, and the logic is co-simulated except in dc_routed.
-Figures are from run I, the `signoff run` of signoff/gavit.toml, signoff/gavit_comp.toml and
-signoff/gavit_ready.toml inside `make check` of the clean-clone CI at commit c256714 (2026-12-25;
-verdicts OPEN, OPEN and PASS),
-unless the row names another run. [doc/datasheet.md](doc/datasheet.md)
+Figures are from run L, the `signoff run` of signoff/gavit.toml, signoff/gavit_comp.toml and
+signoff/gavit_ready.toml inside `make check` of the clean-clone CI at commit b4c816a (2026-12-26;
+verdicts OPEN, OPEN and PASS), unless the row names another run. [doc/datasheet.md](doc/datasheet.md)
 holds every row at every corner and the two settings side by side. Min and max are over the three
 corners. Model figures are from the real-number model with its parameters from the block decks of
 the same run.
 
 | parameter | min | typ (tt) | max | unit | limit | bench |
 |---|---|---|---|---|---|---|
-| DC code error, 16 inputs, fast setting | | 0-1 | | LSB | <= 1 | dc16 at tt |
+| DC code error, 16 inputs, fast setting | | 0 | | LSB | <= 1 | dc16 at tt |
 | DC code error, 4 inputs, each setting through its source | | 0-1 | 1 | LSB | <= 2 | dc4_fast, dc4_slow at every corner |
-| gain error at full scale, fast setting (held residue's error over vid at -1123.4 and +1137.6 mV) | -0.024 | -0.011, +0.008 | +0.008 | % | datasheet figure, within +-0.2 (project) | dc4_fast at every corner |
-| gain error at full scale, slow setting (-1150.8 and +1162.1 mV; the pins' current through 5 kohm, design review H2) | -0.094 | -0.010, +0.007 | +0.007 | % | datasheet figure, within +-0.2 (project) | dc4_slow at every corner |
+| gain error at full scale, fast setting (held residue's error over vid at -1123.4 and +1137.6 mV) | -0.017 | -0.007, +0.007 | +0.007 | % | datasheet figure, within +-0.2 (project) | dc4_fast at every corner |
+| gain error at full scale, slow setting (-1150.8 and +1162.1 mV; the pins' current through 5 kohm, design review H2) | -0.086 | -0.009, +0.005 | +0.005 | % | datasheet figure, within +-0.2 (project) | dc4_slow at every corner |
 | DC code error 0.5 LSB beside the mid-scale and b8 transitions | | 0 | 0 | LSB | <= 1 (project) | dc16 at every corner |
 | DC code error with the routed logic as kit cells, vid 235 mV | 0 | 0 | 1 | LSB | <= 1 (project) | dc_routed at every corner |
-| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0001 | 0.0013 | LSB | <= 0.1 (project) | dac_ready at every corner |
+| b8 step left at the next decision, ibias 1.6-2.4 uA | | 0.0003-0.0007 | 0.0013 | LSB | <= 0.1 (project) | dac_ready at every corner |
 | near-Nyquist sine, 4 conversions from power-up | | 0 | 1 | LSB | <= 2 | sine4 at every corner |
-| last ready to next sampling edge, 1 MS/s | 460.6 | 551.1 | 590.1 | ns | >= 50 | sine4 at every corner |
-| current (supply, references, bias), 1 MS/s | | 27.5 | | uA | <= 200 | sine4 at tt, logic co-simulated |
-| the logic's own current, routed netlist as kit cells | | 12.7 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
+| last ready to next sampling edge, 1 MS/s | 460.5 | 551.1 | 590.1 | ns | >= 50 | sine4 at every corner |
+| current (supply, references, bias), 1 MS/s | | 29.5 | | uA | <= 200 | sine4 at tt, logic co-simulated; each source's current counted by its size, so the range detector's 1.0 uA from vcm into vrefn counts twice |
+| the logic's own current, routed netlist as kit cells | | 12.6 | | uA | <= 50 (project) | dc_routed at tt (one 0.7 us run) |
 | current (supply, references, bias), 250 kS/s, one period from rest | | 7.9 | | uA | | dc4_slow at tt, logic co-simulated |
 | model DNL, 30 samples, slow | 0.04 | | 0.15 | LSB | <= 0.5 | model (static transfer) |
 | model INL (endpoint fit), 30 samples, slow | 0.04 | | 0.15 | LSB | <= 1 | model (static transfer) |
@@ -153,19 +152,25 @@ the same run.
 | routed logic: untimed checks; ready to up/dn at slow | | 0; 2.63 ns | | | 0 (project); <= 3 ns (project) | flow |
 | comparator offset sigma, 30 samples | 1.11 | 1.13 | 1.21 | mV | <= 4 (stretch 2.5) | comp_offset (slow and fast: gavit_comp.toml) |
 | comparator offset, nominal devices; mean of 30 samples at tt | -0.043 | -0.043; -0.23 | -0.035 | mV | within 0.1; within 0.75 (project) | comp_offset (gavit_comp.toml) |
-| comparator noise, input-referred (estimate from .noise) | 145 | 185 | 236 | uV rms | budget 400 | comp_noise |
+| comparator noise, input-referred (estimate from .noise) | 145 | 184 | 236 | uV rms | budget 400 | comp_noise |
 | comparator decision at 0.5 LSB | 2.13 | 2.27 | 2.72 | ns | budget 3 | comp |
 | comparator worst device voltage at +-1.1 V; at the reset edge, at the decision | 1.81; 1.78, 1.81 | 1.91; 1.91, 1.91 | 2.05; 2.05, 2.04 | V | <= 1.98 (project): **missed at fast**, pending | comp_stress (gavit_comp.toml) |
 | aperture delay t_ap (500 ohm source) | 1.51 | 1.86 | 2.30 | ns | datasheet figure | sine4 |
 | fast-setting window, ibias 1.6-2.4 uA | 12.8 | 13.7-19.3 | 23.1 | ns | 10-25 | ready |
-| fast-setting conversion, period start to last ready | 408 | 447-450 | 540 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast |
+| fast-setting conversion, period start to last ready | 408 | 447-450 | 555 | ns | <= 950 (50 ns before the next sampling edge) | dc4_fast (555 ns at slow with 1.05 V common mode) |
 | slow-setting conversion, period start to last ready | 878 | 1040-1042 | 1415 | ns | budget 2000 | dc4_slow |
-| tenth ready edge or last dout change to done's rise | 13.1 | 16.4-16.5 | 24.1 | ns | >= 10 (project) | dc16 at every corner |
-| sampling switch on-resistance, 0.3-1.5 V | 31.3 | 31.3 | 33.3 | ohm | budget 200 | boot |
+| tenth ready edge or last dout change to done's rise | 13.0 | 16.4-16.5 | 24.1 | ns | >= 10 (project) | dc16 at every corner |
+| sampling switch on-resistance, 0.3-1.5 V | 30.3 | 30.3 | 113.1 | ohm | budget 200 | boot (113.1 at slow) |
 | worst 1.8 V device voltage, vin 1.5 and 1.98 V | 1.88 | 2.01 | 2.08 | V | <= 1.98: **missed at tt and fast**, pending | boot (schematic) |
 | phase change after a full-scale code: worst device voltage | 1.64 | 1.68 | 1.83 | V | <= 1.98 (project) | edges at every corner |
+| vid +0.5 LSB at input common mode 0.75 and 1.05 V: code error | 0 | | 0 | LSB | <= 1 (project) | dc_cm_ends at slow and fast |
+| vid +0.5 LSB at 0.9 V with mismatch in every device, 2 samples: code error | | | 0 | LSB | <= 1 (project) | dc_mismatch at slow |
+| range detector: 'both low' level | 0.501 | 0.504 | 0.508 | V | 0.4-0.6 (project) | range |
+| range detector: 'both low' level, 30 mismatch samples at slow | 0.445 | | 0.543 | V | no flag at the top plates' rest for 0.9 and 1.05 V common mode (project) | range (sigma 24 mV) |
+| range detector: 'both high' level | 1.501 | 1.501 | 1.501 | V | 1.4-1.6 (project) | range |
+| range detector: strobe's kick on the floating top plates | 0.034 | 0.036 | 0.074 | LSB | <= 0.1 (project) | range |
 
-The model's linearity and spectrum (slow corner, sample 1 of run I, `make plots`):
+The model's linearity and spectrum (slow corner, sample 1 of run L, `make plots`):
 
 ![DNL and INL, model](doc/plots/model_linearity_slow.png)
 
@@ -173,7 +178,7 @@ The model's linearity and spectrum (slow corner, sample 1 of run I, `make plots`
 
 ![sine4 at tt](doc/plots/sine4_tt.png)
 
-The sine4 run at tt of run I (generated by `make plots`, scripts/plot_sine4.py): the source, the
+The sine4 run at tt of run L (generated by `make plots`, scripts/plot_sine4.py): the source, the
 array's sampled bottom-plate voltage, and each code placed at its sampling instant, the top
 switch's opening less the aperture delay solved in the run.
 
@@ -207,23 +212,24 @@ n-well rings; its outputs' gate tracks run on either side of clkc at the same sp
 length (design review G6), and a second n-well row holds the charge-cancelling PMOS dummies driven
 by clkcb (design review G1), those on wp and wn at half the width of the reset PMOS (H1). The ready detector is one row, the speed latch at its start, its delay
 node x alone over the guard ring, with the MIM timing capacitor beside it. Both pass DRC (KLayout and
-Magic) and LVS (netgen) in run F and in run I.
+Magic) and LVS (netgen) in run F and in run L.
 
 ### Edge cases and ranges
 
 Pins driven to the rails (vinp at vdd, vinn at vss and the reverse) give 1023 and 0, and the next
 conversion is right; a conversion stalled by ibias at zero is ended by the next clks with done low
-and dout kept (edges and edges_codes, run I). The ready detector takes speed through a latch that is transparent only while clks
+and dout kept (edges and edges_codes, run L). The ready detector takes speed through a latch that is transparent only while clks
 is high, so a speed edge during a conversion changes nothing until the next sampling phase; the
 edges bench moves a speed edge across the end of a window at three positions (design review G2).
 Both pins at one rail are outside the input common-mode range. gavit_range then holds the
 comparator's clock and raises range_err, so the period ends without a code and the next conversion
 is right. With both pins at 0 V the worst device voltage is 1.859 V at slow and 2.132 V at fast, on
 the b0 rail PMOS as the input switch turns off; with both pins at vdd it is 1.711 V at slow and
-2.101 V at fast, on the comparator's input pair from hold on (edges, clean-clone CI at commit c256714, run I). vinp at vdd with vinn at
+2.102 V at fast from hold on, on gavit_range's input PMOS MAL1 and the comparator's input pair
+(2.101 V), each with a drain at vdd over a top plate at -0.12 V (edges, run L). vinp at vdd with vinn at
 0.9 V ends without a code and is not flagged, since only one plate leaves the window. The comparator
 at +-1.1 V in normal operation reaches 2.0535 V at fast, set at the reset edge by the inter-stage
-inverters (comp_stress, run I; design review H1). These rows stand in signoff/pending, each with three
+inverters (comp_stress, run L; design review H1). These rows stand in signoff/pending, each with three
 recorded attempts in doc/attempts/. doc/crossings.md has the block
 benches at the crossings of the supply, temperature and process ranges (make crossings at commit
 b46cb66, with the redrawn comparator and ready detector).
@@ -242,7 +248,14 @@ tenth between runs of the same design. Run K (commit 90e8e84, run J with documen
 1,974 s and 222.7 CPU-minutes. Run G (commit c59bd7b, before
 the input common-mode detector and the cuts below) took 1,986 s and 177.3. On a 2-core machine runs I to K
 would take about 100 to 112 minutes of CI's 120 (an estimate from their CPU time, not run), too
-close to the limit.
+close to the limit. Run L (commit b4c816a, with the range bench and the rows dc_cm_ends and
+dc_mismatch) took 2,796 s and 331.5 CPU-minutes (326.3 user and 5.2 system), which would be about
+170 minutes on 2 cores. Its new runs took about 17 of those minutes (33 range runs, 296 s; six
+dc4_fast runs, about 720 s); a dc16 run took 117 s on average with eight at once. The same dc16
+deck (tt, vid -715 mV, ngspice alone, this machine, within one hour) took 48.7, 66.5
+and 72.5 CPU-s, and with the detector of commit cf3fa66 57.2 and 63.9 CPU-s at 17,241 iterations
+against 16,778, so the CPU time of a run on this machine moves by half and the new detector adds
+no iterations.
 
 Since run G the block benches ready, dac and dac_ready run with MOS bypass, dac_weights and the
 sampling deck with KLU (the sampling deck with bypass and 2 ns steps too), edges at reltol 5e-4
@@ -373,7 +386,7 @@ seconds per run in run F (eight runs at once on 8 cores; for a command bench, th
 | ready_fast | The ready bench's fast setting alone, to the end of its first window (400 ns), for the converter's window row | ready_win_fast (signoff/gavit.toml) | 4.5 CPU-s |
 | boot | Both switches loaded by gavit_dac and the comparator. vinp ramps from 0.1 to 1.6 V through 500 ohm in the first sample, which gives the on-resistance of the input segments and the top switch and t_ap at 0.3, 0.9 and 1.5 V, then goes to vin_v (1.5 or 1.98 V) against vinn at 0 V. Gate rise, boost ratio and the worst 1.8 V device voltage of both switches and the b8 lines over the run | boot_* | 26 |
 | dac | gavit_dac with both switches and the comparator samples +64 LSB, then 0, and then moves each bit up and down in turn through kit buffers. Top-plate attenuation k, each bit's weight as half its up-to-down step, b8 settled 7 ns after its edge, clks fall to hold | dac_* | 107 |
-| range | gavit_range with the comparator on clkc and on the top plates and a kit inverter on range_err. Each plate is driven through 100 ohm and a kit NMOS (opened in the kick runs) from a source that alter sets, with 2.8 pF. Each run is a fresh transient in which clks falls once, and range_err is read 12 ns after the fall, before the earliest first clkc rise. Bisections of 8 steps give the 'both low' level (0.1 to 1.0 V, 0.1 V must flag) and the 'both high' level (1.1 to 2.0 V, 2.0 V must flag). Two runs give the flag with both plates at their rest for 0.9 V common mode at slow (0.896 V) and for 1.05 V at fast (0.741 V, the lowest in range), two the clkc pulse against a clkr pulse in range and with both plates at 0.1 V, and four, with the plates floating from 1 ns before the clks fall, the change of their difference across the strobe. With search = 0 it gives the 'both low' level and the two rest flags alone | range_* | X |
+| range | gavit_range with the comparator on clkc and on the top plates and a kit inverter on range_err. Each plate is driven through 100 ohm and a kit NMOS (opened in the kick runs) from a source that alter sets, with 2.8 pF. Each run is a fresh transient in which clks falls once, and range_err is read 12 ns after the fall, before the earliest first clkc rise. Bisections of 8 steps give the 'both low' level (0.1 to 1.0 V, 0.1 V must flag) and the 'both high' level (1.1 to 2.0 V, 2.0 V must flag). Two runs give the flag with both plates at their rest for 0.9 V common mode at slow (0.896 V) and for 1.05 V at fast (0.741 V, the lowest in range), two the clkc pulse against a clkr pulse in range and with both plates at 0.1 V, and four, with the plates floating from 1 ns before the clks fall, the change of their difference across the strobe. With search = 0 it gives the 'both low' level and the two rest flags alone | range_* | 9 (run L, 33 runs) |
 | dac_ready | Switches, DAC, comparator and ready detector, with a kit flop that raises up8 at the first decision. The top plates at the second clkc rise are compared with their value at the fourth, at ibias 1.6, 2.0 and 2.4 uA | dac_ready_settle | 45 |
 | rtl | reset test of the logic in Icarus, then the logic's bench around the model with the ideal parameters (benches/rtl_bench.sv, below) | rtl_reset, rtl_bench | 1 |
 | model | Command bench (benches/model.py). At its corner and sample it runs the block decks dac_weights, comp_offset, comp_noise, sampling and pin_current, writes the model's parameters (Real-number model, above), and runs the model on a ramp of 68 points a code from 8 LSB below to 8 LSB above full scale with noise off (DNL, INL with the endpoint fit and missing codes by the code density method) and on coherent 4096-point sines of -0.5 dBFS at 499.76 kHz and at 9.52 kHz at 1 MS/s (SNDR, no window), with the SNDR that the fitted sampling term predicts. benches/measure.py holds the measurements | model_dnl, model_inl, model_missing, model_sndr, model_dnl_nominal, model_missing_nominal | 45 |

@@ -222,3 +222,26 @@ also started the three sign-off runs with a job a core each, 24 jobs on 8 cores 
 minutes. Run J (commit 35d0d5e) gave the two drawn cells' runs one job each beside the converter's
 and took 217.1 CPU-minutes and 1,905 s, so the shared start did not cause the excess. The CPU time
 of make check moved by about a tenth between runs I and J of the same design.
+
+### Run L: the input common-mode detector's rows
+
+Run L (.ci/run on a clean clone at commit b4c816a) took 331.5 CPU-minutes and 2,796 s on 8 cores.
+Its new runs are the range bench (3 runs at nominal devices and 30 samples at slow, 296 s of wall
+time in all with eight runs at once) and six dc4_fast runs for dc_cm_ends and dc_mismatch (about
+720 s), about 17 CPU-minutes. A range run is a series of short transients from clks high: each
+transient costs about 0.8 s, since the eight delay buffers of the strobe and the latches switch
+inside it, and a sample's run of eleven costs about 9 s.
+
+The rest of the rise came from the machine. The same dc16 deck (tt, vid -715 mV, ngspice alone with
+the start-up file that signoff writes) took, within one hour:
+
+| detector | runs at once | CPU-s (user) | iterations |
+|---|---|---|---|
+| commit b4c816a | 1 | 72.5 | 16,778 |
+| commit b4c816a | 3 | 48.7 | 16,778 |
+| commit b4c816a | 2 | 66.5 | 16,778 |
+| commit cf3fa66 | 1 | 57.2 | 17,241 |
+| commit cf3fa66 | 1 | 63.9 | 17,241 |
+
+So one run's CPU time on this machine moves by half with nothing changed, and the new detector adds
+no iterations. In run L a dc16 run took 117 s on average with eight at once.
