@@ -53,7 +53,7 @@ The converter is the subcircuit `gavit` in spice/gavit.spice.
 | port | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | one supply for analog and logic |
-| vinp, vinn | in | 0.3-1.5 V each | differential input, full scale vinp - vinn = +-1.2 V; common mode 0.75-1.05 V |
+| vinp, vinn | in | 0.3-1.5 V each | differential input, full scale vinp - vinn = +-1.2 V; common mode 0.75-1.05 V, at both ends of which an input of +0.5 LSB and one of +-1.1 V give the ideal code at the slow and fast corners |
 | vrefp, vcm, vrefn | in | 1.5, 0.9, 0.3 V | references from the chip; vcm feeds the top switches and, with vrefn, the range detector's 0.5 V divider (1.0 uA from vcm to vrefn at tt) |
 | ibias | in | 2 uA +-20 % | delay-cell bias, a current into the pin |
 | rst_n | in | 1.8 V logic | power-on reset, low clears dout, done and the sequencer |
@@ -61,12 +61,17 @@ The converter is the subcircuit `gavit` in spice/gavit.spice.
 | speed | in | 1.8 V logic | 1 selects 1 MS/s from a 500 ohm driver, 0 selects 250 kS/s from a 5 kohm source; taken while clks is high, so a change applies from the next conversion |
 | dout9..dout0 | out | 1.8 V logic | offset binary code floor((vinp - vinn + 1.2 V) / LSB), clipped to 0..1023 |
 | done | out | 1.8 V logic | rises a window after dout takes a new code, falls at the next clks rise |
-| range_err | out | 1.8 V logic | high for a period in which both sampled top plates lie above about 1.5 V or both below about 0.5 V (input common mode below about 0.25 V or above about 1.35 V at vid = 0); that period ends without a code, as a stall does; cleared at the next clks rise |
+| range_err | out | 1.8 V logic | high for a period in which both sampled top plates lie above the 'both high' level, 1.50 V at every corner (input common mode below 0.27 V at slow and 0.23 V at fast, at vid = 0), or both below the 'both low' level, 0.50 to 0.51 V over the corners and 0.43 to 0.56 V over 30 mismatch samples at each (input common mode above about 1.31 V at vid = 0); that period ends without a code, as a stall does; cleared 3.4 ns after the next clks rise |
 
-The input common-mode range is the one run at both ends: common mode 0.75 V and 1.05 V with 1.1 V of
-differential input converted to the ideal code at the slow and fast corners (edges bench, `signoff
-sim` at commit a52baf7 for slow at 1.05 V and at b4d29fa for the others). With the common mode in
-range, an input pin driven to vss or vdd clips the code to 0 or 1023 and leaves the next conversion
+The input common-mode range is the one run at both ends, each with a small and a large input: at
+common mode 0.75 V and 1.05 V, vid = +0.5 LSB (row dc_cm_ends, run L) and vid = -1.1 V and +1.1 V
+(dc4_fast's deck, `signoff sim` at commit b4c816a) convert to the ideal code at the slow and fast
+corners. range_err's levels are from the range bench: nominal devices at every corner and 30
+mismatch samples at slow in run L, 30 samples at tt and at fast by `signoff sim` at commit b4c816a.
+The top plates rest 0.963 V (slow) and 0.926 V (fast) lower for each volt more of input common
+mode, at 0.751 and 0.741 V for 1.05 V (ngspice runs of dc4_fast's deck, the plates 14 ns after the
+clks fall, outside sign-off), which puts those levels at the common modes in the table. With the
+common mode in range, an input pin driven to vss or vdd clips the code to 0 or 1023 and leaves the next conversion
 intact. Outside it (both pins at one rail, or one pin at vdd with the other at 0.9 V) a conversion
 may end without a code and devices see more than their rule at the fast corner, and the next
 in-range conversion is right. gavit_range raises range_err and holds the comparator's clock for a
