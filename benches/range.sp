@@ -16,8 +16,8 @@ GAVIT range: flag levels of the input common-mode detector, its clock gate and i
 
 vdd vdd 0 {vdd}
 
-* top plates through rtop from sources set by alter, each through a kit NMOS that opens 1 ns before
-* clks falls in the kick runs (gate at vdd + 1.2 V, as the top switch's boosted gate)
+* top plates through rtop from sources set by alter, each through a kit NMOS whose gate (vdd + 1.2 V,
+* as the top switch's boosted gate) falls over the nanosecond before the clks fall in the kick runs
 vtp topp_s 0 dc {rest_v}
 vtn topn_s 0 dc {rest_v}
 rtp topp_s topp_r {rtop}
@@ -172,9 +172,9 @@ echo "clkc_errors = $&errors"
 destroy all
 alter @vclkr[pwl] = [ 0 0 1 0 ]
 
-* KICK: the plates float from 1 ns before the clks fall; the change of their difference from 1 ns
-* after it (before the strobe) to 12 ns after it, referred to the input with the plates' lowest
-* attenuation, worst of four plate pairs
+* KICK: the plates float from the clks fall; the change of their difference from 1 ns after it
+* (before the strobe) to 12 ns after it, referred to the input with the plates' lowest attenuation,
+* worst of four plate pairs
 compose kickp values 0.9 0.75 0.5 1.3
 compose kickn values 0.9 0.75 1.3 0.5
 let t_open = tfall - 1n
