@@ -429,9 +429,9 @@ Input common-mode detector (gavit_range)
 
 - **The 'both low' level followed the corner, not a voltage** (range bench on the cell of commit
   cf3fa66, `signoff sim`, nominal devices): 0.663 V at tt and 0.508 V at fast. At slow both top
-  plates at 0.1 V had not raised range_err 12 ns after the clks fall, and of 30 mismatch samples
-  at slow one reached the end of the search, at 0.800 V, above the top plates' 0.751 V rest at
-  1.05 V common mode. Cause: the L latch compared topp and topn, two 0.42/0.15 um NMOS side by
+  plates at 0.1 V had not raised range_err 12 ns after the clks fall. 29 of 30 mismatch samples
+  at slow stopped at the same check, and the one that ended (sample 8) gave 0.800 V and flagged
+  with both plates at 0.75 V, their rest at 1.05 V common mode. Cause: the L latch compared topp and topn, two 0.42/0.15 um NMOS side by
   side, against one 0.42/4 um NMOS on vcm, so its level was a ratio of sizes. At ss and -40 C
   all three sit near threshold, where that ratio is worth little gate voltage, and with the
   plates low only the long device conducts, so the latch is slow as well. Fix: the L latch is now
